@@ -1,0 +1,46 @@
+.subckt hebrailamp_bias vdd vss fast bp bn
+
+* BETA MULTIPLIER
+* About 5 uA at typ. The core runs in moderate inversion, so 1/R sets gm of the signal path.
+XMB1 ncore ncore vss vss sg13_hv_nmos w=5u l=2u ng=1       ; diode, unit area
+XMB2 pcore ncore nres vss sg13_hv_nmos w=20u l=2u ng=2     ; area ratio 4
+XRB nres vss vss rppd w=1u l=80u                           ; about 21 kOhm for 5 uA
+XMB3 ncore pcore vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB4 pcore pcore vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+
+* START-UP
+* The detector sees the core gate, not the supply edge, so a core held at zero current restarts too.
+XMS1 sense ncore vss vss sg13_hv_nmos w=2u l=1u            ; pulls sense low once the core runs
+XMS2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=20u           ; weak pull-up, under 1 uA
+XMS3 pcore sense vss vss sg13_hv_nmos w=1u l=1u            ; injects only while sense is high
+
+* MODE INVERTER
+XMI1 fastb fast vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMI2 fastb fast vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* DISTRIBUTION
+* One leg always, three more in fast mode: 2.5 uA or 10 uA into the line diodes.
+XML0 bn pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1          ; half the core device
+XML1 leg1 pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1
+XML2 leg2 pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1
+XML3 leg3 pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1
+XMW1 bn fastb leg1 vdd sg13_hv_pmos w=2u l=0.5u            ; leg switches, small drop
+XMW2 bn fastb leg2 vdd sg13_hv_pmos w=2u l=0.5u
+XMW3 bn fastb leg3 vdd sg13_hv_pmos w=2u l=0.5u
+
+* LINE DIODES
+* Every current source of the amplifier mirrors these at W/L = 5 per 10 uA.
+XMDN bn bn vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMNP bp bn vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMDP bp bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+
+* WIRE LOADS
+C1 ncore vss 2f
+C2 pcore vss 2f
+C3 nres vss 2f
+C4 sense vss 2f
+C5 fastb vss 2f
+C6 leg1 vss 2f
+C7 leg2 vss 2f
+C8 leg3 vss 2f
+.ends

@@ -1,0 +1,31 @@
+.subckt hebrailamp_classab vdd vss vddo vsso bp bn flp fln gp gn out
+
+* OUTPUT PAIR
+XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.5u ng=40     ; Iq 400 uA, 150 mV from the rail at 0.8 mA
+XMON out gn vsso vss sg13_hv_nmos w=150u l=0.5u ng=15
+
+* CLASS-AB PAIR
+XMABP gn dp2 gp gp sg13_hv_pmos w=50u l=0.5u ng=5          ; half the branch current each
+XMABN gp dn2 gn vss sg13_hv_nmos w=20u l=0.5u ng=2
+
+* FLOATING SOURCE
+XMFP fln dp2 flp flp sg13_hv_pmos w=50u l=0.5u ng=5        ; copy of MABP
+XMFN flp dn2 fln vss sg13_hv_nmos w=20u l=0.5u ng=2        ; copy of MABN
+
+* PMOS STACK
+* V_SG(MOP) + V_SG(MABP) = V_SG(MDP1) + V_SG(MDP2) sets Iq at 40 times the stack current.
+XMDP1 dp1 dp1 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1       ; MOP / 40
+XMDP2 dp2 dp2 dp1 dp1 sg13_hv_pmos w=10u l=0.5u ng=1       ; MABP / 5
+XMDPS dp2 bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA
+
+* NMOS STACK
+XMDN1 dn1 dn1 vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1     ; MON / 40
+XMDN2 dn2 dn2 dn1 vss sg13_hv_nmos w=4u l=0.5u ng=1        ; MABN / 5
+XMDNS dn2 bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1          ; 10 uA
+
+* WIRE LOADS
+C1 dp1 vss 2f
+C2 dp2 vss 5f
+C3 dn1 vss 2f
+C4 dn2 vss 5f
+.ends

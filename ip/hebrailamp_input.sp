@@ -1,0 +1,30 @@
+.subckt hebrailamp_input vdd vss inp inn bp bn nfold_l nfold_r pfold_l pfold_r
+
+* PMOS PAIR
+XMTAIL ptail bp vdd vdd sg13_hv_pmos w=90u l=2u ng=9       ; 90 uA, line density
+XMP1 pfold_r inp ptail ptail sg13_hv_pmos w=240u l=1u ng=24 ; gm/Id near 14 at 45 uA, WL 240 um2
+XMP2 pfold_l inn ptail ptail sg13_hv_pmos w=240u l=1u ng=24
+
+* CURRENT SWITCH
+XMSW nmir vsw ptail ptail sg13_hv_pmos w=45u l=1u ng=5      ; nine replicas wide
+XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2
+XMNM2 ntail nmir vss vss sg13_hv_nmos w=17u l=2u ng=2       ; 0.85:1 handover for equal gm
+
+* SWITCH REPLICA
+* The gate sits one switch V_SG at tail density, less the drop of XRSW, below VDD. The drop keeps
+* the tail source out of triode while the switch takes its current.
+XMSR rsw rsw vdd vdd sg13_hv_pmos w=5u l=1u ng=1           ; switch density at 10 uA
+XRSW rsw vsw vss rppd w=1u l=190u                          ; about 0.5 V at 10 uA
+XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA sink
+
+* NMOS PAIR
+XMN1 nfold_r inp ntail vss sg13_hv_nmos w=78u l=1.3u ng=6  ; gm/Id near 14 at 38 uA, WL 100 um2
+XMN2 nfold_l inn ntail vss sg13_hv_nmos w=78u l=1.3u ng=6
+
+* WIRE LOADS
+C1 ptail vss 5f
+C2 ntail vss 5f
+C3 nmir vss 2f
+C4 vsw vss 2f
+C5 rsw vss 2f
+.ends

@@ -1,0 +1,62 @@
+.subckt hebrailamp_trim vdd vss bn nfold_l nfold_r trim4 trim3 trim2 trim1 trim0
+
+* CODE BUFFERS
+XMA4P trimb4 trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMA4N trimb4 trim4 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMB4P bit4 trimb4 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMB4N bit4 trimb4 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMA3P trimb3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMA3N trimb3 trim3 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMB3P bit3 trimb3 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMB3N bit3 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMA2P trimb2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMA2N trimb2 trim2 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMB2P bit2 trimb2 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMB2N bit2 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMA1P trimb1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMA1N trimb1 trim1 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMB1P bit1 trimb1 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMB1N bit1 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMA0P trimb0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMA0N trimb0 trim0 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMB0P bit0 trimb0 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMB0N bit0 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* CURRENT CELLS
+* One unit is 0.25 uA in fast mode, 1/40 of the line, about 0.77 mV at the input.
+XMU4 cell4 bn vss vss sg13_hv_nmos w=16u l=8u ng=1
+XMU3 cell3 bn vss vss sg13_hv_nmos w=8u l=8u ng=1
+XMU2 cell2 bn vss vss sg13_hv_nmos w=4u l=8u ng=1
+XMU1 cell1 bn vss vss sg13_hv_nmos w=2u l=8u ng=1
+XMU0 cell0 bn vss vss sg13_hv_nmos w=1u l=8u ng=1
+
+* STEERING
+* A high bit steers its cell to nfold_r, so the code gives (2 code - 31) units across the pair.
+XMR4 nfold_r bit4 cell4 vss sg13_hv_nmos w=2u l=0.5u
+XML4 nfold_l trimb4 cell4 vss sg13_hv_nmos w=2u l=0.5u
+XMR3 nfold_r bit3 cell3 vss sg13_hv_nmos w=2u l=0.5u
+XML3 nfold_l trimb3 cell3 vss sg13_hv_nmos w=2u l=0.5u
+XMR2 nfold_r bit2 cell2 vss sg13_hv_nmos w=2u l=0.5u
+XML2 nfold_l trimb2 cell2 vss sg13_hv_nmos w=2u l=0.5u
+XMR1 nfold_r bit1 cell1 vss sg13_hv_nmos w=2u l=0.5u
+XML1 nfold_l trimb1 cell1 vss sg13_hv_nmos w=2u l=0.5u
+XMR0 nfold_r bit0 cell0 vss sg13_hv_nmos w=2u l=0.5u
+XML0 nfold_l trimb0 cell0 vss sg13_hv_nmos w=2u l=0.5u
+
+* WIRE LOADS
+C1 trimb4 vss 2f
+C2 bit4 vss 2f
+C3 cell4 vss 2f
+C4 trimb3 vss 2f
+C5 bit3 vss 2f
+C6 cell3 vss 2f
+C7 trimb2 vss 2f
+C8 bit2 vss 2f
+C9 cell2 vss 2f
+C10 trimb1 vss 2f
+C11 bit1 vss 2f
+C12 cell1 vss 2f
+C13 trimb0 vss 2f
+C14 bit0 vss 2f
+C15 cell0 vss 2f
+.ends
