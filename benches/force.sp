@@ -1,0 +1,136 @@
+hebrailamp off-device current with 3 mA forced into the output
+.include ../ip/hebrailamp.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vddo vddo 0 {vdd}
+Vsso vsso 0 0
+Vmid mid 0 {vdd/2}
+
+* PINS
+* Fast mode until 12 us, slow mode after.
+Vfast fast_drive 0 PWL(0 {vdd} 12u {vdd} 12.01u 0)
+Rfast fast_drive fast 1k
+Vhigh high_drive 0 {vdd}
+Vlow low_drive 0 0
+Rtrim4 high_drive trim4 1k
+Rtrim3 low_drive trim3 1k
+Rtrim2 low_drive trim2 1k
+Rtrim1 low_drive trim1 1k
+Rtrim0 low_drive trim0 1k
+
+* INPUT
+Vin in_drive 0 {vdd/2}
+Rin in_drive inp 50
+
+* AMPLIFIER
+xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
+
+* LOAD
+Rload out mid 2k
+Cload out 0 20p
+
+* FORCED CURRENT
+* Positive into out. Fast mode: 0 until 4 us, +3 mA until 8 us, -3 mA until 12 us.
+* Slow mode: 0 until 20 us, +3 mA until 26 us, -3 mA until 32 us. Edges of 100 ns.
+Iforce 0 out PWL(0 0 4u 0 4.1u 3m 8u 3m 8.1u -3m 12u -3m 12.1u 0
++ 20u 0 20.1u 3m 26u 3m 26.1u -3m 32u -3m)
+
+.control
+set num_threads=1
+save out mid vddo#branch vsso#branch
+tran 10n 32u
+
+* OUTPUT DEVICE CURRENTS
+* MOP draws from vddo and MON returns into vsso; nothing else connects to them.
+let mop_current = -i(vddo)
+let mon_current = i(vsso)
+
+foreach mode fast slow
+  strcmp is_slow "$mode" "slow"
+  if $is_slow = 0
+    let quiet_time = 19.995e-6
+    let sink_time = 25.995e-6
+    let source_time = 31.995e-6
+  else
+    let quiet_time = 3.995e-6
+    let sink_time = 7.995e-6
+    let source_time = 11.995e-6
+  end
+  let mop_quiet = 1e30
+  let mon_quiet = 1e30
+  let mop_sink = 1e30
+  let mon_source = 1e30
+  let out_quiet = 1e30
+  let out_sink = 1e30
+  let out_source = 1e30
+  meas tran mop_quiet find mop_current at=$&quiet_time
+  meas tran mon_quiet find mon_current at=$&quiet_time
+  meas tran mop_sink find mop_current at=$&sink_time
+  meas tran mon_source find mon_current at=$&source_time
+  meas tran out_quiet find v(out) at=$&quiet_time
+  meas tran out_sink find v(out) at=$&sink_time
+  meas tran out_source find v(out) at=$&source_time
+  if mop_quiet > 1e29 or mon_quiet > 1e29 or mop_sink > 1e29 or mon_source > 1e29
+    echo "ERROR: force $mode: a current measure failed"
+    quit 1
+  end
+  if out_quiet > 1e29 or out_sink > 1e29 or out_source > 1e29
+    echo "ERROR: force $mode: an output measure failed"
+    quit 1
+  end
+
+  * The ratio means nothing unless the buffer holds mid-supply with both devices on.
+  let offset_mv = (out_quiet - v(mid)[0])*1e3
+  if abs(offset_mv) > 50
+    echo "ERROR: force $mode: out is $&offset_mv mV from mid-supply"
+    quit 1
+  end
+  if mop_quiet < 1e-6 or mon_quiet < 1e-6
+    echo "ERROR: force $mode: an output device carries no quiescent current"
+    quit 1
+  end
+
+  * Sinking 3 mA turns MOP down, sourcing 3 mA turns MON down.
+  let ratio_sink = mop_sink/mop_quiet
+  let ratio_source = mon_source/mon_quiet
+  let ratio = min(ratio_sink, ratio_source)
+  let mop_quiet_ua = mop_quiet*1e6
+  let mon_quiet_ua = mon_quiet*1e6
+  let mop_sink_ua = mop_sink*1e6
+  let mon_source_ua = mon_source*1e6
+  let shift_sink_mv = (out_sink - v(mid)[0])*1e3
+  let shift_source_mv = (out_source - v(mid)[0])*1e3
+  set shift_sink_$mode = "$&shift_sink_mv"
+  set shift_source_$mode = "$&shift_source_mv"
+  set ratio_$mode = "$&ratio"
+  set ratio_sink_$mode = "$&ratio_sink"
+  set ratio_source_$mode = "$&ratio_source"
+  set iq_mop_$mode = "$&mop_quiet_ua"
+  set iq_mon_$mode = "$&mon_quiet_ua"
+  set ioff_mop_$mode = "$&mop_sink_ua"
+  set ioff_mon_$mode = "$&mon_source_ua"
+end
+
+echo "ratio_fast = $ratio_fast"
+echo "ratio_slow = $ratio_slow"
+echo "ratio_sink_fast = $ratio_sink_fast"
+echo "ratio_source_fast = $ratio_source_fast"
+echo "ratio_sink_slow = $ratio_sink_slow"
+echo "ratio_source_slow = $ratio_source_slow"
+echo "iq_mop_fast_ua = $iq_mop_fast"
+echo "iq_mon_fast_ua = $iq_mon_fast"
+echo "iq_mop_slow_ua = $iq_mop_slow"
+echo "iq_mon_slow_ua = $iq_mon_slow"
+echo "ioff_mop_fast_ua = $ioff_mop_fast"
+echo "ioff_mon_fast_ua = $ioff_mon_fast"
+echo "ioff_mop_slow_ua = $ioff_mop_slow"
+echo "ioff_mon_slow_ua = $ioff_mon_slow"
+echo "out_sink_fast_mv = $shift_sink_fast"
+echo "out_source_fast_mv = $shift_source_fast"
+echo "out_sink_slow_mv = $shift_sink_slow"
+echo "out_source_slow_mv = $shift_source_slow"
+quit 0
+.endc
+.end

@@ -1,0 +1,87 @@
+hebrailamp fast-mode settling of a 1 V step
+.include ../ip/hebrailamp.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vddo vddo 0 {vdd}
+Vsso vsso 0 0
+Vmid mid 0 {vdd/2}
+
+* PINS
+Vhigh high_drive 0 {vdd}
+Vlow low_drive 0 0
+Rfast high_drive fast 1k
+Rtrim4 high_drive trim4 1k
+Rtrim3 low_drive trim3 1k
+Rtrim2 low_drive trim2 1k
+Rtrim1 low_drive trim1 1k
+Rtrim0 low_drive trim0 1k
+
+* INPUT STEP
+* Rising edge at 0.5 us, falling edge at 2.5 us, 1 ns each, 2 us plateaus.
+Vin in_drive 0 PWL(0 0.9 0.5u 0.9 0.501u 1.9 2.5u 1.9 2.501u 0.9)
+Rin in_drive inp 50
+
+* AMPLIFIER
+xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
+
+* LOAD
+Rload out mid 2k
+Cload out 0 20p
+
+.control
+set num_threads=1
+save out
+tran 0.1n 4.5u
+
+* SETTLING TIMES
+* The final value is the output 1 ns before the plateau ends. The exit from the 1 mV band
+* is taken at the first sample inside it after the last sample outside, which reads late
+* by at most one step of 0.1 ns.
+foreach edge rise fall
+  strcmp fall "$edge" "fall"
+  if $fall = 0
+    set edge_time = 2.5e-6
+    set plateau_end = 4.5e-6
+    set target = 0.9
+  else
+    set edge_time = 0.5e-6
+    set plateau_end = 2.5e-6
+    set target = 1.9
+  end
+  let final_time = $plateau_end - 1e-9
+  let final = 1e30
+  meas tran final find v(out) at=$&final_time
+  if final > 1e29
+    echo "ERROR: settle $edge: no final value"
+    quit 1
+  end
+
+  * A dead or clipped output also has a final value, so it must lie near the input.
+  if abs(final - $target) > 0.05
+    echo "ERROR: settle $edge: final value $&final V is not near $target V"
+    quit 1
+  end
+
+  let window = (time ge $edge_time) * (time le final_time)
+  let outside = abs(v(out) - final) gt 1e-3
+  let last_outside = vecmax(time*outside*window)
+  if last_outside < $edge_time
+    echo "ERROR: settle $edge: the output never left the band"
+    quit 1
+  end
+  let first_inside = vecmin(time + (time le last_outside))
+  if first_inside ge final_time
+    echo "ERROR: settle $edge: the output does not stay in the band"
+    quit 1
+  end
+  let settle_ns = (first_inside - $edge_time)*1e9
+  set t_$edge = "$&settle_ns"
+end
+
+echo "t_ns = $t_rise"
+echo "t_fall_ns = $t_fall"
+quit 0
+.endc
+.end
