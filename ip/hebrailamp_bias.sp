@@ -1,4 +1,4 @@
-.subckt hebrailamp_bias vdd vss fast bp bn
+.subckt hebrailamp_bias vdd vss fast bp bn bt
 
 * BETA MULTIPLIER
 * About 5 uA at typ. The core runs in moderate inversion, so 1/R sets gm of the signal path.
@@ -28,6 +28,16 @@ XMW1 bn fastb leg1 vdd sg13_hv_pmos w=2u l=0.5u            ; leg switches, small
 XMW2 bn fastb leg2 vdd sg13_hv_pmos w=2u l=0.5u
 XMW3 bn fastb leg3 vdd sg13_hv_pmos w=2u l=0.5u
 
+* TRIM LINE
+* Scaled by three with the mode, not four, because gm1 of the input pairs falls by about three
+* in slow mode; one code then holds the offset in both modes.
+XMT0 bt pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1          ; 2.5 uA always
+XMT1 trimleg1 pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1
+XMT2 trimleg2 pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1
+XMX1 bt fastb trimleg1 vdd sg13_hv_pmos w=2u l=0.5u
+XMX2 bt fastb trimleg2 vdd sg13_hv_pmos w=2u l=0.5u
+XMDT bt bt vss vss sg13_hv_nmos w=7.5u l=2u ng=1           ; line density at 7.5 uA
+
 * LINE DIODES
 * Every current source of the amplifier mirrors these at W/L = 5 per 10 uA.
 XMDN bn bn vss vss sg13_hv_nmos w=10u l=2u ng=1
@@ -43,4 +53,6 @@ C5 fastb vss 2f
 C6 leg1 vss 2f
 C7 leg2 vss 2f
 C8 leg3 vss 2f
+C9 trimleg1 vss 2f
+C10 trimleg2 vss 2f
 .ends

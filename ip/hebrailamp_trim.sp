@@ -1,4 +1,4 @@
-.subckt hebrailamp_trim vdd vss bn nfold_l nfold_r trim4 trim3 trim2 trim1 trim0
+.subckt hebrailamp_trim vdd vss bt nfold_l nfold_r trim4 trim3 trim2 trim1 trim0
 
 * CODE BUFFERS
 XMA4P trimb4 trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -23,12 +23,13 @@ XMB0P bit0 trimb0 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMB0N bit0 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * CURRENT CELLS
-* One unit is 0.25 uA in fast mode, 1/40 of the line, about 0.77 mV at the input.
-XMU4 cell4 bn vss vss sg13_hv_nmos w=16u l=8u ng=1
-XMU3 cell3 bn vss vss sg13_hv_nmos w=8u l=8u ng=1
-XMU2 cell2 bn vss vss sg13_hv_nmos w=4u l=8u ng=1
-XMU1 cell1 bn vss vss sg13_hv_nmos w=2u l=8u ng=1
-XMU0 cell0 bn vss vss sg13_hv_nmos w=1u l=8u ng=1
+* One unit is 0.25 uA in fast mode, 1/30 of the trim line, about 0.4 mV at the input. Every cell
+* is made of 1 um fingers, because a single narrow device falls short of its share.
+XMU4 cell4 bt vss vss sg13_hv_nmos w=16u l=8u ng=16
+XMU3 cell3 bt vss vss sg13_hv_nmos w=8u l=8u ng=8
+XMU2 cell2 bt vss vss sg13_hv_nmos w=4u l=8u ng=4
+XMU1 cell1 bt vss vss sg13_hv_nmos w=2u l=8u ng=2
+XMU0 cell0 bt vss vss sg13_hv_nmos w=1u l=8u ng=1
 
 * STEERING
 * A high bit steers its cell to nfold_r, so the code gives (2 code - 31) units across the pair.

@@ -1,0 +1,89 @@
+import math
+import re
+
+TOP_CODE = 31
+STEP_LINE = re.compile(r"step (\S+) (\S+) (\S+)")
+
+# Lines that void a session. A singular first Newton pass or a failed dynamic gmin
+# stepping still ends in a converged op when a later stepping completes, so only the end
+# of ngspice's fallback chain counts: source stepping failed, after which the transient
+# op may settle on any state.
+FAILURES = re.compile(
+    r"error|no such command|source stepping failed|transient op"
+    r"|no convergence|iteration limit|timestep too small|aborted|fatal",
+    re.IGNORECASE,
+)
+
+
+class TrimError(Exception):
+    pass
+
+
+def failures(text):
+    return [line for line in text.splitlines() if FAILURES.search(line)]
+
+
+def parse_steps(text):
+    """Offsets in mV by label, from lines 'step LABEL PLOT VALUE'; each step needs its own op plot."""
+    offsets = {}
+    plots = set()
+    for line in text.splitlines():
+        if not line.startswith("step "):
+            continue
+        match = STEP_LINE.fullmatch(line.strip())
+        if not match:
+            raise TrimError(f"garbled step line: {line!r}")
+        label, plot, value = match.groups()
+        if label in offsets:
+            raise TrimError(f"step {label} printed twice")
+        if plot in plots:
+            raise TrimError(f"step {label} made no new operating point (plot {plot} again)")
+        try:
+            number = float(value)
+        except ValueError:
+            raise TrimError(f"step {label}: {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise TrimError(f"step {label}: {value!r} is not finite")
+        plots.add(plot)
+        offsets[label] = number
+    return offsets
+
+
+def require(offsets, labels):
+    missing = [label for label in labels if label not in offsets]
+    if missing:
+        raise TrimError("missing steps: " + ", ".join(missing))
+    return [offsets[label] for label in labels]
+
+
+def null_code(offset_low, offset_high):
+    """Code, not rounded, where the line through the offsets at codes 0 and 31 crosses zero."""
+    slope = (offset_high - offset_low) / TOP_CODE
+    if slope == 0:
+        raise TrimError("codes 0 and 31 give the same offset: the trim has no effect")
+    return -offset_low / slope
+
+
+def choose_code(fast_low, fast_high, slow_low, slow_high):
+    """One code for both modes: midway between the two null codes, rounded half up, clamped."""
+    target = (null_code(fast_low, fast_high) + null_code(slow_low, slow_high)) / 2
+    return min(max(math.floor(target + 0.5), 0), TOP_CODE)
+
+
+def untrimmed(offset_low, offset_high):
+    # Codes 0 and 31 give -31 and +31 units, so their midpoint is the offset at zero trim current.
+    return (offset_low + offset_high) / 2
+
+
+def worst(offsets):
+    magnitudes = [abs(offset) for offset in offsets]
+    if not magnitudes:
+        raise TrimError("no offsets to judge")
+    return max(magnitudes)
+
+
+def bits(code):
+    """Pin levels trim4 (MSB) to trim0 as 0 or 1."""
+    if not isinstance(code, int) or not 0 <= code <= TOP_CODE:
+        raise TrimError(f"code {code!r} is outside 0..{TOP_CODE}")
+    return [(code >> bit) & 1 for bit in range(4, -1, -1)]

@@ -1,0 +1,89 @@
+from pathlib import Path
+
+import pytest
+
+from hebrailamp import trim
+
+CASES = Path(__file__).parent / "cases"
+SEARCH = [
+    "search_fast_code0_3.3V_27C",
+    "search_fast_code31_3.3V_27C",
+    "search_slow_code0_3.3V_27C",
+    "search_slow_code31_3.3V_27C",
+]
+
+
+# CODE CHOICE
+def test_known_code():
+    # Nulls at 10 (fast) and 6 (slow): midway is 8.
+    assert trim.null_code(-10, 21) == pytest.approx(10)
+    assert trim.null_code(-6, 25) == pytest.approx(6)
+    assert trim.choose_code(-10, 21, -6, 25) == 8
+
+
+def test_code_catches_sign_and_scale():
+    # Falling offsets, nulls at 3.1 and 6.2: a swapped sign clamps to 0 and a doubled slope gives 2.
+    assert trim.choose_code(3.1, -27.9, 6.2, -24.8) == 5
+    assert trim.choose_code(-14.4752, 14.0219, -12.7511, 10.1051) == 17
+
+
+def test_code_clamps():
+    assert trim.choose_code(40, 71, 35, 66) == 0
+    assert trim.choose_code(-40, -9, -35, -4) == trim.TOP_CODE
+
+
+def test_untrimmed_is_midpoint():
+    assert trim.untrimmed(-14.4752, 14.0219) == pytest.approx(-0.22665)
+
+
+# WORST
+def test_worst_in_both_orders():
+    assert trim.worst([0.2, -0.9]) == 0.9
+    assert trim.worst([-0.9, 0.2]) == 0.9
+    assert trim.worst([0.9, -0.3, 0.4]) == 0.9
+    assert trim.worst([-0.3, 0.4, 0.9]) == 0.9
+
+
+def test_bits():
+    assert trim.bits(17) == [1, 0, 0, 0, 1]
+    with pytest.raises(trim.TrimError):
+        trim.bits(32)
+
+
+# NGSPICE OUTPUT
+def test_captured_search():
+    text = (CASES / "trim_search_typ_sample_1.txt").read_text()
+    assert trim.failures(text) == []
+    assert trim.require(trim.parse_steps(text), SEARCH) == [-14.4752, 14.0219, -12.7511, 10.1051]
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "step fast op1 -0.4.2\n",
+        "step fast op1\n",
+        "step fast op1 nan\n",
+        "step fast op1 0.1\nstep slow op1 0.2\n",
+        "step fast op1 0.1\nstep fast op2 0.2\n",
+    ],
+)
+def test_garbled_steps_raise(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_steps(text)
+
+
+def test_missing_step_raises():
+    text = (CASES / "trim_search_typ_sample_1.txt").read_text()
+    offsets = trim.parse_steps(text.replace("step search_slow_code31", "stop search_slow_code31"))
+    with pytest.raises(trim.TrimError):
+        trim.require(offsets, SEARCH)
+
+
+def test_flat_trim_raises():
+    with pytest.raises(trim.TrimError):
+        trim.choose_code(0.5, 0.5, -1, 1)
+
+
+def test_failed_op_is_found():
+    text = "Warning: source stepping failed\nNote: Transient op started\nfoo: no such command available in ngspice\n"
+    assert len(trim.failures(text)) == 3

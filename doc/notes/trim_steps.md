@@ -1,0 +1,22 @@
+# Uneven trim steps and the one code for both modes
+
+The first trim bench at typ on 16 mismatch samples missed the specification's 1 mV after trim on
+5 of 16 samples (worst 1.385 mV). A sweep of all 32 codes without mismatch showed a fast-mode step
+of 0.80 mV at the LSB but 1.04, 1.23 and 1.47 mV at the carries of bits 2, 3 and 4. The largest
+jump, from code 15 to 16, lies where most samples land.
+
+Attempt 1. Cause: each cell was one device of 1 um to 16 um width at L = 8 um, and the narrow
+cells fall short of their share. Fix: every cell is made of 1 um fingers. The steps became a
+flat 0.80 mV in fast mode and 0.62 mV in slow mode, and the misses fell to 2 of 16 (worst
+1.047 mV).
+
+Attempt 2. Cause: the trim current followed the mode by four, while gm1 of the input pairs
+follows it by about three (0.80 mV against 0.62 mV a step), so the best codes of the two modes
+lay 0.8 to 1.8 codes apart and the midway code left more than 1 mV in one of them. Fix: the
+trim cells mirror their own line, which the fast pin scales by three. The trim bench at typ on
+16 samples then gives 0.96 mV worst at 27 C and 2.30 mV worst over temperature, so both rows are
+met with little margin.
+
+The op of one sample at 2.7 V, -40 C and slow mode failed every DC method and fell back to the
+transient op. The trim deck now sets itl1 = 500 and a 1 TOhm shunt on every net, and treats the
+fallback as a failed run.
