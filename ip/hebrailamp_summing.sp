@@ -25,9 +25,9 @@ XNCB bnc bnc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1
 XNCS bnc bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1           ; 10 uA
 
 * MILLER CAPACITORS
-XRZ1 gp zp vss rppd w=2u l=13u                             ; 1.7 kOhm, zero near 2 GBW
+XRZ1 gp zp vss rppd w=2u l=17u                             ; 2.2 kOhm, zero near 2 GBW
 XCM1 zp out cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
-XRZ2 gn zn vss rppd w=2u l=13u
+XRZ2 gn zn vss rppd w=2u l=17u
 XCM2 zn out cap_cmim w=31.6u l=31.6u
 
 * WIRE LOADS
