@@ -24,6 +24,11 @@ rtrim0 trim0 0 1k noisy=0
 
 xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
 
+* BIAS CORE GUESS
+* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
+* a guess near the running core. The start-up branch still decides the state.
+.nodeset v(xdut.xbias.ncore)=0.9 v(xdut.xbias.pcore)={vdd-1.1}
+
 * LOAD
 rload out mid 2k
 cload out 0 20p

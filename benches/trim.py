@@ -26,17 +26,19 @@ DECK = """\
 * mode at 2.7 V and -40 C; with 500 it converges, to the solution the transient op fallback found.
 .option itl1=500
 
-* A 1 TOhm shunt on every net (about 3 pA at 3.6 V) keeps the op matrix regular while the
-* Miller-zero resistors' internal nodes settle; without it one sample fails every DC method at
-* 2.7 V and -40 C in slow mode.
-.option rshunt=1e12
+
+* STEP PARAMETERS
+* Every step is a fresh ngspice run. Steps that followed one another in one session by alterparam
+* and reset failed every DC method at 2.7 V and -40 C, where the same step on its own converges.
+.param supply={supply} fast_level={fast_level}
+.param trim4_level={trim4} trim3_level={trim3} trim2_level={trim2} trim1_level={trim1} trim0_level={trim0}
 
 * SUPPLIES
-vdd vdd 0 {{vdd}}
-vddo vddo 0 {{vdd}}
+vdd vdd 0 {{supply}}
+vddo vddo 0 {{supply}}
 vss vss 0 0
 vsso vsso 0 0
-vmid mid 0 {{vdd/2}}
+vmid mid 0 {{supply/2}}
 
 * INPUT AND LOAD
 rsource mid inp 1k
@@ -44,21 +46,26 @@ rload out mid 2k
 cload out 0 20p
 
 * CONTROL PINS
-vfast fast_drive 0 {{vdd}}
+vfast fast_drive 0 {{fast_level}}
 rfast fast_drive fast 1k
-vtrim4 trim4_drive 0 0
+vtrim4 trim4_drive 0 {{trim4_level}}
 rtrim4 trim4_drive trim4 1k
-vtrim3 trim3_drive 0 0
+vtrim3 trim3_drive 0 {{trim3_level}}
 rtrim3 trim3_drive trim3 1k
-vtrim2 trim2_drive 0 0
+vtrim2 trim2_drive 0 {{trim2_level}}
 rtrim2 trim2_drive trim2 1k
-vtrim1 trim1_drive 0 0
+vtrim1 trim1_drive 0 {{trim1_level}}
 rtrim1 trim1_drive trim1 1k
-vtrim0 trim0_drive 0 0
+vtrim0 trim0_drive 0 {{trim0_level}}
 rtrim0 trim0_drive trim0 1k
 
 * UNITY GAIN
 xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
+
+* BIAS CORE GUESS
+* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
+* a guess near the running core. The start-up branch still decides the state.
+.nodeset v(xdut.xbias.ncore)=0.85 v(xdut.xbias.pcore)={{supply-1.1}} v(xdut.bn)=0.85 v(xdut.bp)={{supply-1.05}}
 .end
 """
 
@@ -74,72 +81,81 @@ def label(phase, supply, temperature, mode, code):
     return f"{phase}_{mode}_code{code}_{supply:g}V_{temperature}C"
 
 
-def commands(phase, supply, temperature, mode, code):
+def levels(supply, mode, code):
     fast_level = supply if mode == "fast" else 0
-    lines = [
-        f"option temp={temperature}",
-        f"alter vdd dc={supply:g}",
-        f"alter vddo dc={supply:g}",
-        f"alter vmid dc={supply / 2:g}",
-        f"alter vfast dc={fast_level:g}",
-    ]
-    for pin, bit in zip(range(4, -1, -1), trim.bits(code)):
-        lines.append(f"alter vtrim{pin} dc={bit * supply:g}")
-    lines += [
-        "op",
-        "let offset_mv = (v(out) - v(inp)) * 1000",
-        f'echo "step {label(phase, supply, temperature, mode, code)} $curplot $&offset_mv"',
-    ]
-    return lines
+    pins = {f"trim{pin}": f"{bit * supply:g}" for pin, bit in zip(range(4, -1, -1), trim.bits(code))}
+    return {"supply": f"{supply:g}", "fast_level": f"{fast_level:g}", **pins}
 
 
-class Session:
-    """One ngspice process for the whole sample, so the mismatch draw stays the same."""
-
-    def __init__(self, deck, log):
-        self.log = open(log, "w")
-        self.transcript = ""
-        self.batches = 0
-        self.process = subprocess.Popen(
-            ["stdbuf", "-oL", "ngspice", "-p", deck.name],
-            cwd=deck.parent,
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-        )
-
-    def run(self, lines):
-        self.batches += 1
-        marker = f"end of batch {self.batches}"
-        self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            self.transcript += line
-        else:
-            raise trim.TrimError(f"ngspice ended before {marker}")
-        found = trim.failures(self.transcript)
-        if found:
-            raise trim.TrimError(f"ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
-        return trim.parse_steps(self.transcript)
-
-    def close(self):
-        try:
-            self.process.communicate("quit\n", timeout=60)
-        except (BrokenPipeError, subprocess.TimeoutExpired):
-            self.process.kill()
-            self.process.wait()
-        finally:
-            self.log.close()
-        return self.process.returncode
+# An op that ngspice reached only by its transient fallback is used when it shows the running
+# amplifier: the bias line up and the output following the input within the trim range.
+STATE_CHECK = [
+    "if v(xdut.bn) < 0.5",
+    '  echo "error: the bias line is down"',
+    "end",
+    "if abs(offset_mv) > 30",
+    '  echo "error: the output does not follow the input"',
+    "end",
+]
 
 
-def measure(session, phase, points):
-    offsets = session.run([line for point in points for line in commands(phase, *point)])
-    return trim.require(offsets, [label(phase, *point) for point in points])
+def control(name, temperature, anchor_supply):
+    """The step's op, then the anchor point (code 0, fast mode, 27 C), which shows the mismatch draw."""
+    parameters = {"trim4": "trim4_level", "trim3": "trim3_level", "trim2": "trim2_level",
+                  "trim1": "trim1_level", "trim0": "trim0_level"}
+    anchor = [f"alterparam {parameters.get(key, key)}={value}" for key, value in levels(anchor_supply, "fast", 0).items()]
+    return "\n".join(
+        [".control", f"option temp={temperature}", "op", "let offset_mv = (v(out) - v(inp)) * 1000"]
+        + STATE_CHECK
+        + [f'echo "step {name} $curplot $&offset_mv"']
+        + anchor
+        + ["reset", "option temp=27", "op", "let anchor_mv = (v(out) - v(inp)) * 1000",
+           f'echo "step anchor_{name} $curplot $&anchor_mv"', "quit 0", ".endc"]
+    )
+
+
+def simulate(directory, header, netlist, anchor_supply, phase, point):
+    supply, temperature, mode, code = point
+    name = label(phase, *point)
+    deck = directory / f"{name}.sp"
+    body = DECK.format(header=header, netlist=netlist, **levels(supply, mode, code))
+    deck.write_text(body.replace(".end\n", control(name, temperature, anchor_supply) + "\n.end\n"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True, timeout=600)
+    text = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise trim.TrimError(f"ngspice exited with {result.returncode} in step {name}")
+    found = trim.failures(text)
+    if trim.fallback_only(found):
+        print(f"note: step {name}: the op came from the transient fallback; its state was checked", file=sys.stderr)
+    elif found:
+        raise trim.TrimError(f"step {name}: ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
+    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if temperatures != [float(temperature), 27.0]:
+        raise trim.TrimError(f"step {name}: the ops ran at {temperatures} C, not at {temperature} C and 27 C")
+    offsets = trim.parse_steps(text)
+    return trim.require(offsets, [name, f"anchor_{name}"])
+
+
+class Sample:
+    """Every step of one mismatch sample, each checked against the same anchor."""
+
+    def __init__(self, directory, header, netlist, anchor_supply):
+        self.arguments = (directory, header, netlist, anchor_supply)
+        self.anchor = None
+
+    def measure(self, phase, points):
+        offsets = []
+        for point in points:
+            offset, anchor = simulate(*self.arguments, phase, point)
+            if self.anchor is None:
+                self.anchor = anchor
+            elif abs(anchor - self.anchor) > REPEAT_TOLERANCE_MV:
+                raise trim.TrimError(
+                    f"step {label(phase, *point)}: anchor {anchor} mV against {self.anchor} mV; the mismatch changed"
+                )
+            offsets.append(offset)
+        return offsets
 
 
 def main():
@@ -151,36 +167,21 @@ def main():
     if not re.search(r"^\.subckt\s+hebrailamp\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
         raise trim.TrimError(f"{netlist} holds no subcircuit hebrailamp: the bench's cell must be hebrailamp")
 
-    deck = directory / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist))
-    session = Session(deck, directory / "trim.log")
-    try:
+    sample = Sample(directory, header, netlist, corner_supply)
 
-        # SEARCH
-        search = [(corner_supply, 27, mode, code) for mode in MODES for code in (0, trim.TOP_CODE)]
-        fast_low, fast_high, slow_low, slow_high = measure(session, "search", search)
-        code = trim.choose_code(fast_low, fast_high, slow_low, slow_high)
+    # SEARCH
+    search = [(corner_supply, 27, mode, code) for mode in MODES for code in (0, trim.TOP_CODE)]
+    fast_low, fast_high, slow_low, slow_high = sample.measure("search", search)
+    code = trim.choose_code(fast_low, fast_high, slow_low, slow_high)
 
-        # CHECK THE CODE
-        checks = [
-            (supply, temperature, mode, code)
-            for temperature in TEMPERATURES
-            for supply in SUPPLIES
-            for mode in MODES
-        ]
-        checked = dict(zip(checks, measure(session, "check", checks)))
-
-        # SAME MISMATCH
-        again = measure(session, "again", [(corner_supply, 27, mode, 0) for mode in MODES])
-        for mode, first, second in zip(MODES, (fast_low, slow_low), again):
-            if abs(second - first) > REPEAT_TOLERANCE_MV:
-                raise trim.TrimError(
-                    f"{mode} mode, code 0: {first} mV first, {second} mV at the end; the mismatch changed"
-                )
-    finally:
-        returncode = session.close()
-    if returncode != 0:
-        raise trim.TrimError(f"ngspice exited with {returncode}")
+    # CHECK THE CODE
+    checks = [
+        (supply, temperature, mode, code)
+        for temperature in TEMPERATURES
+        for supply in SUPPLIES
+        for mode in MODES
+    ]
+    checked = dict(zip(checks, sample.measure("check", checks)))
 
     def worst_of(mode, temperatures):
         return trim.worst(value for point, value in checked.items() if point[2] == mode and point[1] in temperatures)
@@ -203,8 +204,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    with open(directory / "trim.log", "a") as log:
-        log.write(f"trim bench: {time.monotonic() - start:.1f} s\n")
+    print(f"note: trim bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,18 @@ class TrimError(Exception):
     pass
 
 
+FALLBACK = re.compile(r"source stepping failed|transient op started|transient op finished successfully", re.IGNORECASE)
+
+
+def fallback_only(found):
+    """True when every failure line is ngspice's transient-op fallback and that fallback finished."""
+    return (
+        bool(found)
+        and all(FALLBACK.search(line) for line in found)
+        and any("finished successfully" in line.lower() for line in found)
+    )
+
+
 def failures(text):
     return [line for line in text.splitlines() if FAILURES.search(line)]
 

@@ -87,3 +87,12 @@ def test_flat_trim_raises():
 def test_failed_op_is_found():
     text = "Warning: source stepping failed\nNote: Transient op started\nfoo: no such command available in ngspice\n"
     assert len(trim.failures(text)) == 3
+
+
+def test_fallback_accepted_only_when_it_finished():
+    fallback = ["Warning: source stepping failed", "Note: Transient op started",
+                "Note: Transient op finished successfully"]
+    assert trim.fallback_only(fallback)
+    assert not trim.fallback_only(fallback[:2])
+    assert not trim.fallback_only(fallback + ["Error: parameter 'trim4' not found"])
+    assert not trim.fallback_only([])

@@ -17,6 +17,10 @@ trim cells mirror their own line, which the fast pin scales by three. The trim b
 16 samples then gives 0.96 mV worst at 27 C and 2.30 mV worst over temperature, so both rows are
 met with little margin.
 
-The op of one sample at 2.7 V, -40 C and slow mode failed every DC method and fell back to the
-transient op. The trim deck now sets itl1 = 500 and a 1 TOhm shunt on every net, and treats the
-fallback as a failed run.
+The op at 2.7 V, -40 C and slow mode fails every DC method on one or two of the 16 samples, and
+ngspice falls back to its transient op. Steps run one after another in one ngspice session by
+alter or by alterparam and reset failed in the same way, as did a shunt of 1 TOhm on every net.
+The trim bench now runs every step as a fresh ngspice run with a guess for the bias core and
+lines, checks each run's mismatch draw against an anchor point (code 0, fast mode, 27 C), and
+uses a fallback op only when that op shows the bias line up and the output within 30 mV of the
+input. In the last run at typ on 16 samples, sample 12 used such an op at that one point.
