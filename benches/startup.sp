@@ -34,12 +34,19 @@ xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
 Rload out mid 2k
 Cload out 0 20p
 
+* SHUNT
+* With every current source off many nodes float, so the held operating point fails and ngspice
+* drops the holds without an error. A 1 TOhm shunt on each node keeps it solvable.
+.option rshunt=1e12
+
+* TIMESTEP
+* With the core dead, the 1 ms ramp at the fast corner stalls near 3.48 V with the default
+* truncation-error factor; a tighter one (trtol = 1) lets it through.
+.option trtol=1
+
 * HELD BIAS LINES
 * Without uic the operating point is solved with these nodes held, and they are let go at 0.
-* With every current source off that operating point has floating nodes and fails, and
-* ngspice then drops the holds without an error; the 1 TOhm shunt on each node keeps it solvable.
 .if (held == 1)
-.option rshunt=1e12
 .ic v(xdut.bp)={vdd} v(xdut.bn)=0 v(xdut.xbias.pcore)={vdd} v(xdut.xbias.ncore)=0
 .endif
 
