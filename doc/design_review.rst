@@ -1,0 +1,130 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had only the specification and
+the plan. Ten findings came back, and every one was taken into the design. The table keeps each
+failing case, its severity, the fix, and the bench and corner that show it closed. Figures in
+the last column come from the whole sign-off run that the README names. A second
+reading of the plan gave four more cases, listed after the table.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Fast corner, fast mode, mid-supply. The output pole without the output pair's gate
+       capacitance is put at 2 GBW, while with it the pole sits at 1.2 to 1.4 GBW and the phase
+       margin falls to 39 to 51 degrees.
+     - High
+     - Each Miller capacitor (1.5 pF cap_cmim) is in series with a 2.2 kOhm rppd resistor for a
+       left-half-plane zero, and the output pair runs at about 455 uA at typ.
+     - ac_fast and ac_slow pm_deg at fast, skew_hot and typ in CI (worst 60.5 degrees, at fast).
+       ac_fast prints cgg of MOP and MON from its operating point (0.56 pF and 0.17 pF at typ,
+       0.69 pF and 0.25 pF with the overlap capacitances).
+   * - 2
+     - ss, 2.7 V, 125 C with bcs passives. Small Miller capacitors and a high bias current
+       against slow output devices give about 53.5 degrees.
+     - Medium
+     - The crossing is the corner skew_hot, so every row holds there.
+     - ac_fast and ac_slow at skew_hot in CI.
+   * - 3
+     - Fast corner, common mode VDD - 0.4 V. The NMOS pair has a lower slope factor, so its gm
+       is 10 to 20% higher and the phase margin drops by about 4 degrees.
+     - Medium
+     - The ac benches report the worst of 0.3 V, the handover, VDD/2 and VDD - 0.3 V. The
+       handover mirror was first drawn 0.85:1, but at the slow corner the NMOS pair then had
+       about 10% less gm than the PMOS pair and the bandwidth fell to 18.3 MHz, so it is now
+       1:1 with a wider NMOS pair.
+     - ac_fast at fast with the four common modes, and cm.ugb_spread_pct at every corner. The
+       stretch row ugb_cm_flat is missed (35% to 67%) and listed as pending.
+   * - 4
+     - slow_cold, common mode 1.5 V to 2.5 V. A switch gate at a fixed VDD - 1.1 V takes the
+       tail only after the PMOS tail source has left saturation.
+     - Medium
+     - The switch gate is VDD less the V_SG of a diode-connected copy of the switch at tail
+       density (XMSR), less the 0.5 V drop across XRSW in fast mode.
+     - cm at slow_cold in fast mode prints the tail source's V_SD and current (at least 0.40 V,
+       68.4 uA against 69.0 uA at low common mode). settle at slow_cold (81.6 ns).
+   * - 5
+     - slow_cold, fast mode. The PTAT-over-R bias gives the least tail current there, and a
+       weak-inversion pair would slew at 13 V/us, leaving 13 ns of margin.
+     - Medium
+     - Both pairs run in moderate inversion (gm/Id near 14) on a 90 uA tail.
+     - settle at slow_cold and slow in CI (81.6 ns and 72.7 ns).
+   * - 6
+     - typ, 16 mismatch samples, code chosen in fast mode and used in slow mode. The current
+       sources' share of the offset grows in slow mode to about 1.7 mV.
+     - High
+     - Top sources and mirrors run at gm/Id near 6 on large areas. The trim search chooses one
+       code from both modes and the bench reports the worse mode.
+     - trim at typ with 16 samples, both modes (0.96 mV worst at 27 C, 2.29 mV over
+       temperature).
+   * - 7
+     - A unit of 0.19 uA gives a trim range of +-9.2 mV.
+     - Low
+     - One unit is 0.25 uA in fast mode (1/40 of the bias line), about 0.4 mV at the input, so a
+       code step is about 0.8 mV.
+     - trim at typ prints the offsets at codes 0 and 31.
+   * - 8
+     - slow_cold, 10 us ramp. Coupling of the ramp seeds the beta-multiplier, so the
+       zero-current state is never tested.
+     - Medium
+     - The startup bench also starts at full VDD with the bias lines held at the rails by
+       ``.ic`` and runs a 1 ms ramp, in both modes. The planted fault startup_cut disconnects the
+       start-up injector.
+     - startup at every corner, slow_cold among them (1.42 us worst), and the fault startup_cut
+       in CI, which gives 40 us (never in its band) at every corner.
+   * - 9
+     - ff, 2.7 V, 125 C. Fixed cascode biases approach triode as the thresholds fall.
+     - Medium
+     - The cascode gates come from diodes at a reduced density that follow process and
+       temperature with the stack.
+     - func, swing and force at the crossing, once outside CI, when the corners are closed.
+       This run has not been made yet and is listed as pending.
+   * - 10
+     - slow_cold, output at VDD - 0.15 V. The plan asked gp to reach 0.4 V, which the class-AB
+       pair cannot allow.
+     - Low
+     - The headroom rule compares V_SG of MOP at 0.15 V and the load current with
+       VDD - V_GS(MON) - V_DS(MABN), and its mirror image for gn.
+     - swing at every corner, both modes, printing gp, gn and the off-device current.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Case
+     - Outcome
+   * - 1
+     - A dead amplifier passes the start-up row, because its output rests at mid-supply, which is
+       also its own final value.
+     - Held. The startup input sits at 0.5 V, the output is timed to within 10 mV of 0.5 V and
+       must stay there, and a run that never arrives fails. The held-state start is checked for
+       a converged operating point.
+   * - 2
+     - At 2.7 V mid-supply lies in the pair handover, so a code chosen at 3.3 V can miss 1 mV.
+     - Held. The trim bench measures the chosen code at 2.7, 3.3 and 3.6 V at each temperature
+       and reports the worst.
+   * - 3
+     - No run holds the binding rows to the extracted core.
+     - Not built yet. The drawn core, its configuration of kind analog and the benches on its
+       extracted netlist are pending. Every whole-amplifier bench behind a binding row must then
+       instantiate the extracted core and fail when it is missing.
+   * - 4
+     - One code cannot hold 1 mV in both modes, because the trim current scales by four while
+       gm1 scales by about three.
+     - Held, and fixed. The trim cells mirror their own line, which the fast pin scales by three
+       like gm1 rather than by four, the search aims midway between the best codes of the two
+       modes, and the bench reports the worse mode.
