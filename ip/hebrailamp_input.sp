@@ -7,7 +7,7 @@ XMP2 pfold_l inn ptail ptail sg13_hv_pmos w=240u l=1u ng=24
 
 * CURRENT SWITCH
 XMSW nmir vsw ptail ptail sg13_hv_pmos w=45u l=1u ng=5      ; nine replicas wide
-XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2
+XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; line density at the full tail
 XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair has no gm to spare when hot
 
 * SWITCH REPLICA

@@ -5,11 +5,11 @@ XMT1 nfold_l bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10     ; 100 uA, gm/Id near 
 XMT2 nfold_r bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10
 
 * PMOS CASCODES
-XMC1 flp bpc nfold_l vdd sg13_hv_pmos w=60u l=0.5u ng=6
+XMC1 flp bpc nfold_l vdd sg13_hv_pmos w=60u l=0.5u ng=6     ; short, keeps the folding pole high
 XMC2 gp bpc nfold_r vdd sg13_hv_pmos w=60u l=0.5u ng=6
 
 * NMOS CASCODES
-XNC1 fln bnc pfold_l vss sg13_hv_nmos w=30u l=0.5u ng=3
+XNC1 fln bnc pfold_l vss sg13_hv_nmos w=30u l=0.5u ng=3     ; short, keeps the folding pole high
 XNC2 gn bnc pfold_r vss sg13_hv_nmos w=30u l=0.5u ng=3
 
 * BOTTOM MIRROR
@@ -17,11 +17,11 @@ XNB1 pfold_l fln vss vss sg13_hv_nmos w=50u l=2u ng=5      ; gm/Id near 6 at 145
 XNB2 pfold_r fln vss vss sg13_hv_nmos w=50u l=2u ng=5
 
 * CASCODE BIAS
-* Diodes at three times the cascode density put each cascode gate one saturation margin
+* Diodes at about twelve times the cascode density put each cascode gate one saturation margin
 * beyond its own V_GS, so the bias follows process and temperature with the stack.
-XPCB bpc bpc vdd vdd sg13_hv_pmos w=1u l=1u ng=1  
+XPCB bpc bpc vdd vdd sg13_hv_pmos w=1u l=1u ng=1             ; 0.43 V across the top sources
 XPCS bpc bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XNCB bnc bnc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1
+XNCB bnc bnc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1         ; 0.44 V across the mirror
 XNCS bnc bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1           ; 10 uA
 
 * MILLER CAPACITORS
