@@ -65,7 +65,7 @@ Findings
      - High
      - Top sources and mirrors run at gm/Id near 6 on large areas. The trim search chooses one
        code from both modes and the bench reports the worse mode.
-     - trim at typ with 16 samples, both modes (0.96 mV worst at 27 C, 2.29 mV over
+     - trim at typ with 16 samples, both modes (0.91 mV worst at 27 C, 2.29 mV over
        temperature).
    * - 7
      - A unit of 0.19 uA gives a trim range of +-9.2 mV.

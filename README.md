@@ -56,7 +56,8 @@ prints the drain junction capacitance of MOP (about 0.05 pF) to show it.
 ## Results
 
 All figures come from the schematic (no block is drawn yet) and from one whole
-`signoff run signoff/hebrailamp.toml` at commit 4981298, which ended in SIGNOFF OPEN. "Typ" is
+`signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a clean clone of commit 837a1e7, which
+ended in SIGNOFF OPEN. "Typ" is
 the typical corner, "worst" the worst of typ, slow, slow_cold, fast and skew_hot. The trim rows
 hold on 16 mismatch samples at typ.
 
@@ -71,7 +72,7 @@ hold on 16 mismatch samples at typ.
 | settle_fast (settle.t_ns) | at most 150 ns | 57.1 | 81.6 | slow_cold |
 | swing_high (swing.err_high_mv) | at most 10 mV | 0.33 | 0.54 | skew_hot |
 | swing_low (swing.err_low_mv) | at most 10 mV | 0.50 | 0.70 | slow |
-| offset_trimmed (trim.offset_27_mv) | at most 1 mV | 0.96 | 0.96 | typ sample 8 |
+| offset_trimmed (trim.offset_27_mv) | at most 1 mV | 0.91 | 0.91 | typ sample 8 |
 | offset_trimmed_temp (trim.offset_temp_mv) | at most 2.5 mV | 2.29 | 2.29 | typ sample 13 |
 | offset_untrimmed (trim.offset_raw_mv), reported | at most 12 mV | 2.40 | 2.40 | typ sample 13 |
 | offset_cm (cm.offset_span_mv), reported | at most 12 mV | 0.11 | 0.52 | skew_hot |
@@ -103,4 +104,4 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. CI runs `.ci/run`, which installs
 numpy, scipy, matplotlib and pytest into a fresh venv and runs `make test`. A whole `.ci/run` on
-a clean clone took 2 min 52 s on 8 cores, of which `make test` took 2 min 31 s.
+a clean clone of commit 837a1e7 took 2 min 44 s on 8 cores, of which `make test` took 2 min 29 s.

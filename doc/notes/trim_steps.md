@@ -14,7 +14,8 @@ Attempt 2. Cause: the trim current followed the mode by four, while gm1 of the i
 follows it by about three (0.80 mV against 0.62 mV a step), so the best codes of the two modes
 lay 0.8 to 1.8 codes apart and the midway code left more than 1 mV in one of them. Fix: the
 trim cells mirror their own line, which the fast pin scales by three. The trim bench at typ on
-16 samples then gives 0.96 mV worst at 27 C and 2.30 mV worst over temperature, so both rows are
+16 samples then gave 0.96 mV worst at 27 C and 2.30 mV worst over temperature (0.91 mV and
+2.29 mV after the cells were regrouped in the file, which changes the order of the mismatch draws), so both rows are
 met with little margin.
 
 The op at 2.7 V, -40 C and slow mode fails every DC method on one or two of the 16 samples, and
