@@ -1,7 +1,7 @@
 .subckt hebrailamp_classab vdd vss vddo vsso bp bn flp fln gp gn out
 
 * OUTPUT PAIR
-XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.5u ng=40     ; Iq 400 uA, 150 mV from the rail at 0.8 mA
+XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.5u ng=40     ; Iq near 450 uA, 150 mV from the rail at 0.8 mA
 XMON out gn vsso vss sg13_hv_nmos w=150u l=0.5u ng=15        ; near the gm of MOP at Iq
 
 * CLASS-AB PAIR

@@ -7,7 +7,7 @@ XMP2 pfold_l inn ptail ptail sg13_hv_pmos w=240u l=1u ng=24
 
 * CURRENT SWITCH
 XMSW nmir vsw ptail ptail sg13_hv_pmos w=45u l=1u ng=5      ; nine replicas wide
-XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; line density at the full tail
+XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; diode for the switched tail
 XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair has no gm to spare when hot
 
 * SWITCH REPLICA
@@ -18,7 +18,7 @@ XRSW rsw vsw vss rppd w=1u l=190u                          ; about 0.5 V at 10 u
 XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA sink
 
 * NMOS PAIR
-XMN1 nfold_r inp ntail vss sg13_hv_nmos w=120u l=1.3u ng=12 ; gm/Id near 14 at 45 uA, WL 156 um2
+XMN1 nfold_r inp ntail vss sg13_hv_nmos w=120u l=1.3u ng=12 ; moderate inversion at 45 uA, WL 156 um2
 XMN2 nfold_l inn ntail vss sg13_hv_nmos w=120u l=1.3u ng=12
 
 * WIRE LOADS
