@@ -25,3 +25,9 @@ The trim bench now runs every step as a fresh ngspice run with a guess for the b
 lines, checks each run's mismatch draw against an anchor point (code 0, fast mode, 27 C), and
 uses a fallback op only when that op shows the bias line up and the output within 30 mV of the
 input. In the last run at typ on 16 samples, sample 12 used such an op at that one point.
+
+Outside the rows' corners. The trim rows hold the typical process only, as the specification
+states. Run once on the other processes with `signoff sim signoff/hebrailamp.toml trim --corner C`
+(16 samples each, the bench sets its own supplies and temperatures), the worst offset at 27 C is
+1.01 mV on ss with wcs passives, 1.13 mV on ss with bcs passives and 0.95 mV on ff, and the worst
+over temperature is 3.50 mV on ff. No row judges these, and nothing has been changed for them yet.
