@@ -11,7 +11,7 @@ XMB4 pcore pcore vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 * START-UP
 * The detector sees the core gate, not the supply edge, so a core held at zero current restarts too.
 XMS1 sense ncore vss vss sg13_hv_nmos w=2u l=1u            ; pulls sense low once the core runs
-XMS2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=20u           ; weak pull-up, under 1 uA
+XMS2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=20u           ; weak pull-up, about 2 uA at 3.3 V
 XMS3 pcore sense vss vss sg13_hv_nmos w=1u l=1u            ; injects only while sense is high
 
 * MODE INVERTER

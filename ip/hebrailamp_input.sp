@@ -18,7 +18,7 @@ XRSW rsw vsw vss rppd w=1u l=190u                          ; about 0.5 V at 10 u
 XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA sink
 
 * NMOS PAIR
-XMN1 nfold_r inp ntail vss sg13_hv_nmos w=120u l=1.3u ng=12 ; moderate inversion at 45 uA, WL 156 um2
+XMN1 nfold_r inp ntail vss sg13_hv_nmos w=120u l=1.3u ng=12 ; gm/Id near 15 at 45 uA, WL 156 um2
 XMN2 nfold_l inn ntail vss sg13_hv_nmos w=120u l=1.3u ng=12
 
 * WIRE LOADS

@@ -1,7 +1,7 @@
 .subckt hebrailamp_summing vdd vss bp bn nfold_l nfold_r pfold_l pfold_r flp fln gp gn out
 
 * TOP SOURCES
-XMT1 nfold_l bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10     ; 100 uA, gm/Id near 6
+XMT1 nfold_l bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10     ; 100 uA, gm/Id near 5
 XMT2 nfold_r bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10
 
 * PMOS CASCODES
