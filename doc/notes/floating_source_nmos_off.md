@@ -9,9 +9,8 @@ Both gates are at dn2, so MFN is left with too little gate drive, and MFP takes 
 branch.
 
 Effect: the two branches no longer match in their floating elements. The systematic offset at
-mid-supply is 0.27 mV and the cm bench spans 0.11 mV at typ, so no row moves. The mismatch
-share of MFP and MFN in the offset is not what the plan assumed, which the trim rows already
-include.
+mid-supply is 0.27 mV and the cm bench spans 0.11 mV at typ, so no row moves. The trim runs on 16
+mismatch samples include whatever offset this split adds.
 
 Fix: not made yet. A separate pair of stacks for the floating source, referred to fln, would
 restore the split.
