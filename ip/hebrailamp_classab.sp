@@ -10,7 +10,7 @@ XMABN gp dn2 gn vss sg13_hv_nmos w=20u l=0.5u ng=2           ; carries the other
 
 * FLOATING SOURCE
 XMFP fln dp2 flp flp sg13_hv_pmos w=50u l=0.5u ng=5        ; copy of MABP
-XMFN flp dn2 fln vss sg13_hv_nmos w=20u l=0.5u ng=2        ; copy of MABN
+XMFN flp dn2f fln vss sg13_hv_nmos w=20u l=0.5u ng=2       ; copy of MABN, gate from its own stack
 
 * PMOS STACK
 * V_SG(MOP) + V_SG(MABP) = V_SG(MDP1) + V_SG(MDP2) sets Iq at 40 times the stack current.
@@ -23,9 +23,18 @@ XMDN1 dn1 dn1 vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1     ; MON / 40
 XMDN2 dn2 dn2 dn1 vss sg13_hv_nmos w=4u l=0.5u ng=1        ; MABN / 5
 XMDNS dn2 bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1          ; 10 uA
 
+* FLOATING SOURCE STACK
+* fln sits at the bottom mirror's V_GS, not at V_GS(MON), so MFN needs a stack of its own on a
+* replica of the mirror; otherwise MFP takes the whole left branch.
+XMDN1F dn1f dn1f vss vss sg13_hv_nmos w=3.5u l=2u ng=1     ; XNB1 density at 10 uA
+XMDN2F dn2f dn2f dn1f vss sg13_hv_nmos w=4u l=0.5u ng=1    ; MFN / 5
+XMDNSF dn2f bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1        ; 10 uA
+
 * WIRE LOADS
 C1 dp1 vss 2f
 C2 dp2 vss 5f
 C3 dn1 vss 2f
 C4 dn2 vss 5f
+C5 dn1f vss 2f
+C6 dn2f vss 5f
 .ends
