@@ -1,27 +1,34 @@
 .subckt hebrailamp_summing vdd vss bp bn nfold_l nfold_r pfold_l pfold_r flp fln gp gn out
 
 * TOP SOURCES
-XMT1 nfold_l bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10     ; 100 uA, gm/Id near 5
-XMT2 nfold_r bp vdd vdd sg13_hv_pmos w=100u l=2u ng=10
+* A line of their own at half the density of bp, so that a top source and its cascode fit under
+* V_SG(MOP), which falls to 0.69 V on the fast process at 125 C.
+XMT1 nfold_l bpt vdd vdd sg13_hv_pmos w=200u l=2u ng=20    ; 100 uA, gm/Id near 7
+XMT2 nfold_r bpt vdd vdd sg13_hv_pmos w=200u l=2u ng=20
+XMTD bpt bpt vdd vdd sg13_hv_pmos w=20u l=2u ng=2          ; top-source density at 10 uA
+XMTS bpt bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
 
 * PMOS CASCODES
-XMC1 flp bpc nfold_l vdd sg13_hv_pmos w=60u l=0.5u ng=6     ; short, keeps the folding pole high
-XMC2 gp bpc nfold_r vdd sg13_hv_pmos w=60u l=0.5u ng=6
+XMC1 flp bpc nfold_l vdd sg13_hv_pmos w=120u l=0.5u ng=12  ; short for the folding pole, wide for V_DSsat near 0.2 V
+XMC2 gp bpc nfold_r vdd sg13_hv_pmos w=120u l=0.5u ng=12
 
 * NMOS CASCODES
-XNC1 fln bnc pfold_l vss sg13_hv_nmos w=30u l=0.5u ng=3     ; short, keeps the folding pole high
-XNC2 gn bnc pfold_r vss sg13_hv_nmos w=30u l=0.5u ng=3
+XNC1 fln bnc pfold_l vss sg13_hv_nmos w=60u l=0.5u ng=6    ; short for the folding pole, wide for a low V_DSsat
+XNC2 gn bnc pfold_r vss sg13_hv_nmos w=60u l=0.5u ng=6
 
 * BOTTOM MIRROR
-XNB1 pfold_l fln vss vss sg13_hv_nmos w=50u l=2u ng=5      ; gm/Id near 6 at 145 uA
-XNB2 pfold_r fln vss vss sg13_hv_nmos w=50u l=2u ng=5
+XNB1 pfold_l fln vss vss sg13_hv_nmos w=100u l=2u ng=10    ; gm/Id near 8 at 145 uA, WL 200 um2
+XNB2 pfold_r fln vss vss sg13_hv_nmos w=100u l=2u ng=10
 
 * CASCODE BIAS
-* Diodes at about twelve times the cascode density put each cascode gate one saturation margin
-* beyond its own V_GS, so the bias follows process and temperature with the stack.
-XPCB bpc bpc vdd vdd sg13_hv_pmos w=1u l=1u ng=1             ; 0.43 V across the top sources
+* Each cascode gate is a replica of its cascode on top of a device in triode whose gate it also
+* drives. The triode drop scales with the overdrive, so it follows the top source's and mirror's
+* V_DSsat over process, temperature and mode; a single dense diode grew 0.15 V too much when hot.
+XPCA pcx bpc vdd vdd sg13_hv_pmos w=6u l=2u ng=1           ; triode, about 0.35 V at typ
+XPCB bpc bpc pcx vdd sg13_hv_pmos w=12u l=0.5u ng=1        ; cascode density at 10 uA
 XPCS bpc bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XNCB bnc bnc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1         ; 0.44 V across the mirror
+XNCA ncx bnc vss vss sg13_hv_nmos w=1.8u l=2u ng=1         ; triode, about 0.38 V at typ
+XNCB bnc bnc ncx vss sg13_hv_nmos w=6u l=0.5u ng=1         ; cascode density at 10 uA
 XNCS bnc bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1           ; 10 uA
 
 * MILLER CAPACITORS
@@ -33,6 +40,9 @@ XCM2 zn out cap_cmim w=31.6u l=31.6u
 * WIRE LOADS
 C1 bpc vss 2f
 C2 bnc vss 2f
+C5 bpt vss 2f
+C6 pcx vss 2f
+C7 ncx vss 2f
 C3 zp vss 5f
 C4 zn vss 5f
 .ends
