@@ -3,24 +3,9 @@ hebrailamp unity-gain staircase in fast and slow mode
 
 .param rung={(vdd-0.4)/8}
 
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vddo vddo 0 {vdd}
-Vsso vsso 0 0
-Vmid mid 0 {vdd/2}
-
-* PINS
+* MODE
 * Fast mode for the first staircase, slow mode for the second.
 Vfast fast_drive 0 PWL(0 {vdd} 40u {vdd} 40.01u 0)
-Rfast fast_drive fast 1k
-Vhigh high_drive 0 {vdd}
-Vlow low_drive 0 0
-Rtrim4 high_drive trim4 1k
-Rtrim3 low_drive trim3 1k
-Rtrim2 low_drive trim2 1k
-Rtrim1 low_drive trim1 1k
-Rtrim0 low_drive trim0 1k
 
 * STAIRCASE
 * 6 us at 0.2 V for the mode to settle, then 17 plateaus of 2 us from 0.2 V to
@@ -39,15 +24,7 @@ Rin in_drive inp 50
 
 * AMPLIFIER
 xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
-
-* BIAS CORE GUESS
-* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
-* a guess near the running core. The start-up branch still decides the state.
-.nodeset v(xdut.xbias.ncore)=0.9 v(xdut.xbias.pcore)={vdd-1.1}
-
-* LOAD
-Rload out mid 2k
-Cload out 0 20p
+.include fixture.inc
 
 .control
 set num_threads=1

@@ -1,21 +1,7 @@
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vsupplyout vddo 0 {vdd}
-vground vss 0 0
-vgroundout vsso 0 0
-vmid mid 0 {vdd/2}
-
-* INPUT AND PINS
+* MODE AND INPUT
+Vfast fast_drive 0 {fast_level}
 vcm cm 0 {vdd/2}
 rsource cm inp 50
-vhigh high 0 {vdd}
-vfastpin fast_drive 0 {fast_level}
-rfast fast_drive fast 1k
-rtrim4 high trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
 
 * LOOP BREAK
 * Voltage injection in series, at inn's gate, whose impedance is far above that of out. Don't break
@@ -24,15 +10,7 @@ rtrim0 trim0 0 1k
 vinject inn out dc 0 ac 1
 
 xdut vdd vss vddo vsso inp inn out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
-
-* BIAS CORE GUESS
-* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
-* a guess near the running core. The start-up branch still decides the state.
-.nodeset v(xdut.xbias.ncore)=0.9 v(xdut.xbias.pcore)={vdd-1.1}
-
-* LOAD
-rload out mid 2k
-cload out 0 20p
+.include fixture.inc
 
 .control
 set ipmos = @n.xdut.xin.xmtail.nsg13_hv_pmos[ids]

@@ -3,35 +3,14 @@ hebrailamp input noise density, fast mode, unity gain at mid-supply
 * KLU breaks .noise, so the solver is set here rather than left to the default.
 .option sparse
 
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vsupplyout vddo 0 {vdd}
-vground vss 0 0
-vgroundout vsso 0 0
-vmid mid 0 {vdd/2}
-
-* INPUT AND PINS
-* Fixture resistors are noiseless, so that the figure is the amplifier's own noise.
+* MODE AND INPUT
+* The source resistor is noiseless, so that the figure is the amplifier's own noise.
+Vfast fast_drive 0 {vdd}
 vcm cm 0 dc {vdd/2} ac 1
 rsource cm inp 50 noisy=0
-vhigh high 0 {vdd}
-rfast high fast 1k noisy=0
-rtrim4 high trim4 1k noisy=0
-rtrim3 trim3 0 1k noisy=0
-rtrim2 trim2 0 1k noisy=0
-rtrim1 trim1 0 1k noisy=0
-rtrim0 trim0 0 1k noisy=0
 
 xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
-
-* BIAS CORE GUESS
-* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
-* a guess near the running core. The start-up branch still decides the state.
-.nodeset v(xdut.xbias.ncore)=0.9 v(xdut.xbias.pcore)={vdd-1.1}
-
-* LOAD
-rload out mid 2k
-cload out 0 20p
+.include fixture.inc
 
 * POLY RESISTOR NOISE CHECK
 * An rppd resistor beside an ideal one of the same value, each fed by its own source, shows that

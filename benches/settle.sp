@@ -1,22 +1,8 @@
 hebrailamp fast-mode settling of a 1 V step
 .include ../ip/hebrailamp.sp
 
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vddo vddo 0 {vdd}
-Vsso vsso 0 0
-Vmid mid 0 {vdd/2}
-
-* PINS
-Vhigh high_drive 0 {vdd}
-Vlow low_drive 0 0
-Rfast high_drive fast 1k
-Rtrim4 high_drive trim4 1k
-Rtrim3 low_drive trim3 1k
-Rtrim2 low_drive trim2 1k
-Rtrim1 low_drive trim1 1k
-Rtrim0 low_drive trim0 1k
+* MODE
+Vfast fast_drive 0 {vdd}
 
 * INPUT STEP
 * Rising edge at 0.5 us, falling edge at 2.5 us, 1 ns each, 2 us plateaus.
@@ -25,15 +11,7 @@ Rin in_drive inp 50
 
 * AMPLIFIER
 xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
-
-* BIAS CORE GUESS
-* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
-* a guess near the running core. The start-up branch still decides the state.
-.nodeset v(xdut.xbias.ncore)=0.9 v(xdut.xbias.pcore)={vdd-1.1}
-
-* LOAD
-Rload out mid 2k
-Cload out 0 20p
+.include fixture.inc
 
 .control
 set num_threads=1

@@ -11,16 +11,10 @@ Vddo vddo 0 PWL(0 {start_level*vdd} {ramp_time} {vdd})
 Vsso vsso 0 0
 Emid mid 0 vdd 0 0.5
 
-* PINS
+* PIN LEVELS
 Efast fast_drive 0 vdd 0 {fast_level}
-Rfast fast_drive fast 1k
 Ehigh high_drive 0 vdd 0 1
 Vlow low_drive 0 0
-Rtrim4 high_drive trim4 1k
-Rtrim3 low_drive trim3 1k
-Rtrim2 low_drive trim2 1k
-Rtrim1 low_drive trim1 1k
-Rtrim0 low_drive trim0 1k
 
 * INPUT
 * Held far from mid-supply, where a dead buffer leaves out through the load.
@@ -29,10 +23,7 @@ Rin in_drive inp 50
 
 * AMPLIFIER
 xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
-
-* LOAD
-Rload out mid 2k
-Cload out 0 20p
+.include pins.inc
 
 * SHUNT
 * With every current source off many nodes float, so the held operating point fails and ngspice
