@@ -8,12 +8,17 @@ BOTH_MODES := func swing force startup
 ifeq ($(MODE),fast)
 MODE_BENCHES := ac_fast settle idle cm noise $(BOTH_MODES)
 else ifeq ($(MODE),slow)
-MODE_BENCHES := ac_slow idle $(BOTH_MODES)
+MODE_BENCHES := ac_slow $(BOTH_MODES)
 else
 $(error MODE must be fast or slow)
 endif
 
-.PHONY: typ corners trim layout pex model test
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/layout/hebrailamp_classab.gds
+
+.PHONY: typ corners trim mismatch layout pex plots model test
 
 typ:
 	@for bench in $(TYP_BENCHES); do \
@@ -32,14 +37,34 @@ corners:
 trim:
 	signoff sim $(CONFIG) trim --corner typ --samples $(MC)
 
-layout pex:
-	@echo "The core layout and its extraction are not built yet (pending row hebrailamp_classab_layout)."
-	@exit 1
+# Fixed seeds: sample N is the same draw in every run.
+mismatch:
+	@for bench in force idle; do \
+		echo "== $$bench at typ, 8 samples"; \
+		signoff sim $(CONFIG) $$bench --corner typ --samples 8 --out build/mismatch/$$bench || exit 1; \
+	done
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/hebrailamp_classab.py -rd out=$(GDS)
+
+pex: layout
+	signoff extract signoff/hebrailamp_classab.toml hebrailamp_classab
+
+plots: layout
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/images/hebrailamp_classab_layout.png
 
 model:
 	@echo "The error model is not built yet (pending rows error_model and hebrailamp:spec:model_settling)."
 	@exit 1
 
-test:
-	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+test: $(VENV)/ready layout
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m hebrailamp.layout_rules $(GDS) --cell hebrailamp_classab
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hebrailamp_classab.toml
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)

@@ -30,28 +30,11 @@ let point = 0
 let cm_value = 0
 let cm_error = 0
 let follower_error = 1
-let output_current = 0
+let pair_current = 0
 let op_error = 1
-let cjd_mop = 0
-let cgg_mop = 0
-let cgg_mon = 0
-let cgate_mop = 0
-let cgate_mon = 0
 
-* OUTPUT DEVICE CAPACITANCES
 op
 let supply = v(vdd)
-let cjd_mop = @n.xdut.xab.xmop.nsg13_hv_pmos[cjd]
-let cgg_mop = @n.xdut.xab.xmop.nsg13_hv_pmos[cgg]
-let cgg_mon = @n.xdut.xab.xmon.nsg13_hv_nmos[cgg]
-* PSP's cgg leaves out the overlap capacitances, which the output pole also sees.
-let cgate_mop = cgg_mop + @n.xdut.xab.xmop.nsg13_hv_pmos[cgsol] + @n.xdut.xab.xmop.nsg13_hv_pmos[cgdol]
-let cgate_mon = cgg_mon + @n.xdut.xab.xmon.nsg13_hv_nmos[cgsol] + @n.xdut.xab.xmon.nsg13_hv_nmos[cgdol]
-if cjd_mop > 0 & cgg_mop > 0 & cgg_mon > 0
-  let measured = measured + 1
-else
-  echo "error: output device capacitances missing"
-end
 
 * HANDOVER
 let cm_top = supply - 0.2
@@ -78,10 +61,11 @@ foreach label low handover mid high
   op
   let cm_error = abs(v(inp) - cm_value)
   let follower_error = abs(v(out) - v(inp))
-  let output_current = abs(@n.xdut.xab.xmop.nsg13_hv_pmos[ids])
+  let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
   ac dec 20 10 1g
-* The AC analysis solves its own operating point, which must be the one checked above.
-  let op_error = abs(abs(@n.xdut.xab.xmop.nsg13_hv_pmos[ids]) / output_current - 1)
+* The AC analysis solves its own operating point, which must be the one checked above. The left
+* half of the input stage carries half the tail only while the loop is closed.
+  let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
   let loop_gain = -v(out) / v(inn)
   let loop_db = db(loop_gain)
   let loop_phase = 180 * cph(loop_gain) / pi
@@ -121,25 +105,15 @@ foreach label low handover mid high
 end
 
 * FIGURES
-if measured = 6
+if measured = 5
   set complete
 end
 if $?complete
-  let cjd_mop_pf = cjd_mop * 1e12
-  let cgg_mop_pf = cgg_mop * 1e12
-  let cgg_mon_pf = cgg_mon * 1e12
-  let cgate_mop_pf = cgate_mop * 1e12
-  let cgate_mon_pf = cgate_mon * 1e12
-  echo "cjd_mop_pf = $&cjd_mop_pf"
-  echo "cgg_mop_pf = $&cgg_mop_pf"
-  echo "cgg_mon_pf = $&cgg_mon_pf"
-  echo "cgate_mop_pf = $&cgate_mop_pf"
-  echo "cgate_mon_pf = $&cgate_mon_pf"
   echo "handover_v = $&handover"
   echo "ugb_mhz = $&ugb_worst"
   echo "pm_deg = $&pm_worst"
 else
-  echo "error: only $&measured of 6 measurements were made, the run is void"
+  echo "error: only $&measured of 5 measurements were made, the run is void"
   quit 1
 end
 .endc

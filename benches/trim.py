@@ -70,6 +70,25 @@ xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
 """
 
 
+# The drawn core comes from the sign-off netlist (its extraction, or its schematic under
+# --schematic); the blocks that are not drawn come from their schematics.
+ROOT = Path(__file__).resolve().parents[1]
+UNDRAWN = ("hebrailamp_bias", "hebrailamp_input", "hebrailamp_summing", "hebrailamp_trim", "hebrailamp_wires")
+
+
+def amplifier(core, directory):
+    """The whole amplifier as one netlist: the top cell, the undrawn blocks and the core."""
+    core_text = core.read_text()
+    if not re.search(r"^\.subckt\s+hebrailamp_classab\s", core_text, re.MULTILINE | re.IGNORECASE):
+        raise trim.TrimError(f"{core} holds no subcircuit hebrailamp_classab: the bench's cell must be the core")
+    top = [line for line in (ROOT / "ip" / "hebrailamp.sp").read_text().splitlines()
+           if not line.lower().startswith(".include")]
+    parts = ["\n".join(top)] + [(ROOT / "ip" / f"{block}.sp").read_text() for block in UNDRAWN] + [core_text]
+    netlist = directory / "amplifier.spice"
+    netlist.write_text("\n".join(parts) + "\n")
+    return netlist
+
+
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -162,10 +181,9 @@ def main():
     start = time.monotonic()
     directory = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
+    core = Path(environment("SIGNOFF_NETLIST"))
     corner_supply = float(environment("SIGNOFF_VDD"))
-    if not re.search(r"^\.subckt\s+hebrailamp\s", netlist.read_text(), re.MULTILINE | re.IGNORECASE):
-        raise trim.TrimError(f"{netlist} holds no subcircuit hebrailamp: the bench's cell must be hebrailamp")
+    netlist = amplifier(core, directory)
 
     sample = Sample(directory, header, netlist, corner_supply)
 

@@ -30,11 +30,4 @@ XMDN1F dn1f dn1f vss vss sg13_hv_nmos w=7u l=2u ng=1       ; XNB1 density at 10 
 XMDN2F dn2f dn2f dn1f vss sg13_hv_nmos w=4u l=0.5u ng=1    ; MFN / 5
 XMDNSF dn2f bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1        ; 10 uA
 
-* WIRE LOADS
-C1 dp1 vss 2f
-C2 dp2 vss 5f
-C3 dn1 vss 2f
-C4 dn2 vss 5f
-C5 dn1f vss 2f
-C6 dn2f vss 5f
 .ends
