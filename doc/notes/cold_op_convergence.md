@@ -1,16 +1,33 @@
 # The operating point converges poorly at low supply and -40 C
 
 At slow_cold, and at 2.7 V and -40 C in slow mode on the typical process, plain Newton fails on
-most common-mode points of the ac and cm benches, and on one or two of 16 trim samples gmin and
-source stepping fail as well. ngspice then uses its transient op. The log also shows r3_cmc
-warnings on the rppd Miller-zero resistors during the failed Newton steps.
+most common-mode points of the ac and cm benches, and ngspice then uses its transient op. After
+the cascode-bias change (cascode_headroom_hot) one typical mismatch sample of the trim bench
+(seed 4, fast mode, 3.6 V, -40 C, code 16) failed every DC method and then the transient op as
+well, with "singular matrix: check node xdut.xsum.zn" on every Newton pass.
 
-Cause: not found yet. The beta-multiplier's zero-current state is one suspect, because a guess
-for the bias core and lines (`.nodeset`) makes most of these points converge. Replacing the rppd
-Miller-zero resistors by ideal ones, removing the start-up injector, a 1 TOhm shunt on every net
-and a larger gmin did not help in a repeatable way.
+Cause, in part: the Miller-zero nodes zp and zn reach DC only through the rppd resistors XRZ1 and
+XRZ2. The kit models rppd with r3_cmc, whose conductance depends on the voltage to its body
+terminal, and the wild node voltages of the first Newton steps drive it to almost nothing, so the
+matrix becomes singular at those nodes. The rest of the slow-mode cold failures have another
+cause, still not found.
 
-What the benches do: every plain deck but startup sets the guess for ncore and pcore, and every
-deck checks the state it measured (input level, output near the input, bias line up, or the
-MOP current before and after the analysis), so an op from the fallback is used only when it is
-the running amplifier. The cause stays open.
+Attempts, each on the same two cases: the failing trim step above, and ac_slow at slow_cold
+(`signoff sim signoff/hebrailamp.toml ac_slow --corner slow_cold`), whose run used the transient
+op at 5 of its 9 operating points.
+1. XRZ1 and XRZ2 replaced by ideal 2.2 kOhm resistors in a copy of the run's netlist. The trim
+   step converged (-0.317 mV). ac_slow fell back at 7 points, so the resistors are not the only
+   cause.
+2. `.option rshunt=1e12` (1 TOhm from every node to ground) with the rppd resistors in place. The
+   trim step converged (-0.320 mV), and ac_slow fell back at 4 points with the same figures
+   (7.707 MHz and 64.91 degrees against 7.708 MHz and 64.91 degrees).
+3. itl1=1000 gave the same 5 fallbacks, and adding gminsteps=50 and srcsteps=50 made all 9 ops
+   fail, the transient op included.
+Earlier attempts (before the cascode-bias change) with a larger gmin, without the start-up
+injector, and with ideal Miller-zero resistors gave no repeatable gain either.
+
+What the project does: the shunt of attempt 2 is in the [spice] options of the sign-off
+configuration, because it removes the hard failure and moves no figure. The benches keep their
+bias-core guess and check the state they measure (input level, output near the input, bias line
+up, the input stage's current before and after an AC analysis), so an op from the transient
+fallback is used only when it is the running amplifier. The remaining cause stays open.

@@ -1,16 +1,21 @@
-# The NMOS half of the floating source carries no current
+# The NMOS half of the floating source carried no current
 
-An operating point at typ (fast mode, unity gain at mid-supply) shows MFP at 99 uA and MFN at
-0.4 uA, while MABP and MABN on the other side share their branch at 50 uA and 49 uA.
+An operating point at typ (fast mode, unity gain at mid-supply) showed MFP at 99 uA and MFN at
+0.4 uA, while MABP and MABN on the other side shared their branch at 50 uA and 49 uA.
 
 Cause: MFN's source is fln, the gate of the bottom mirror, which sits at the mirror's V_GS of
-about 1.0 V. MABN's source is gn, which the NMOS loop holds at the V_GS of MON, about 0.75 V.
-Both gates are at dn2, so MFN is left with too little gate drive, and MFP takes the whole left
-branch.
+about 0.95 V. MABN's source is gn, which the NMOS loop holds at the V_GS of MON, about 0.76 V.
+Both gates were at dn2, so MFN had too little gate drive and MFP took the whole left branch. The
+two floating elements then ran at different currents, and a common-centroid layout of MABN with
+MFN would have matched devices at different operating points.
 
-Effect: the two branches no longer match in their floating elements. The systematic offset at
-mid-supply is 0.27 mV and the cm bench spans 0.11 mV at typ, so no row moves. The trim runs on 16
-mismatch samples include whatever offset this split adds.
+Fix: MFN's gate has a stack of its own, XMDN1F on XMDN2F, fed with 10 uA by XMDNSF. XMDN1F runs
+at the density of the bottom mirror XNB1 and XMDN2F at that of MFN, so the stack puts dn2f one
+V_GS(MFN) above fln at every corner. After the fix the same operating point gives MFP 48.1 uA,
+MFN 51.6 uA, MABP 50.3 uA and MABN 49.2 uA (`ngspice -b` on an op deck of the whole amplifier,
+schematic, typ, commit 6b358cd). The recorded runs of the core's split bench are listed in the
+crossings note.
 
-Fix: not made yet. A separate pair of stacks for the floating source, referred to fln, would
-restore the split.
+Above the handover the NMOS pair draws its tail from the top folding nodes, so the left branch
+falls to about half and MFN takes most of it. This is expected, because dn2f is referred to the
+mirror at mid-supply.
