@@ -5,17 +5,17 @@ XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.5u ng=40     ; Iq near 450 uA, 150
 XMON out gn vsso vss sg13_hv_nmos w=150u l=0.5u ng=15        ; 5.0 mS against 4.2 mS of MOP at Iq
 
 * CLASS-AB PAIR
-XMABP gn dp2 gp gp sg13_hv_pmos w=50u l=0.5u ng=5          ; half the branch current each
+XMABP gn dp2 gp gp sg13_hv_pmos w=60u l=0.5u ng=6          ; half the branch current each, even fingers for the centroid
 XMABN gp dn2 gn vss sg13_hv_nmos w=20u l=0.5u ng=2           ; carries the other half of the branch
 
 * FLOATING SOURCE
-XMFP fln dp2 flp flp sg13_hv_pmos w=50u l=0.5u ng=5        ; copy of MABP
+XMFP fln dp2 flp flp sg13_hv_pmos w=60u l=0.5u ng=6        ; copy of MABP
 XMFN flp dn2f fln vss sg13_hv_nmos w=20u l=0.5u ng=2       ; copy of MABN, gate from its own stack
 
 * PMOS STACK
 * V_SG(MOP) + V_SG(MABP) = V_SG(MDP1) + V_SG(MDP2) sets Iq at 40 times the stack current.
 XMDP1 dp1 dp1 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1       ; MOP / 40
-XMDP2 dp2 dp2 dp1 dp1 sg13_hv_pmos w=10u l=0.5u ng=1       ; MABP / 5
+XMDP2 dp2 dp2 dp1 dp1 sg13_hv_pmos w=12u l=0.5u ng=1       ; MABP / 5
 XMDPS dp2 bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA
 
 * NMOS STACK

@@ -1,7 +1,7 @@
 # The class-AB pairs cannot share a diffusion
 
-The layout was to interdigitate MABP with MFP and MABN with MFN finger by finger in one
-diffusion. Neither pair allows it.
+The layout was to interdigitate MABP with MFP and MABN with MFN finger by finger in one diffusion.
+Neither pair allows it.
 
 Cause: MABN (gp, gn) and MFN (flp, fln) have no source or drain net in common, so neighbouring
 fingers of the two devices cannot share a diffusion column. MABP and MFP share only their gate
@@ -10,8 +10,8 @@ potential, 1.8 um apart (NW.b1).
 
 Fix: both pairs are drawn as ABBA islands, each device split into two mirrored halves with a
 shorted dummy finger at each end of the row. The NMOS islands hold one finger of 10 um. The PMOS
-halves hold 3 fingers of 8.33 um, because 5 fingers cannot be split evenly, so each PMOS device
-has 6 fingers (49.98 um in all) against 5 of 10 um in the schematic. LVS matches the total width.
-An even finger count in the schematic would keep the 10 um finger of MDP2.
+pair was first drawn with 5 fingers, which cannot be split evenly, so each half held 3 fingers of
+8.33 um. MABP and MFP are now 60 um in 6 fingers of 10 um, with XMDP2 at 12 um so that the stack
+keeps MABP's density, and each half holds 3 fingers.
 
 MDP1 sits in its own NWell in the middle of MOP, because its body is vdd and MOP's is vddo.
