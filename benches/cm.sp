@@ -1,23 +1,10 @@
-hebrailamp offset, bandwidth and tail over input common mode, fast mode
+hebrailamp offset, bandwidth and tail over input common mode, fast mode then slow mode
 .include ../ip/hebrailamp.sp
 
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vsupplyout vddo 0 {vdd}
-vground vss 0 0
-vgroundout vsso 0 0
-vmid mid 0 {vdd/2}
-
-* INPUT AND PINS
+* MODE AND INPUT
+Vfast fast_drive 0 {vdd}
 vcm cm 0 {vdd/2}
 rsource cm inp 50
-vhigh high 0 {vdd}
-rfast high fast 1k
-rtrim4 high trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
 
 * LOOP BREAK
 * Voltage injection in series, at inn's gate, whose impedance is far above that of out. Don't break
@@ -26,102 +13,165 @@ rtrim0 trim0 0 1k
 vinject inn out dc 0 ac 1
 
 xdut vdd vss vddo vsso inp inn out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
-
-* BIAS CORE GUESS
-* The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
-* a guess near the running core. The start-up branch still decides the state.
-.nodeset v(xdut.xbias.ncore)=0.9 v(xdut.xbias.pcore)={vdd-1.1}
-
-* LOAD
-rload out mid 2k
-cload out 0 20p
+.include fixture.inc
 
 .control
 set itail = @n.xdut.xin.xmtail.nsg13_hv_pmos[ids]
-save v(vdd) v(inp) v(out) v(inn) v(xdut.xin.ptail) $itail
+set iswitch = @n.xdut.xin.xmsw.nsg13_hv_pmos[ids]
+set ipair1 = @n.xdut.xin.xmp1.nsg13_hv_pmos[ids]
+set ipair2 = @n.xdut.xin.xmp2.nsg13_hv_pmos[ids]
+set inpair1 = @n.xdut.xin.xmn1.nsg13_hv_nmos[ids]
+set inpair2 = @n.xdut.xin.xmn2.nsg13_hv_nmos[ids]
+save v(vdd) v(fast) v(inp) v(out) v(inn) v(xdut.xin.ptail) v(xdut.xin.rsw) v(xdut.xin.vsw) $itail $iswitch $ipair1 $ipair2 $inpair1 $inpair2
 
 * RESULTS
-* Results live in the constant plot, because each analysis makes a new current plot.
+* Results live in the constant plot, because each analysis makes a new current plot. Index 0 of
+* each mode vector is fast mode, index 1 slow mode.
 set curplot = const
 let measured = 0
 let supply = 0
-let offset_span = 0
-let sweep_vsd_min = 0
-let sweep_current_min = 0
 let points = 11
+let modes = 2
+let offset_span = vector(modes)
+let ugb_spread = vector(modes)
+let ugb_min = vector(modes)
+let ugb_max = vector(modes)
+let vsd_min = vector(modes)
+let current_min = vector(modes)
+let share_min = vector(modes)
+let handover = vector(modes)
+let replica_drop = vector(modes)
+let mid_current = vector(modes)
 let ugb_values = vector(points)
 let vsd_values = vector(points)
 let current_values = vector(points)
+let mode = 0
 let point = 0
 let cm_value = 0
 let cm_error = 0
 let follower_error = 1
-let output_current = 0
+let mode_error = 1
+let pair_current = 0
 let op_error = 1
-let needed = points + 1
+let ac_points = 0
+let needed = modes * (points + 1) + 1
+
+* TRANSIENT OP
+* In slow mode at a high common mode the op at the fast corner often fails Newton, gmin and source
+* stepping, and the default transient op (100 ns steps over 10 us) then stops on a too small step.
+* Steps of 10 ns over 50 us finish. The checks below still test every state that the op reaches.
+optran 1 1 1 10n 50u 0
 
 op
 let supply = v(vdd)
 
-* OFFSET SWEEP
-let cm_top = supply - 0.2
-dc vcm 0.2 $&cm_top 0.01
-let offset = v(out) - v(inp)
-let tail_vsd = v(vdd) - v(xdut.xin.ptail)
-let tail_current = abs($itail)
-if length(offset) > 100
-  let offset_span = vecmax(offset) - vecmin(offset)
-  let sweep_vsd_min = vecmin(tail_vsd)
-  let sweep_current_min = vecmin(tail_current)
-  let measured = measured + 1
-else
-  echo "error: the common-mode sweep stopped short"
-end
+while mode < modes
+  if mode = 0
+    set mode_name = fast
+    alter vfast dc = $&supply
+  else
+    set mode_name = slow
+    alter vfast dc = 0
+  end
+
+* OFFSET, TAIL AND HANDOVER SWEEP
+  let cm_top = supply - 0.2
+  dc vcm 0.2 $&cm_top 0.01
+  let offset = v(out) - v(inp)
+  let tail_vsd = v(vdd) - v(xdut.xin.ptail)
+  let tail_current = abs($itail)
+  let pair_share = (abs($ipair1) + abs($ipair2) + abs($inpair1) + abs($inpair2)) / tail_current
+  let switch_share = abs($iswitch) / tail_current
+  let handover_found = -1
+  meas dc handover_found when switch_share=0.5
+  if mode = 0
+    let mode_error = abs(vecmin(v(fast)) / supply - 1)
+  else
+    let mode_error = abs(vecmax(v(fast)) / supply)
+  end
+  if length(offset) > 100 & handover_found > 0 & mode_error < 1e-3
+    let offset_span[mode] = vecmax(offset) - vecmin(offset)
+    let vsd_min[mode] = vecmin(tail_vsd)
+    let current_min[mode] = vecmin(tail_current)
+    let share_min[mode] = vecmin(pair_share)
+    let handover[mode] = handover_found
+    let replica_drop[mode] = mean(v(xdut.xin.rsw) - v(xdut.xin.vsw))
+    let measured = measured + 1
+  else
+    echo "error: the $mode_name mode sweep stopped short, found no handover or missed its mode"
+  end
 
 * LOOP GAIN AND TAIL AT EACH COMMON MODE
-while point < points
-  let cm_value = 0.2 + point * (supply - 0.4) / (points - 1)
-  set cm_string = "$&cm_value"
-  alter vcm dc = $cm_string
-  op
-  let cm_error = abs(v(inp) - cm_value)
-  let follower_error = abs(v(out) - v(inp))
-  let output_current = abs(@n.xdut.xab.xmop.nsg13_hv_pmos[ids])
-  let vsd_values[point] = v(vdd) - v(xdut.xin.ptail)
-  let current_values[point] = abs($itail)
-  ac dec 20 10 1g
-* The AC analysis solves its own operating point, which must be the one checked above.
-  let op_error = abs(abs(@n.xdut.xab.xmop.nsg13_hv_pmos[ids]) / output_current - 1)
-  let loop_gain = -v(out) / v(inn)
-  let loop_db = db(loop_gain)
-  let unity_hz = -1
-  meas ac unity_hz when loop_db=0 fall=last
-  if cm_error > 1e-4
-    echo "error: the input did not reach common mode $cm_string V"
-  else
-    if follower_error > 0.1
-      echo "error: the output does not follow the input at common mode $cm_string V"
+  let point = 0
+  while point < points
+    let cm_value = 0.2 + point * (supply - 0.4) / (points - 1)
+    set cm_string = "$&cm_value"
+    alter vcm dc = $cm_string
+* A failed op leaves these at the values of the last point, so they start out failing.
+    let cm_error = 1
+    let follower_error = 1
+    let pair_current = 0
+    let op_error = 1
+    op
+    let cm_error = abs(v(inp) - cm_value)
+    let follower_error = abs(v(out) - v(inp))
+    let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
+    let vsd_values[point] = v(vdd) - v(xdut.xin.ptail)
+    let current_values[point] = abs($itail)
+* The AC analysis solves its own operating point, which must be the one checked above. A failed
+* AC analysis leaves the op plot current, where frequency is missing.
+    let ac_points = 0
+    ac dec 20 10 1g
+    let ac_points = length(frequency)
+    let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
+    if ac_points = 0
+      let op_error = 1
+    end
+    let loop_gain = -v(out) / v(inn)
+    let loop_db = db(loop_gain)
+    let unity_hz = -1
+    meas ac unity_hz when loop_db=0 fall=last
+    if cm_error > 1e-4
+      echo "error: the input did not reach common mode $cm_string V in $mode_name mode"
     else
-      if op_error > 1e-3
-        echo "error: the AC analysis found another operating point at common mode $cm_string V"
+      if follower_error > 0.1
+        echo "error: the output does not follow the input at common mode $cm_string V in $mode_name mode"
       else
-        if unity_hz > 0
-          let ugb_values[point] = unity_hz / 1e6
-          let ugb_point = ugb_values[point]
-          let vsd_point = vsd_values[point]
-          let current_point = current_values[point] * 1e6
-          echo "cm_v_$&point = $cm_string"
-          echo "ugb_mhz_$&point = $&ugb_point"
-          echo "tail_vsd_v_$&point = $&vsd_point"
-          echo "tail_current_ua_$&point = $&current_point"
-          let measured = measured + 1
+        if op_error > 1e-3
+          echo "error: the AC analysis found another operating point at common mode $cm_string V in $mode_name mode"
         else
-          echo "error: no unity-gain crossing at common mode $cm_string V"
+          if unity_hz > 0
+            let ugb_values[point] = unity_hz / 1e6
+            let ugb_point = ugb_values[point]
+            let vsd_point = vsd_values[point]
+            let current_point = current_values[point] * 1e6
+            echo "cm_v_$&point = $cm_string"
+            echo "ugb_mhz_{$mode_name}_$&point = $&ugb_point"
+            echo "tail_vsd_v_{$mode_name}_$&point = $&vsd_point"
+            echo "tail_current_ua_{$mode_name}_$&point = $&current_point"
+            let measured = measured + 1
+          else
+            echo "error: no unity-gain crossing at common mode $cm_string V in $mode_name mode"
+          end
         end
       end
     end
+    let point = point + 1
   end
-  let point = point + 1
+  let mid_current[mode] = current_values[5]
+  let ugb_min[mode] = vecmin(ugb_values)
+  let ugb_max[mode] = vecmax(ugb_values)
+  let ugb_spread[mode] = (ugb_max[mode] - ugb_min[mode]) / ugb_min[mode] * 100
+  let mode = mode + 1
+end
+
+* MODE CHECK
+* Slow mode divides every current by four, so a tail ratio far from four means the pin did not act.
+let tail_ratio = mid_current[0] / mid_current[1]
+if tail_ratio > 3 & tail_ratio < 5
+  let measured = measured + 1
+else
+  echo "error: the tail current of fast mode is $&tail_ratio times that of slow mode"
 end
 
 * FIGURES
@@ -129,17 +179,40 @@ if measured = needed
   set complete
 end
 if $?complete
-  let offset_span_mv = offset_span * 1000
-  let ugb_spread_pct = (vecmax(ugb_values) - vecmin(ugb_values)) / vecmin(ugb_values) * 100
-  let ugb_min_mhz = vecmin(ugb_values)
-  let ugb_max_mhz = vecmax(ugb_values)
-  let tail_current_min_ua = sweep_current_min * 1e6
+  let offset_span_mv = offset_span[0] * 1000
+  let ugb_spread_pct = ugb_spread[0]
+  let ugb_min_mhz = ugb_min[0]
+  let ugb_max_mhz = ugb_max[0]
   echo "offset_span_mv = $&offset_span_mv"
   echo "ugb_min_mhz = $&ugb_min_mhz"
   echo "ugb_max_mhz = $&ugb_max_mhz"
   echo "ugb_spread_pct = $&ugb_spread_pct"
-  echo "tail_vsd_min_v = $&sweep_vsd_min"
-  echo "tail_current_min_ua = $&tail_current_min_ua"
+  echo "tail_ratio = $&tail_ratio"
+  let mode = 0
+  while mode < modes
+    if mode = 0
+      set mode_name = fast
+    else
+      set mode_name = slow
+    end
+    let vsd_min_v = vsd_min[mode]
+    let current_min_ua = current_min[mode] * 1e6
+    let share_min_value = share_min[mode]
+    let handover_v = handover[mode]
+    let drop_v = replica_drop[mode]
+    echo "tail_vsd_min_v_$mode_name = $&vsd_min_v"
+    echo "tail_current_min_ua_$mode_name = $&current_min_ua"
+    echo "pair_share_min_$mode_name = $&share_min_value"
+    echo "handover_v_$mode_name = $&handover_v"
+    echo "replica_drop_v_$mode_name = $&drop_v"
+    let mode = mode + 1
+  end
+  let offset_span_mv_slow = offset_span[1] * 1000
+  let ugb_min_mhz_slow = ugb_min[1]
+  let ugb_spread_pct_slow = ugb_spread[1]
+  echo "offset_span_mv_slow = $&offset_span_mv_slow"
+  echo "ugb_min_mhz_slow = $&ugb_min_mhz_slow"
+  echo "ugb_spread_pct_slow = $&ugb_spread_pct_slow"
 else
   echo "error: only $&measured of $&needed measurements were made, the run is void"
   quit 1

@@ -1,4 +1,4 @@
-.subckt hebrailamp_bias vdd vss fast bp bn bt
+.subckt hebrailamp_bias vdd vss fast fastb bp bn bt
 
 * BETA MULTIPLIER
 * About 5 uA at typ. The core runs in moderate inversion, so 1/R sets gm of the signal path.

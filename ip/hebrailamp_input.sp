@@ -1,4 +1,4 @@
-.subckt hebrailamp_input vdd vss inp inn bp bn nfold_l nfold_r pfold_l pfold_r
+.subckt hebrailamp_input vdd vss inp inn bp bn fastb nfold_l nfold_r pfold_l pfold_r
 
 * PMOS PAIR
 XMTAIL ptail bp vdd vdd sg13_hv_pmos w=90u l=2u ng=9       ; 90 uA, line density
@@ -11,11 +11,18 @@ XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; diode for the switc
 XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair has no gm to spare when hot
 
 * SWITCH REPLICA
-* The gate sits one switch V_SG at tail density, less the drop of XRSW, below VDD. The drop keeps
-* the tail source out of triode while the switch takes its current.
-XMSR rsw rsw vdd vdd sg13_hv_pmos w=5u l=1u ng=1           ; switch density at 10 uA
-XRSW rsw vsw vss rppd w=1u l=190u                          ; about 0.5 V at 10 uA
-XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA sink
+* The gate sits one switch V_SG at tail density, less the drop of the XRSW string, below VDD. The
+* drop keeps the tail source out of triode while the switch takes its current. Slow mode quarters
+* the replica current, so the string is four equal segments and XMRS shorts three of them in fast
+* mode. The drop then stays near 0.5 V in both modes, and equal segments keep the 4:1 ratio
+* with their contact resistance.
+XMSR rsw rsw vdd vdd sg13_hv_pmos w=5u l=1u ng=1           ; switch density at 10 uA or 2.5 uA
+XRSW1 rsw rsw2 vss rppd w=1u l=190u                         ; with XRSW2 to XRSW4, 0.5 V at 2.5 uA
+XRSW2 rsw2 rsw3 vss rppd w=1u l=190u
+XRSW3 rsw3 rsw4 vss rppd w=1u l=190u
+XRSW4 rsw4 vsw vss rppd w=1u l=190u                         ; alone, 0.5 V at 10 uA
+XMRS rsw4 fastb rsw vdd sg13_hv_pmos w=20u l=0.5u ng=2      ; a few percent of a segment when on
+XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA or 2.5 uA sink
 
 * NMOS PAIR
 XMN1 nfold_r inp ntail vss sg13_hv_nmos w=120u l=1.3u ng=12 ; gm/Id near 15 at 45 uA, WL 156 um2
@@ -27,4 +34,7 @@ C2 ntail vss 5f
 C3 nmir vss 2f
 C4 vsw vss 2f
 C5 rsw vss 2f
+C6 rsw2 vss 2f
+C7 rsw3 vss 2f
+C8 rsw4 vss 2f
 .ends

@@ -1,4 +1,4 @@
-.subckt hebrailamp_wires vss bp bn bt nfold_l nfold_r pfold_l pfold_r flp fln gp gn out
+.subckt hebrailamp_wires vss fastb bp bn bt nfold_l nfold_r pfold_l pfold_r flp fln gp gn out
 
 * NETS BETWEEN BLOCKS
 * Estimate: 2 fF on a net inside a block, 10 fF on a net between blocks, 50 fF on the long
@@ -15,4 +15,5 @@ C9 gp vss 50f
 C10 gn vss 50f
 C11 out vss 100f
 C12 bt vss 10f
+C13 fastb vss 10f
 .ends
