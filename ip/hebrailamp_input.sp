@@ -1,7 +1,9 @@
 .subckt hebrailamp_input vdd vss inp inn bp bn fastb nfold_l nfold_r pfold_l pfold_r
 
 * PMOS PAIR
-XMTAIL ptail bp vdd vdd sg13_hv_pmos w=90u l=2u ng=9       ; 90 uA, line density
+XMTAIL ptail bpt vdd vdd sg13_hv_pmos w=180u l=2u ng=18    ; 90 uA, half the line density for a low V_DSsat
+XMTD bpt bpt vdd vdd sg13_hv_pmos w=20u l=2u ng=2          ; tail density at 10 uA
+XMTS bpt bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
 XMP1 pfold_r inp ptail ptail sg13_hv_pmos w=240u l=1u ng=24 ; gm/Id near 14 at 45 uA, WL 240 um2
 XMP2 pfold_l inn ptail ptail sg13_hv_pmos w=240u l=1u ng=24
 
@@ -12,15 +14,16 @@ XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair
 
 * SWITCH REPLICA
 * The gate sits one switch V_SG at tail density, less the drop of the XRSW string, below VDD. The
-* drop keeps the tail source out of triode while the switch takes its current. Slow mode quarters
-* the replica current, so the string is four equal segments and XMRS shorts three of them in fast
-* mode. The drop then stays near 0.5 V in both modes, and equal segments keep the 4:1 ratio
-* with their contact resistance.
+* drop keeps the tail source out of triode while the switch takes its current, and it is kept
+* small so that mid-supply at 2.7 V stays below the handover; there the PMOS pair alone sets the
+* offset that the trim nulls. Slow mode quarters the replica current, so the string is four equal
+* segments and XMRS shorts three of them in fast mode. The drop then stays the same in both modes,
+* and equal segments keep the 4:1 ratio with their contact resistance.
 XMSR rsw rsw vdd vdd sg13_hv_pmos w=5u l=1u ng=1           ; switch density at 10 uA or 2.5 uA
-XRSW1 rsw rsw2 vss rppd w=1u l=190u                         ; with XRSW2 to XRSW4, 0.5 V at 2.5 uA
-XRSW2 rsw2 rsw3 vss rppd w=1u l=190u
-XRSW3 rsw3 rsw4 vss rppd w=1u l=190u
-XRSW4 rsw4 vsw vss rppd w=1u l=190u                         ; alone, 0.5 V at 10 uA
+XRSW1 rsw rsw2 vss rppd w=1u l=90u                          ; with XRSW2 to XRSW4, 0.25 V at 2.5 uA
+XRSW2 rsw2 rsw3 vss rppd w=1u l=90u
+XRSW3 rsw3 rsw4 vss rppd w=1u l=90u
+XRSW4 rsw4 vsw vss rppd w=1u l=90u                          ; alone, 0.25 V at 10 uA
 XMRS rsw4 fastb rsw vdd sg13_hv_pmos w=20u l=0.5u ng=2      ; a few percent of a segment when on
 XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA or 2.5 uA sink
 
@@ -34,6 +37,7 @@ C2 ntail vss 5f
 C3 nmir vss 2f
 C4 vsw vss 2f
 C5 rsw vss 2f
+C9 bpt vss 2f
 C6 rsw2 vss 2f
 C7 rsw3 vss 2f
 C8 rsw4 vss 2f
