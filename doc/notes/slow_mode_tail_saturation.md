@@ -52,3 +52,26 @@ The slow-mode phase margin at the handover drops by 2.8 degrees at slow_cold, to
 ## Operating point in slow mode
 
 With the tail saturated in slow mode, the op at a high common mode at the fast corner often fails Newton, gmin and source stepping, and the default transient op (100 ns steps over 10 us) then stops on a too small step. The cm bench therefore sets the transient op to 10 ns steps over 50 us. Every point is still checked (input at its common mode, output following, the AC analysis on the same operating point, an AC plot present). At slow_cold most ops fall back to the transient op, so the two-mode cm run there takes about 190 s to 205 s, against about 80 s with the default transient op and about 30 s for the former fast-only bench. The other corners take 22 s to 55 s.
+
+## Second change: a smaller drop and a half-density tail
+
+With a drop of 0.5 V the fast-mode handover at 2.7 V lay at 1.24 V to 1.42 V, so mid-supply
+(1.35 V) sat inside it, and the switch carried 57% of the tail at 27 C on the slow process with
+bcs passives (31% on the typical process). The offset there mixes those of both pairs, while at
+3.3 V and 3.6 V the PMOS pair works alone. One trim code cannot null both, and the trim bench
+missed offset_trimmed at skew_hot (1.305 mV on one of 16 samples, fast mode at 3.6 V, with the
+code chosen at 2.7 V; `signoff sim signoff/hebrailamp.toml trim --corner skew_hot --samples 16`,
+extracted core, commit 51ebbe0).
+
+Fix: each segment is now 90 squares, for a drop near 0.25 V in both modes, and the tail source
+runs at half the line density (XMTAIL 180u/2u on its own line XMTD, XMTS), so that its V_DSsat
+stays below the smaller drop. At 2.7 V, 27 C and mid-supply, the switch's share of the tail in
+fast mode is now 0.7% to 2.2% on tt, ff, fs and sf, 2.2% on ss with wcs passives and 8.9% on ss
+with bcs passives, and 0.3% or less in slow mode (op decks of the whole amplifier, schematic).
+
+The tail current then falls by at most 2.0% across the sweep (`cm --corner slow_cold`: 69.31 uA
+to 68.06 uA in fast mode and 17.98 uA to 17.73 uA in slow mode, with a minimum V_SD of 0.20 V;
+`--corner skew_hot`: 133.7 uA to 131.3 uA; ff, 125 C, 2.7 V: 130.0 uA to 127.4 uA). The fast-mode
+handover at slow_cold moved up to 1.63 V, and pair_share_min stays at 0.99 or more. The phase
+margins stay at 63.6 degrees or more in fast mode and 61.7 degrees or more in slow mode at the
+five corners (`ac_fast`, `ac_slow`, extracted core, commit after this change).
