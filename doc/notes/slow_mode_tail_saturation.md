@@ -74,4 +74,4 @@ to 68.06 uA in fast mode and 17.98 uA to 17.73 uA in slow mode, with a minimum V
 `--corner skew_hot`: 133.7 uA to 131.3 uA; ff, 125 C, 2.7 V: 130.0 uA to 127.4 uA). The fast-mode
 handover at slow_cold moved up to 1.63 V, and pair_share_min stays at 0.99 or more. The phase
 margins stay at 63.6 degrees or more in fast mode and 61.7 degrees or more in slow mode at the
-five corners (`ac_fast`, `ac_slow`, extracted core, commit after this change).
+five corners (`ac_fast`, `ac_slow`, extracted core, commit 4ece0bc).
