@@ -26,8 +26,34 @@ lines, checks each run's mismatch draw against an anchor point (code 0, fast mod
 uses a fallback op only when that op shows the bias line up and the output within 30 mV of the
 input. In the last run at typ on 16 samples, sample 12 used such an op at that one point.
 
-Outside the rows' corners. The trim rows hold the typical process only, as the specification
-states. Run once on the other processes with `signoff sim signoff/hebrailamp.toml trim --corner C`
-(16 samples each, the bench sets its own supplies and temperatures), the worst offset at 27 C is
-1.01 mV on ss with wcs passives, 1.13 mV on ss with bcs passives and 0.95 mV on ff, and the worst
-over temperature is 3.50 mV on ff. No row judges these, and nothing has been changed for them yet.
+## The trim on four processes
+
+The trim rows now hold at typ, slow, fast and skew_hot. On the first landing's circuit the fast
+corner gave 3.50 mV over temperature (fast mode at 125 C) and 0.95 mV at 27 C, and the systematic
+offset at ff, 125 C, 3.6 V in fast mode was -1.44 mV against -0.22 mV at tt.
+
+- Cause 1: the folded cascode left saturation when hot (cascode_headroom_hot). The cascodes in
+  triode at ff and 125 C unbalanced the two branches. After that fix the fast corner gave
+  0.69 mV at 27 C and 1.76 mV over temperature (schematic, commit 741a865).
+- Cause 2: at 2.7 V mid-supply lay inside the current-switch handover in fast mode, so the offset
+  there was a mix of both pairs' offsets, while at 3.3 V and 3.6 V the PMOS pair worked alone.
+  At skew_hot, where the code is chosen at 2.7 V, one of 16 samples missed with 1.305 mV at
+  3.6 V (extracted core, commit 51ebbe0). The replica drop was lowered so that mid-supply at
+  2.7 V stays below the handover (slow_mode_tail_saturation).
+
+With both fixes, on the extracted core, 16 samples each (`signoff sim signoff/hebrailamp.toml
+trim --corner C --samples 16`, commit 4ece0bc):
+
+| Corner | At 27 C (mV) | Over temperature (mV) | Before trim (mV) | Step, fast / slow (mV) |
+|---|---|---|---|---|
+| typ | 0.846 | 1.473 | 3.025 | 0.809 / 0.811 |
+| slow | 0.772 | 1.363 | 2.919 | 0.772 / 0.826 |
+| fast | 0.719 | 1.521 | 3.066 | 0.829 / 0.809 |
+| skew_hot | 0.824 | 1.330 | 2.777 | 0.770 / 0.851 |
+
+The step is the mean over the samples of the offset difference between codes 31 and 0 over 31, at
+27 C. It stays within 5% of 0.8 mV over the four processes, because the trim line and the input
+pairs both follow the beta-multiplier's 1/R. The step was not changed for temperature; the drift
+with one code stays within 1.53 mV, against the limit of 2.5 mV. The worst sample at 27 C is
+sample 10 at three corners, in slow mode: its null codes are 16.03 in fast mode and 15.05 in
+slow mode, and the code midway between them leaves 0.85 mV in slow mode.
