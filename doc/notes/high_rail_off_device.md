@@ -10,5 +10,13 @@ MABP carries less of the branch current, and MABN raises gn.
 
 No row fails, since the swing error stays under 1 mV and the class-AB rows are taken at
 mid-supply. The cost is about 0.5 mA of extra supply current while the output sits near VDD. A
-larger MOP, or a stack device that also sees the output's V_SD, would remove it. Neither has been
-tried yet.
+larger MOP, or a stack device that also sees the output's V_SD, was expected to remove it.
+
+A larger MOP was tried on the schematic: MOP 600u in 60 fingers with XMDP1 at 15u, which keeps
+the 40:1 loop. At typ MON then carries 601 uA in fast mode and 218 uA in slow mode at the high
+rail, against 569 uA and 214 uA with the drawn 400u (`signoff sim signoff/hebrailamp.toml swing
+--corner typ --schematic`, commit 4ece0bc and a copy with the two sizes changed), and the phase
+margin at the fast corner falls from 64.0 to 63.0 degrees. At 150 mV from the rail MOP is in
+triode at either size, so the size does not help, and the core is drawn with 400u. A stack that
+senses the output's V_SD has not been tried. The swing bench prints the off-device current at
+both rails in both modes at every corner, and the README lists it.
