@@ -128,3 +128,90 @@ Cases from the second reading
      - Held, and fixed. The trim cells mirror their own line, which the fast pin scales by three
        like gm1 rather than by four, the search aims midway between the best codes of the two
        modes, and the bench reports the worse mode.
+
+Review of the first landing
+---------------------------
+
+The whole amplifier was read as netlists and run at every corner and at the crossings of the
+specification's ranges. Eight findings came back. Figures in the last column name their runs;
+"CI run" is the whole sign-off run that the README names, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Fast corner, 16 samples: offset_trimmed_temp 3.50 mV (fast mode at 125 C) and
+       offset_trimmed 0.95 mV. The trim rows were held at typ only.
+     - High
+     - Two causes, each mended. The folded cascode left saturation when hot, which moved the
+       systematic offset (cascodes wider, cascode bias from a replica on a triode device, top
+       sources on a half-density line). At 2.7 V mid-supply lay inside the current-switch
+       handover, so one code could not serve both pairs (smaller replica drop, half-density
+       tail). The step stays within 5% of 0.8 mV over the four processes and was not changed
+       for temperature.
+     - trim rows at typ, slow, fast and skew_hot on 16 samples in CI. Worst before the CI run:
+       0.846 mV at 27 C (typ) and 1.521 mV over temperature (fast), notes trim_steps and
+       cascode_headroom_hot.
+   * - R2
+     - typ: MFN 0.4 uA against 49 uA in MABN, because fln sits at the bottom mirror's V_GS.
+     - Medium
+     - MFN's gate has its own stack on a replica of the bottom mirror (XMDN1F, XMDN2F, XMDNSF).
+     - Whole-amplifier op at typ: MFP 48.1, MFN 51.6, MABP 50.3, MABN 49.2 uA. The core's block
+       bench prints the pair and floating-source totals in CI; core_split prints the four
+       currents at typ and at the other corners (crossings note).
+   * - R3
+     - slow_cold, slow mode, common mode above 1.8 V: tail source V_SD 0.11 V, tail 16.9 uA
+       against 17.9 uA, because the replica drop followed the mode's current.
+     - Medium
+     - The replica resistor is a string of four segments, three of which XMRS shorts in fast
+       mode, so the drop is the same in both modes. The drop was then lowered to about 0.25 V
+       with the tail at half density (R1).
+     - cm in both modes at every corner in CI prints the tail's V_SD and current. slow_cold:
+       tail falls from 69.31 to 68.06 uA in fast mode and 17.98 to 17.73 uA in slow mode, with
+       at least 0.20 V across it (note slow_mode_tail_saturation).
+   * - R4
+     - ff, 125 C, 2.7 V: swing_low 7.14 mV, func 2.91 mV; the PMOS and NMOS cascodes and, at a
+       low common mode, the PMOS pair were in triode.
+     - Medium
+     - As R1, first cause. The crossing is recorded with the others rather than kept as a
+       corner, because it meets every row with margin.
+     - swing 0.58 and 0.81 mV, func 0.78 mV at the crossing (note cascode_headroom_hot), and the
+       crossings note.
+   * - R5
+     - typ, output at VDD - 0.15 V: MON 528 uA against about 455 uA at rest.
+     - Low
+     - Not mended. MOP works at its triode edge there, and a larger MOP costs phase margin in
+       the loop it drives. No row fails.
+     - swing prints the off-device current at both rails in both modes at every corner in CI;
+       the README lists it (note high_rail_off_device).
+   * - R6
+     - Low supply, -40 C: poor convergence of the operating point, cause unknown.
+     - Low
+     - Cause found in part: the Miller-zero nodes reach DC only through rppd resistors, whose
+       r3_cmc conductance collapses on wild Newton steps. A 1 TOhm shunt on every node is in the
+       sign-off options. The rest of the cold slow-mode fallbacks is still unexplained after
+       three recorded attempts.
+     - Note cold_op_convergence. Every bench checks the state it measures.
+   * - R7
+     - make corners MODE=slow ran idle; make layout named a pending key that did not exist;
+       about 30 lines repeated in every deck.
+     - Low
+     - MODE=slow runs the slow-mode benches only; make layout draws the core; the supplies,
+       pins, bias guess and load are in benches/fixture.inc (pins and load alone in
+       benches/pins.inc for the ramped start-up bench).
+     - make targets; every deck includes the fixture.
+   * - R8
+     - On a clean clone with an empty HOME, make test stopped on "No module named pytest".
+     - Medium
+     - make test builds a venv under build/ from requirements.txt and uses it; .ci/run calls
+       make test and nothing else.
+     - .ci/run on a clean clone with an empty HOME (README).
+
+Finding 9 of the plan's review now has its run: func, swing and force at ff, 125 C, 2.7 V and
+the other crossings are in the crossings note, after the fix of R4.

@@ -16,7 +16,7 @@ A larger MOP was tried on the schematic: MOP 600u in 60 fingers with XMDP1 at 15
 the 40:1 loop. At typ MON then carries 601 uA in fast mode and 218 uA in slow mode at the high
 rail, against 569 uA and 214 uA with the drawn 400u (`signoff sim signoff/hebrailamp.toml swing
 --corner typ --schematic`, commit 4ece0bc and a copy with the two sizes changed), and the phase
-margin at the fast corner falls from 64.0 to 63.0 degrees. At 150 mV from the rail MOP is in
+margin at the fast corner falls from 63.4 to 63.0 degrees (`ac_fast --corner fast --schematic`). At 150 mV from the rail MOP is in
 triode at either size, so the size does not help, and the core is drawn with 400u. A stack that
 senses the output's V_SD has not been tried. The swing bench prints the off-device current at
 both rails in both modes at every corner, and the README lists it.
