@@ -63,8 +63,12 @@ foreach edge rise fall
   set t_$edge = "$&settle_ns"
 end
 
-echo "t_ns = $t_rise"
+* The figure is the worse edge. A ringing bias once left the falling edge unsettled while the
+* rising one passed.
+let t_worst = max($t_rise, $t_fall)
+echo "t_rise_ns = $t_rise"
 echo "t_fall_ns = $t_fall"
+echo "t_ns = $&t_worst"
 quit 0
 .endc
 .end

@@ -7,6 +7,9 @@ XMB2 pcore ncore nres vss sg13_hv_nmos w=20u l=2u ng=2     ; area ratio 4
 XRB nres vss vss rppd w=1u l=80u                           ; about 21 kOhm for 5 uA
 XMB3 ncore pcore vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XMB4 pcore pcore vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+* The core's own loop rang at 35 MHz on the fast process at -40 C with wcs passives once a step
+* disturbed it. A capacitor on the PMOS gate sets its dominant pole.
+XCB pcore vdd cap_cmim w=25.8u l=25.8u                     ; 1 pF
 
 * START-UP
 * The detector sees the core gate, not the supply edge, so a core held at zero current restarts too.
