@@ -32,7 +32,7 @@ let poly_ohm = 0
 let poly_ratio = 0
 let cm_error = 1
 let follower_error = 1
-let output_current = 0
+let pair_current = 0
 let op_error = 1
 
 op
@@ -40,7 +40,7 @@ let supply = v(vdd)
 let poly_ohm = v(poly) / 1u
 let cm_error = abs(v(inp) - supply / 2)
 let follower_error = abs(v(out) - v(inp))
-let output_current = abs(@n.xdut.xab.xmop.nsg13_hv_pmos[ids])
+let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
 if cm_error > 1e-4
   echo "error: the input is not at mid-supply"
 end
@@ -63,8 +63,9 @@ end
 
 * AMPLIFIER
 noise v(out) vcm lin 1 100k 100k
-* The noise analysis solves its own operating point, which must be the one checked above.
-let op_error = abs(abs(@n.xdut.xab.xmop.nsg13_hv_pmos[ids]) / output_current - 1)
+* The noise analysis solves its own operating point, which must be the one checked above. The left
+* half of the input stage carries half the tail only while the loop is closed.
+let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
 let en_nv = inoise_spectrum * 1e9
 let gain = onoise_spectrum / inoise_spectrum
 if en_nv > 0 & en_nv < 1e6 & cm_error < 1e-4 & follower_error < 0.1 & op_error < 1e-3
