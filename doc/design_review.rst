@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed before any design work by reviewers who had only the specification and
 the plan. Ten findings came back, and every one was taken into the design. The table keeps each
 failing case, its severity, the fix, and the bench and corner that show it closed. Figures in
-the last column come from the whole sign-off run that the README names. A second
+the last column come from the whole sign-off run that the README names, on the extracted core,
+unless they say otherwise. A second
 reading of the plan gave four more cases, listed after the table.
 
 Findings
@@ -25,10 +26,12 @@ Findings
        margin falls to 39 to 51 degrees.
      - High
      - Each Miller capacitor (1.5 pF cap_cmim) is in series with a 2.2 kOhm rppd resistor for a
-       left-half-plane zero, and the output pair runs at about 455 uA at typ.
-     - ac_fast and ac_slow pm_deg at fast, skew_hot and typ in CI (worst 60.5 degrees, at fast).
-       ac_fast prints cgg of MOP and MON from its operating point (0.56 pF and 0.17 pF at typ,
-       0.69 pF and 0.25 pF with the overlap capacitances).
+       left-half-plane zero, and the output pair runs at about 430 uA at typ.
+     - ac_fast and ac_slow pm_deg at every corner in CI (worst 63.6 degrees in fast mode and
+       61.7 degrees in slow mode, both at skew_hot). On the schematic of the first landing
+       ac_fast printed cgg of MOP and MON from its operating point (0.56 pF and 0.17 pF at typ,
+       0.69 pF and 0.25 pF with the overlap capacitances); it no longer does, because
+       extraction renames the devices.
    * - 2
      - ss, 2.7 V, 125 C with bcs passives. Small Miller capacitors and a high bias current
        against slow output devices give about 53.5 degrees.
@@ -50,27 +53,28 @@ Findings
        tail only after the PMOS tail source has left saturation.
      - Medium
      - The switch gate is VDD less the V_SG of a diode-connected copy of the switch at tail
-       density (XMSR), less the 0.5 V drop across XRSW in fast mode.
-     - cm at slow_cold in fast mode prints the tail source's V_SD and current (at least 0.40 V,
-       68.4 uA against 69.0 uA at low common mode). settle at slow_cold (81.6 ns).
+       density (XMSR), less a drop of about 0.25 V across XRSW that is the same in both
+       modes (R3).
+     - cm at slow_cold in both modes prints the tail source's V_SD and current (see R3).
+       settle at slow_cold (82.2 ns).
    * - 5
      - slow_cold, fast mode. The PTAT-over-R bias gives the least tail current there, and a
        weak-inversion pair would slew at 13 V/us, leaving 13 ns of margin.
      - Medium
      - Both pairs run in moderate inversion (gm/Id near 14) on a 90 uA tail.
-     - settle at slow_cold and slow in CI (81.6 ns and 72.7 ns).
+     - settle at slow_cold and slow in CI (82.2 ns and 69.4 ns, the worse of both edges).
    * - 6
      - typ, 16 mismatch samples, code chosen in fast mode and used in slow mode. The current
        sources' share of the offset grows in slow mode to about 1.7 mV.
      - High
      - Top sources and mirrors run at gm/Id near 6 on large areas. The trim search chooses one
        code from both modes and the bench reports the worse mode.
-     - trim at typ with 16 samples, both modes (0.91 mV worst at 27 C, 2.29 mV over
-       temperature).
+     - trim at typ, slow, fast and skew_hot with 16 samples, both modes (0.89 mV worst at
+       27 C, 1.78 mV over temperature).
    * - 7
      - A unit of 0.19 uA gives a trim range of +-9.2 mV.
      - Low
-     - One unit is 0.25 uA in fast mode (1/40 of the bias line), about 0.4 mV at the input, so a
+     - One unit is 0.25 uA in fast mode (1/30 of the trim line), about 0.4 mV at the input, so a
        code step is about 0.8 mV.
      - trim at typ prints the offsets at codes 0 and 31.
    * - 8
@@ -80,15 +84,16 @@ Findings
      - The startup bench also starts at full VDD with the bias lines held at the rails by
        ``.ic`` and runs a 1 ms ramp, in both modes. The planted fault startup_cut disconnects the
        start-up injector.
-     - startup at every corner, slow_cold among them (1.42 us worst), and the fault startup_cut
+     - startup at every corner, slow_cold among them (0.78 us worst), and the fault startup_cut
        in CI, which gives 40 us (never in its band) at every corner.
    * - 9
      - ff, 2.7 V, 125 C. Fixed cascode biases approach triode as the thresholds fall.
      - Medium
-     - The cascode gates come from diodes at a reduced density that follow process and
-       temperature with the stack.
-     - func, swing and force at the crossing, once outside CI, when the corners are closed.
-       This run has not been made yet and is listed as pending.
+     - The cascode gates come from replicas of the cascodes on triode devices, which follow the
+       top sources' and mirror's V_DSsat (R4). The first fix, diodes at a reduced density, left
+       the cascodes in triode at this crossing.
+     - func, swing and force at the crossing, once outside CI (crossings note): 0.78 mV,
+       0.58 and 0.80 mV, and ratios of 0.45 and 0.44.
    * - 10
      - slow_cold, output at VDD - 0.15 V. The plan asked gp to reach 0.4 V, which the class-AB
        pair cannot allow.
@@ -116,12 +121,14 @@ Cases from the second reading
    * - 2
      - At 2.7 V mid-supply lies in the pair handover, so a code chosen at 3.3 V can miss 1 mV.
      - Held. The trim bench measures the chosen code at 2.7, 3.3 and 3.6 V at each temperature
-       and reports the worst.
+       and reports the worst. The handover was later moved so that mid-supply at 2.7 V lies
+       below it at every process (R1).
    * - 3
      - No run holds the binding rows to the extracted core.
-     - Not built yet. The drawn core, its configuration of kind analog and the benches on its
-       extracted netlist are pending. Every whole-amplifier bench behind a binding row must then
-       instantiate the extracted core and fail when it is missing.
+     - Held. The core is drawn, and its layout key in the sign-off configuration makes every
+       bench simulate its extraction; without the GDS the extraction, and with it every row,
+       fails. The trim bench takes the core from the sign-off netlist and stops when it holds no
+       hebrailamp_classab.
    * - 4
      - One code cannot hold 1 mV in both modes, because the trim current scales by four while
        gm1 scales by about three.
@@ -155,8 +162,8 @@ specification's ranges. Eight findings came back. Figures in the last column nam
        handover, so one code could not serve both pairs (smaller replica drop, half-density
        tail). The step stays within 5% of 0.8 mV over the four processes and was not changed
        for temperature.
-     - trim rows at typ, slow, fast and skew_hot on 16 samples in CI. Worst before the CI run:
-       0.846 mV at 27 C (typ) and 1.521 mV over temperature (fast), notes trim_steps and
+     - trim rows at typ, slow, fast and skew_hot on 16 samples in CI: worst 0.89 mV at 27 C
+       (skew_hot) and 1.78 mV over temperature (fast). Notes trim_steps and
        cascode_headroom_hot.
    * - R2
      - typ: MFN 0.4 uA against 49 uA in MABN, because fln sits at the bottom mirror's V_GS.
@@ -184,7 +191,8 @@ specification's ranges. Eight findings came back. Figures in the last column nam
      - swing 0.58 and 0.81 mV, func 0.78 mV at the crossing (note cascode_headroom_hot), and the
        crossings note.
    * - R5
-     - typ, output at VDD - 0.15 V: MON 528 uA against about 455 uA at rest.
+     - typ, output at VDD - 0.15 V: MON 528 uA against about 455 uA at rest (565 uA against
+       430 uA in the CI run).
      - Low
      - Not mended. MOP works at its triode edge there, and a larger MOP costs phase margin in
        the loop it drives. No row fails.
