@@ -17,17 +17,17 @@ XNC1 fln bnc pfold_l vss sg13_hv_nmos w=60u l=0.5u ng=6    ; short for the foldi
 XNC2 gn bnc pfold_r vss sg13_hv_nmos w=60u l=0.5u ng=6
 
 * BOTTOM MIRROR
-XNB1 pfold_l fln vss vss sg13_hv_nmos w=100u l=2u ng=10    ; gm/Id near 8 at 145 uA, WL 200 um2
+XNB1 pfold_l fln vss vss sg13_hv_nmos w=100u l=2u ng=10    ; gm/Id near 7 at 145 uA, WL 200 um2
 XNB2 pfold_r fln vss vss sg13_hv_nmos w=100u l=2u ng=10
 
 * CASCODE BIAS
 * Each cascode gate is a replica of its cascode on top of a device in triode whose gate it also
 * drives. The triode drop scales with the overdrive, so it follows the top source's and mirror's
 * V_DSsat over process, temperature and mode; a single dense diode grew 0.15 V too much when hot.
-XPCA pcx bpc vdd vdd sg13_hv_pmos w=6u l=2u ng=1           ; triode, about 0.35 V at typ
+XPCA pcx bpc vdd vdd sg13_hv_pmos w=6u l=2u ng=1           ; triode, about 0.28 V across XMT1 at typ
 XPCB bpc bpc pcx vdd sg13_hv_pmos w=12u l=0.5u ng=1        ; cascode density at 10 uA
 XPCS bpc bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XNCA ncx bnc vss vss sg13_hv_nmos w=1.8u l=2u ng=1         ; triode, about 0.38 V at typ
+XNCA ncx bnc vss vss sg13_hv_nmos w=1.8u l=2u ng=1         ; triode, about 0.31 V across XNB1 at typ
 XNCB bnc bnc ncx vss sg13_hv_nmos w=6u l=0.5u ng=1         ; cascode density at 10 uA
 XNCS bnc bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1           ; 10 uA
 
