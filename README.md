@@ -78,7 +78,7 @@ limit 0.25).
 ## Results
 
 All figures come from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit {COMMIT} with an empty HOME, which ended in SIGNOFF OPEN. Every bench
+clean clone of commit 0d13397 with an empty HOME, which ended in SIGNOFF OPEN. Every bench
 simulates the class-AB core from its extraction and the other blocks from their schematics;
 signoff marks such rows "on the schematic" because not every block is drawn. "Typ" is the
 typical corner, "worst" the worst of typ, slow, slow_cold, fast, skew_hot and fast_wcs_cold
@@ -105,7 +105,7 @@ mismatch samples at typ, slow, fast and skew_hot.
 | idd_fast (idle.idd_fast_ma) | at most 1.6 mA | 0.88 | 0.88 | typ |
 | startup (startup.t_us) | at most 20 us | 0.60 | 0.78 | slow_cold |
 | model_settling (model.settle_error_pct) | at most 15% | not built | not built | |
-| noise (noise.en_100k_nv), stretch | at most 20 nV/rtHz | {NOISE} | {NOISEW} | {NOISEC} |
+| noise (noise.en_100k_nv), stretch | at most 20 nV/rtHz | 18.8 | 22.4 | slow, missed |
 | ugb_cm_flat (cm.ugb_spread_pct), stretch | at most 20% | 30.8 | 61.2 | fast_wcs_cold, missed |
 
 The trim rows by process, worst of 16 samples at 27 C and over temperature: typ 0.57 and
@@ -136,8 +136,8 @@ showed a ringing bias core, which was mended and is now a corner of the CI run.
 
 Every row not yet met, and every part not yet built, is listed in signoff/pending: the error
 model (so model_settling has no figure), the start-up calibration loop with its logic, flow and
-rows, the datasheet, the two planted faults that wait for those parts, the missed stretch row
-ugb_cm_flat, and a find in the kit's own DRC deck. The planted faults startup_cut (caught by
+rows, the datasheet, the two planted faults that wait for those parts, the missed stretch rows
+ugb_cm_flat and noise, and a find in the kit's own DRC deck. The planted faults startup_cut (caught by
 the startup row at every corner) and layout_open_centroid (caught by LVS) are in place.
 
 ## Use
@@ -159,5 +159,6 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
 `make test` and requires PASS or OPEN from both configurations. A whole `.ci/run` on a clean
-clone of commit {COMMIT} with an empty HOME took {WALL} on 8 cores; the longest part is the trim
-search at four processes on 16 samples each, then the cm bench at slow_cold.
+clone of commit 0d13397 with an empty HOME took 15 min 34 s on 8 cores. Of that, the rows of the
+amplifier's configuration took 787 s (the trim search at four processes on 16 samples each and
+the two-mode cm bench among them) and its planted-fault run 93 s.
