@@ -70,22 +70,24 @@ xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
 """
 
 
-# The drawn core comes from the sign-off netlist (its extraction, or its schematic under
-# --schematic); the blocks that are not drawn come from their schematics.
+# The sign-off netlist holds every block, the drawn core from its extraction (or its schematic
+# under --schematic). The top cell only wires them, so it is taken from its file without includes.
 ROOT = Path(__file__).resolve().parents[1]
-UNDRAWN = ("hebrailamp_bias", "hebrailamp_input", "hebrailamp_summing", "hebrailamp_trim", "hebrailamp_wires")
+BLOCKS = ("hebrailamp_bias", "hebrailamp_input", "hebrailamp_summing", "hebrailamp_classab",
+          "hebrailamp_trim", "hebrailamp_wires")
 
 
-def amplifier(core, directory):
-    """The whole amplifier as one netlist: the top cell, the undrawn blocks and the core."""
-    core_text = core.read_text()
-    if not re.search(r"^\.subckt\s+hebrailamp_classab\s", core_text, re.MULTILINE | re.IGNORECASE):
-        raise trim.TrimError(f"{core} holds no subcircuit hebrailamp_classab: the bench's cell must be the core")
+def amplifier(blocks, directory):
+    """The whole amplifier as one netlist: the top cell's wiring and the sign-off netlist."""
+    text = blocks.read_text()
+    missing = [block for block in BLOCKS
+               if not re.search(rf"^\.subckt\s+{block}\s", text, re.MULTILINE | re.IGNORECASE)]
+    if missing:
+        raise trim.TrimError(f"{blocks} holds no subcircuit {', '.join(missing)}: the bench's cell must list every block")
     top = [line for line in (ROOT / "ip" / "hebrailamp.sp").read_text().splitlines()
            if not line.lower().startswith(".include")]
-    parts = ["\n".join(top)] + [(ROOT / "ip" / f"{block}.sp").read_text() for block in UNDRAWN] + [core_text]
     netlist = directory / "amplifier.spice"
-    netlist.write_text("\n".join(parts) + "\n")
+    netlist.write_text("\n".join(top) + "\n" + text)
     return netlist
 
 
@@ -181,9 +183,9 @@ def main():
     start = time.monotonic()
     directory = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
-    core = Path(environment("SIGNOFF_NETLIST"))
+    blocks = Path(environment("SIGNOFF_NETLIST"))
     corner_supply = float(environment("SIGNOFF_VDD"))
-    netlist = amplifier(core, directory)
+    netlist = amplifier(blocks, directory)
 
     sample = Sample(directory, header, netlist, corner_supply)
 

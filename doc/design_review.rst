@@ -127,8 +127,8 @@ Cases from the second reading
      - No run holds the binding rows to the extracted core.
      - Held. The core is drawn, and its layout key in the sign-off configuration makes every
        bench simulate its extraction; without the GDS the extraction, and with it every row,
-       fails. The trim bench takes the core from the sign-off netlist and stops when it holds no
-       hebrailamp_classab.
+       fails. The trim bench takes every block from the sign-off netlist and stops when one of
+       them is missing.
    * - 4
      - One code cannot hold 1 mV in both modes, because the trim current scales by four while
        gm1 scales by about three.
