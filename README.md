@@ -78,7 +78,7 @@ limit 0.25).
 ## Results
 
 All figures come from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit 0d13397 with an empty HOME, which ended in SIGNOFF OPEN. Every bench
+clean clone of commit ca045ed with an empty HOME, which ended in SIGNOFF OPEN. Every bench
 simulates the class-AB core from its extraction and the other blocks from their schematics;
 signoff marks such rows "on the schematic" because not every block is drawn. "Typ" is the
 typical corner, "worst" the worst of typ, slow, slow_cold, fast, skew_hot and fast_wcs_cold
@@ -159,6 +159,6 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
 `make test` and requires PASS or OPEN from both configurations. A whole `.ci/run` on a clean
-clone of commit 0d13397 with an empty HOME took 15 min 34 s on 8 cores. Of that, the rows of the
-amplifier's configuration took 787 s (the trim search at four processes on 16 samples each and
-the two-mode cm bench among them) and its planted-fault run 93 s.
+clone of commit ca045ed with an empty HOME took 16 min 11 s on 8 cores. Of that, the rows of the
+amplifier's configuration took 817 s (the trim search at four processes on 16 samples each and
+the two-mode cm bench among them) and its planted-fault run 110 s.
