@@ -51,8 +51,12 @@ layout:
 pex: layout
 	signoff extract signoff/hebrailamp_classab.toml hebrailamp_classab
 
-plots: layout
+# VALUES is the values.csv of the sign-off run whose offsets are drawn.
+VALUES ?= build/signoff/hebrailamp/spec/values.csv
+
+plots: layout $(VENV)/ready
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/images/hebrailamp_classab_layout.png
+	$(PYTHON) -m hebrailamp.plots --values $(VALUES)
 
 model:
 	@echo "The error model is not built yet (pending rows error_model and hebrailamp:spec:model_settling)."
