@@ -54,9 +54,12 @@ pex: layout
 plots: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/images/hebrailamp_classab_layout.png
 
+# The row stays on fast mode and the 1 V step. MODE and STEP add figures of their own.
+model: CORNER ?= typ
+model: STEP ?= 1.0
 model:
-	@echo "The error model is not built yet (pending rows error_model and hebrailamp:spec:model_settling)."
-	@exit 1
+	MODEL_MODE=$(MODE) MODEL_STEP=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	@cat build/model/spec/model/$(CORNER)/model.txt
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

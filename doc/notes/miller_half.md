@@ -1,0 +1,41 @@
+# Planted fault miller_half
+
+The patch tests/faults/miller_half.patch draws the Miller capacitor XCM1 at half the area of XCM2
+(w = l = 22.3 um, about 0.75 pF against 1.5 pF). It is a deliberate test bug, entered as a
+[[fault]] that the row pm_fast must catch. The ac_fast bench is short (about 9 s a corner), so the
+fault's rerun at every corner stays cheap.
+
+## The row that catches it
+
+pm_fast from `signoff sim signoff/hebrailamp.toml ac_fast --corner CORNER` on a copy of the tree
+with the patch applied:
+
+| Corner | Phase margin, clean (deg) | With the fault (deg) | UGB, clean (MHz) | With the fault (MHz) |
+|---|---|---|---|---|
+| typ | 70.6 | 52.7 | 30.5 | 36.3 |
+| fast | 64.0 | 45.5 | 42.4 | 49.4 |
+| skew_hot | 63.6 | 48.2 | 32.1 | 36.3 |
+
+The clean figures come from the same command on the tree without the patch. The other three
+corners were not run with the fault.
+
+## The model figures that move
+
+`signoff sim signoff/hebrailamp.toml model --corner skew_hot`, clean and with the fault:
+
+| Figure | Clean | With the fault |
+|---|---|---|
+| model.rise_cm1_pf | 1.354 | 0.675 (-50%) |
+| model.rise_cm2_pf | 1.354 | 1.354 |
+| model.rise_slew_rate_v_us | 44.7 | 57.9 (+29%) |
+| model.mid_ugb_mhz | 35.9 | 41.8 (+16%) |
+| model.mid_pm_deg | 73.1 | 61.8 |
+| model.t_model_ns | 41.9 | 34.1 |
+| model.t_transistor_ns | 42.1 | 50.5 |
+| model.settle_error_pct | 0.4 | 32.4 |
+
+The model sees the halved capacitor directly in its summing-block parameter cm1, and it predicts
+a faster step from the higher slew rate and crossover. The transistors instead settle more slowly,
+because the lower phase margin makes the step ring. With the fault the row model_settling misses
+too (32.4% against 15%), since the model treats gp and gn as one node and cannot follow two
+unlike Miller branches.
