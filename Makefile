@@ -58,6 +58,14 @@ model:
 	@echo "The error model is not built yet (pending rows error_model and hebrailamp:spec:model_settling)."
 	@exit 1
 
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic
+
+flow:
+	signoff sim $(CONFIG) flow --corner typ --out build/sim/flow
+
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
