@@ -65,6 +65,14 @@ model:
 	MODEL_MODE=$(MODE) MODEL_STEP=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	@cat build/model/spec/model/$(CORNER)/model.txt
 
+.PHONY: logic flow
+
+logic:
+	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic
+
+flow:
+	signoff sim $(CONFIG) flow --corner typ --out build/sim/flow
+
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
