@@ -105,7 +105,7 @@ class Simulator:
         )
         started = time.monotonic()
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory,
-                                capture_output=True, text=True, timeout=1800)
+                                capture_output=True, text=True)
         text = result.stdout + result.stderr
         (self.directory / f"{name}.log").write_text(text)
         self.runs += 1
