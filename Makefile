@@ -4,6 +4,7 @@ MODE ?= fast
 MC ?= 8
 
 TYP_BENCHES := func ac_fast ac_slow settle swing force idle
+BLOCK_BENCHES := calswitch comparator shift halfstep
 BOTH_MODES := func swing force startup
 ifeq ($(MODE),fast)
 MODE_BENCHES := ac_fast settle idle cm noise $(BOTH_MODES)
@@ -18,7 +19,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/hebrailamp_classab.gds
 
-.PHONY: typ corners trim mismatch layout pex plots model test
+.PHONY: typ corners trim mismatch blocks layout pex plots model test
 
 typ:
 	@for bench in $(TYP_BENCHES); do \
@@ -43,6 +44,14 @@ mismatch:
 		echo "== $$bench at typ, 8 samples"; \
 		signoff sim $(CONFIG) $$bench --corner typ --samples 8 --out build/mismatch/$$bench || exit 1; \
 	done
+
+# The calibration blocks at typ, then the comparator's offset over mismatch.
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+		echo "== $$bench at typ"; \
+		signoff sim $(CONFIG) $$bench --corner typ --out build/blocks/$$bench || exit 1; \
+	done
+	signoff sim $(CONFIG) comparator --corner typ --samples $(MC) -j 2 --out build/blocks/comparator_mismatch
 
 layout:
 	mkdir -p build/layout

@@ -59,8 +59,17 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 {{trim0_level}}
 rtrim0 trim0_drive trim0 1k
 
+* CALIBRATION PINS
+* The logic supply stays at the corner's value. The calibration rests, as in normal use.
+vcore vdd_core 0 {{vdd_core}}
+rcal cal 0 1k
+rintegrate integrate 0 1k
+rstrobe strobe 0 1k
+cbias_ok bias_ok 0 5f
+cdecision decision 0 5f
+
 * UNITY GAIN
-xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 
 * BIAS CORE GUESS
 * The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
@@ -73,8 +82,9 @@ xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp
 # The sign-off netlist holds every block, the drawn core from its extraction (or its schematic
 # under --schematic). The top cell only wires them, so it is taken from its file without includes.
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("hebrailamp_bias", "hebrailamp_input", "hebrailamp_summing", "hebrailamp_classab",
-          "hebrailamp_trim", "hebrailamp_wires")
+BLOCKS = ("hebrailamp_bias", "hebrailamp_calswitch", "hebrailamp_input", "hebrailamp_summing",
+          "hebrailamp_classab", "hebrailamp_trim", "hebrailamp_comparator", "hebrailamp_shiftdown",
+          "hebrailamp_wires")
 
 
 def amplifier(blocks, directory):

@@ -1,4 +1,4 @@
-.subckt hebrailamp_bias vdd vss fast fastb bp bn bt
+.subckt hebrailamp_bias vdd vss fast cal fastb bp bn bt bias_ok
 
 * BETA MULTIPLIER
 * About 5 uA at typ. The core runs in moderate inversion, so 1/R sets gm of the signal path.
@@ -17,9 +17,17 @@ XMS1 sense ncore vss vss sg13_hv_nmos w=2u l=1u            ; pulls sense low onc
 XMS2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=20u           ; weak pull-up, about 2 uA at 3.3 V
 XMS3 pcore sense vss vss sg13_hv_nmos w=1u l=1u            ; injects only while sense is high
 
-* MODE INVERTER
-XMI1 fastb fast vdd vdd sg13_hv_pmos w=1u l=0.5u
+* MODE GATE
+* fastb = NOR(fast, cal): the calibration always runs in fast mode.
+XMI1 fastb fast modestack vdd sg13_hv_pmos w=2u l=0.5u
+XMI3 modestack cal vdd vdd sg13_hv_pmos w=2u l=0.5u
 XMI2 fastb fast vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMI4 fastb cal vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* BIAS GOOD
+* sense falls once the core runs, so its inverse tells the calibration that the amplifier is up.
+XMG1 bias_ok sense vdd vdd sg13_hv_pmos w=0.5u l=1u
+XMG2 bias_ok sense vss vss sg13_hv_nmos w=0.5u l=1u
 
 * DISTRIBUTION
 * One leg always, three more in fast mode: 2.5 uA or 10 uA into the line diodes.
@@ -58,4 +66,5 @@ C7 leg2 vss 2f
 C8 leg3 vss 2f
 C9 trimleg1 vss 2f
 C10 trimleg2 vss 2f
+C11 modestack vss 2f
 .ends
