@@ -13,7 +13,7 @@ from hebrailamp import model, trim  # noqa: E402
 from hebrailamp.model import ModelError  # noqa: E402
 
 # The one instance of the whole amplifier in every deck of this bench.
-AMPLIFIER = "xdut vdd vss vddo vsso inp out out fast trim4 trim3 trim2 trim1 trim0 hebrailamp"
+AMPLIFIER = "xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp"
 
 # STEP OF THE ROW
 LOW_LEVEL = 0.9
@@ -39,7 +39,8 @@ COMPARATOR_OFFSET = 20e-3  # V at out, 3 sigma
 INTEGRATION_TIME = 5e-6
 
 HELD_NODES = ("bp", "bn", "nfold_l", "nfold_r", "pfold_l", "pfold_r", "flp", "fln", "gp", "gn")
-BLOCKS = ("hebrailamp_bias", "hebrailamp_input", "hebrailamp_summing", "hebrailamp_classab", "hebrailamp_trim")
+BLOCKS = ("hebrailamp_bias", "hebrailamp_calswitch", "hebrailamp_input", "hebrailamp_summing", "hebrailamp_classab",
+          "hebrailamp_trim", "hebrailamp_comparator", "hebrailamp_shiftdown")
 WIRE_BLOCK = "hebrailamp_wires"
 
 # Current that the input stage pushes into gp and gn, from the held folding nodes. The bottom
@@ -167,7 +168,8 @@ def bias_block(mode):
     return f"""Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vfast fast 0 {fast_level(mode)}
-xbias vdd vss fast fastb bp bn bt hebrailamp_bias
+Vcal cal 0 0
+xbias vdd vss fast cal fastb bp bn bt bias_ok hebrailamp_bias
 {BIAS_GUESS}"""
 
 
@@ -255,7 +257,7 @@ Vddo vddo 0 {{vdd}}
 Vsso vsso 0 0
 xab vdd vss vddo vsso bp bn flp fln gp gn out hebrailamp_classab
 * The wire estimates of nets outside the core go to ground.
-xwires vss fastb bp bn bt vss vss vss vss flp fln gp gn out {WIRE_BLOCK}
+xwires vss fastb bp bn bt vss vss vss vss flp fln gp gn out vss vss vss vss vss vss vss vss {WIRE_BLOCK}
 {held(voltages, ("flp", "fln", "gp", "gn"))}
 Vout out 0 {voltages['out']:.10g}
 Vmid mid 0 {{vdd/2}}
@@ -305,7 +307,7 @@ Cload out 0 20p"""
 def trim_block(sim, mode, voltages):
     """Differential current at the held folding nodes at codes 0 and 31 and with each bit alone."""
     body = f"""{bias_block(mode)}
-xtrim vdd vss bt nfold_l nfold_r trim4 trim3 trim2 trim1 trim0 hebrailamp_trim
+xtrim vdd vss bt nfold_l nfold_r trim4 trim3 trim2 trim1 trim0 cal hebrailamp_trim
 {held(voltages, ("nfold_l", "nfold_r"))}
 """ + "\n".join(f"Vtrim{bit} trim{bit} 0 0" for bit in range(model.TRIM_BITS))
     control = ["op", "let model_vdd = v(vdd)", prints("vdd")]
