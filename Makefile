@@ -19,7 +19,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/hebrailamp_classab.gds
 
-.PHONY: typ corners trim mismatch blocks layout pex plots model test
+.PHONY: typ corners trim mismatch blocks layout pex plots model logic flow calibration test
 
 typ:
 	@for bench in $(TYP_BENCHES); do \
@@ -78,6 +78,14 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic
+
+# Runs outside CI, recorded in doc/calibration.md: both power-up orders on the 1 ms ramp (each
+# simulates more than 1 ms), the fast pin held low, and eight mismatch samples at typ.
+calibration:
+	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/core_first
+	CAL_POWER_UP=vdd_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/vdd_first
+	CAL_FAST_PIN=low signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --out build/calibration/fast_low
+	signoff sim $(CONFIG) cal --corner typ --samples 8 -j 2 --out build/calibration/samples
 
 flow:
 	signoff sim $(CONFIG) flow --corner typ --out build/sim/flow

@@ -88,7 +88,7 @@ xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 c
 .control
 set num_threads=1
 save v(out) v(inp) v(vdd) v(vdd_core) v(cal) v(bias_ok) v(done_core) v(code4_core) v(code3_core) v(code2_core) v(code1_core) v(code0_core)
-tran 2n {stop:g}
+tran 10n {stop:g}
 set curplot = const
 let cal_rise = -1
 let cal_fall = -1

@@ -223,3 +223,74 @@ specification's ranges. Eight findings came back. Figures in the last column nam
 
 Finding 9 of the plan's review now has its run: func, swing and force at ff, 125 C, 2.7 V and
 the other crossings are in the crossings note, after the fix of R4.
+
+Review of the calibration plan
+------------------------------
+
+The start-up calibration changes the architecture, so its plan was reviewed by reading, before any
+design, against the specification and the figures of the first landing. Seven findings came back,
+and each fix was taken into the plan before the blocks were designed. Runs named "calibration
+note" are the ones outside CI in doc/calibration.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Fast mode, 24 MHz, 2.7 V, offset -1.6 mV: a fixed open-loop wait of 2 us from the rail
+       moves out by 0.6 V for the -2.0 mV residual of code 16, so bit 4 is kept wrongly.
+     - High
+     - Each bit closes the loop around the reference for 2 us, integrates for 5 us from there,
+       and a clocked comparator (hebrailamp_comparator) reads out against the reference.
+     - The logic bench runs offsets beside every code boundary from both rails. The cal row at
+       every corner on 4 samples in CI, and the sample nearest a boundary in the calibration
+       note.
+   * - C2
+     - Any finished calibration with code_in at 00000: code took code_in as soon as cal fell.
+     - High
+     - code_in is loaded only at reset release and on a load pulse.
+     - The logic bench checks the code 100 us after cal_done with code_in set to another value.
+       The cal bench holds code_in at 01010 and reads the code after cal_done. The planted fault
+       code_in_on_done loads code_in when a calibration ends and fails logic_bench.
+   * - C3
+     - vdd_core first, VDD on the 1 ms ramp: the search ends with VDD near 0.12 V and code 00000;
+       with vdd_core absent the cal shifter's state is undefined.
+     - High
+     - The search waits for a synchronised bias_ok. bias_ok rises only once the bias core runs
+       and vdd has passed a threshold below 2.7 V (note bias_ok_supply). Every up-shifter rests
+       low without vdd_core (note shift_rest_without_core).
+     - The shift bench with vdd_core absent and dropped at four corners. Both power-up orders
+       with the 1 ms ramp in the calibration note.
+   * - C4
+     - Offset +0.39 mV at 27 C: the truncating search ends at code 15 with +0.79 mV.
+     - Medium
+     - One extra unit cell, half a code step, goes to nfold_l while cal is high, so the kept code
+       leaves at most half a step either way.
+     - The halfstep bench: -0.504 to -0.505 of a code step at typ, slow, slow_cold, fast and
+       skew_hot. The logic bench's model, and the cal row.
+   * - C5
+     - Fast pin low: a code chosen in slow mode leaves -1.10 mV in fast mode for a 2.5 mV offset.
+     - Medium
+     - cal forces fast mode inside hebrailamp (fastb = NOR(fast, cal)).
+     - The halfstep bench with the fast pin low moves the offset by less than 1e-9 mV. The
+       fast pin held low in the calibration note.
+   * - C6
+     - A 300 Ohm inn switch with 1.3 pF of pair gates puts a pole near 410 MHz and costs up to
+       6 degrees of phase margin at the fast corner.
+     - Medium
+     - The inn switch is at most 100 Ohm over the input range at every corner, the inp switch at
+       most 300 Ohm.
+     - The calswitch bench: inn at most 63 Ohm at slow_cold and 73 Ohm at slow and skew_hot, inp
+       at most 191 Ohm. ac_fast at fast with the switches: 63.98 degrees against 64.02 without
+       them; every ac row in CI.
+   * - C7
+     - Calibration at -40 C, use at 125 C: a 4 mV correction drifts by 2.85 mV as the step grows.
+     - Low
+     - None in the loop. The calibration nulls the offset where it runs, and its drift is the
+       trim drift that R1 mended.
+     - The trim rows at typ, slow, fast and skew_hot on 16 samples in CI.
