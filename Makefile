@@ -74,7 +74,6 @@ model:
 	MODEL_MODE=$(MODE) MODEL_STEP=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	@cat build/model/spec/model/$(CORNER)/model.txt
 
-.PHONY: logic flow
 
 logic:
 	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from hebrailamp import trim  # noqa: E402
+from hebrailamp.netlist import NetlistError, amplifier, environment  # noqa: E402
 
 BLOCKS = ("hebrailamp_bias", "hebrailamp_calswitch", "hebrailamp_input", "hebrailamp_summing",
           "hebrailamp_classab", "hebrailamp_trim", "hebrailamp_comparator", "hebrailamp_shiftdown",
@@ -123,30 +124,6 @@ class CalError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise CalError(f"{name} is not set")
-    return value
-
-
-def subcircuit_present(text, name):
-    return re.search(rf"^\.subckt\s+{name}\s", text, re.MULTILINE | re.IGNORECASE) is not None
-
-
-def amplifier(blocks, directory):
-    """The sign-off netlist with the top cell's wiring, once every block and the shifter are in it."""
-    text = blocks.read_text()
-    missing = [name for name in BLOCKS + (SHIFTER,) if not subcircuit_present(text, name)]
-    if missing:
-        raise CalError(f"{blocks} holds no subcircuit {', '.join(missing)}: the bench's cell must list every block")
-    top = [line for line in (ROOT / "ip" / "hebrailamp.sp").read_text().splitlines()
-           if not line.lower().startswith(".include")]
-    netlist = directory / "amplifier.spice"
-    netlist.write_text("\n".join(top) + "\n" + text)
-    return netlist
-
-
 def compile_logic(directory):
     vvp = directory / "calibration.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "cal_cosim", "-o", str(vvp), *map(str, RTL)],
@@ -255,7 +232,7 @@ def main(argv=None):
 
     directory = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
-    netlist = amplifier(Path(environment("SIGNOFF_NETLIST")), directory)
+    netlist = amplifier(environment("SIGNOFF_NETLIST"), directory, BLOCKS + (SHIFTER,))
     vdd = float(environment("SIGNOFF_VDD"))
     core = float(environment("SIGNOFF_VDD_CORE"))
     vdd_source, core_source, reset_source, start_source, stop = supply_sources(args.power_up, vdd, core)
@@ -286,6 +263,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CalError, trim.TrimError) as error:
+    except (CalError, NetlistError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from hebrailamp import model, trim  # noqa: E402
+from hebrailamp.netlist import NetlistError, amplifier, environment  # noqa: E402
 from hebrailamp.model import ModelError  # noqa: E402
 
 # The one instance of the whole amplifier in every deck of this bench.
@@ -53,38 +54,6 @@ BIAS_GUESS = ".nodeset v(xbias.ncore)=0.9 v(xbias.pcore)={vdd-1.1}"
 
 class BenchError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def subcircuit(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    if not match:
-        raise BenchError(f"the sign-off netlist holds no subcircuit {name}: the bench's cell must list it")
-    return match.group(0)
-
-
-def amplifier(blocks, directory):
-    """The sign-off netlist with the top cell's wiring, after checking that every block is there
-    and that the active blocks are made of the kit's transistors."""
-    text = blocks.read_text()
-    for name in BLOCKS:
-        if not re.search(r"^\s*x\S*\s.*\bsg13_hv_[np]mos\b", subcircuit(text, name), re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"{name} holds no sg13_hv transistor")
-    subcircuit(text, WIRE_BLOCK)
-    top = [line for line in (ROOT / "ip" / "hebrailamp.sp").read_text().splitlines()
-           if not line.lower().startswith(".include")]
-    for line in top:
-        if line.lower().startswith("x"):
-            subcircuit(text, line.split()[-1])
-    netlist = directory / "amplifier.spice"
-    netlist.write_text("\n".join(top) + "\n" + text)
-    return netlist
 
 
 class Simulator:
@@ -553,7 +522,7 @@ def main():
     if LOW_LEVEL + step > supply - 0.3:
         raise BenchError(f"a step of {step:g} V from {LOW_LEVEL:g} V leaves the input range at {supply:g} V")
 
-    netlist = amplifier(blocks, directory)
+    netlist = amplifier(blocks, directory, BLOCKS + (WIRE_BLOCK,))
     sim = Simulator(directory, header, netlist, supply, temperature)
     figures = {}
 
@@ -608,6 +577,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ModelError) as error:
+    except (BenchError, ModelError, NetlistError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

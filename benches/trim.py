@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
@@ -7,7 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hebrailamp import trim  # noqa: E402
+from hebrailamp import netlist as signoff_netlist, trim  # noqa: E402
 
 SUPPLIES = (2.7, 3.3, 3.6)
 TEMPERATURES = (27, -40, 125)
@@ -87,27 +86,6 @@ BLOCKS = ("hebrailamp_bias", "hebrailamp_calswitch", "hebrailamp_input", "hebrai
           "hebrailamp_wires")
 
 
-def amplifier(blocks, directory):
-    """The whole amplifier as one netlist: the top cell's wiring and the sign-off netlist."""
-    text = blocks.read_text()
-    missing = [block for block in BLOCKS
-               if not re.search(rf"^\.subckt\s+{block}\s", text, re.MULTILINE | re.IGNORECASE)]
-    if missing:
-        raise trim.TrimError(f"{blocks} holds no subcircuit {', '.join(missing)}: the bench's cell must list every block")
-    top = [line for line in (ROOT / "ip" / "hebrailamp.sp").read_text().splitlines()
-           if not line.lower().startswith(".include")]
-    netlist = directory / "amplifier.spice"
-    netlist.write_text("\n".join(top) + "\n" + text)
-    return netlist
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise trim.TrimError(f"{name} is not set")
-    return value
-
-
 def label(phase, supply, temperature, mode, code):
     return f"{phase}_{mode}_code{code}_{supply:g}V_{temperature}C"
 
@@ -151,7 +129,7 @@ def simulate(directory, header, netlist, anchor_supply, phase, point):
     deck = directory / f"{name}.sp"
     body = DECK.format(header=header, netlist=netlist, **levels(supply, mode, code))
     deck.write_text(body.replace(".end\n", control(name, temperature, anchor_supply) + "\n.end\n"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(text)
     if result.returncode != 0:
@@ -191,11 +169,11 @@ class Sample:
 
 def main():
     start = time.monotonic()
+    environment = signoff_netlist.environment
     directory = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
-    blocks = Path(environment("SIGNOFF_NETLIST"))
     corner_supply = float(environment("SIGNOFF_VDD"))
-    netlist = amplifier(blocks, directory)
+    netlist = signoff_netlist.amplifier(environment("SIGNOFF_NETLIST"), directory, BLOCKS)
 
     sample = Sample(directory, header, netlist, corner_supply)
 
@@ -240,6 +218,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except trim.TrimError as error:
+    except (trim.TrimError, signoff_netlist.NetlistError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)
