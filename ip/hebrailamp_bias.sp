@@ -24,10 +24,30 @@ XMI3 modestack cal vdd vdd sg13_hv_pmos w=2u l=0.5u
 XMI2 fastb fast vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMI4 fastb cal vss vss sg13_hv_nmos w=0.5u l=0.5u
 
+* SUPPLY GOOD
+* The stack conducts I = (VDD - V_SG - V_GS) / R, and its mirror overcomes a core leg once VDD is
+* near 2.2 V. The core leg's PTAT part offsets most of the diodes' negative TC. The rest of the
+* spread (2.04 V to 2.49 V over the corners, 40 mV sigma of mismatch) follows the core current,
+* which moves with process and with the rppd corner. A supply below this level must not start
+* the calibration, because its search would lock in a code for the wrong supply.
+XMV1 drop_p drop_p vdd vdd sg13_hv_pmos w=10u l=2u         ; low density, V_SG near 0.73 V at 1 uA
+XRV drop_p drop_n vss rppd w=0.5u l=2000u                  ; about 1.0 MOhm
+XMV2 drop_n drop_n vss vss sg13_hv_nmos w=20u l=1u         ; low density
+XMV3 supply_low drop_n vss vss sg13_hv_nmos w=20u l=1u     ; 1:1 against the core leg
+XMV4 supply_low pcore vdd vdd sg13_hv_pmos w=2u l=2u       ; core leg, a fifth of XMB4
+XMV5 hysteresis drop_n vss vss sg13_hv_nmos w=2.5u l=1u    ; an eighth more once good, 0.10 V to 0.16 V
+XMV6 supply_low supply_good hysteresis vss sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch
+XMV7 supply_good supply_low vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; two inverters square the slow edge
+XMV8 supply_good supply_low vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMV9 supply_bad supply_good vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMV10 supply_bad supply_good vss vss sg13_hv_nmos w=0.5u l=0.5u
+
 * BIAS GOOD
-* sense falls once the core runs, so its inverse tells the calibration that the amplifier is up.
-XMG1 bias_ok sense vdd vdd sg13_hv_pmos w=0.5u l=1u
-XMG2 bias_ok sense vss vss sg13_hv_nmos w=0.5u l=1u
+* bias_ok = NOR(sense, supply_bad): the core runs and VDD has passed the supply threshold.
+XMG1 bias_ok sense nor_stack vdd sg13_hv_pmos w=1u l=0.5u  ; series pair, twice the width
+XMG3 nor_stack supply_bad vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMG2 bias_ok sense vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMG4 bias_ok supply_bad vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * DISTRIBUTION
 * One leg always, three more in fast mode: 2.5 uA or 10 uA into the line diodes.
@@ -67,4 +87,11 @@ C8 leg3 vss 2f
 C9 trimleg1 vss 2f
 C10 trimleg2 vss 2f
 C11 modestack vss 2f
+C12 drop_p vss 2f
+C13 drop_n vss 2f
+C14 supply_low vss 2f
+C15 hysteresis vss 2f
+C16 supply_good vss 2f
+C17 supply_bad vss 2f
+C18 nor_stack vss 2f
 .ends
