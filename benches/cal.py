@@ -142,26 +142,26 @@ def supply_sources(power_up, vdd, core):
         # running amplifier, which some mismatch samples do not find.
         reset_time = ON_RAMP + RESET_RELEASE
         start_time = ON_RAMP + START_PULSE
-        return (f"PWL(0 0 {ON_RAMP:g} {vdd:g})", f"PWL(0 0 {ON_RAMP:g} {core:g})",
-                f"PWL(0 0 {reset_time:g} 0 {reset_time + EDGE:g} {core:g})",
-                f"PWL(0 0 {start_time:g} 0 {start_time + EDGE:g} {core:g} {start_time + 0.3e-6:g} {core:g} {start_time + 0.3e-6 + EDGE:g} 0)",
+        return (f"PWL(0 0 {ON_RAMP:.9g} {vdd:.9g})", f"PWL(0 0 {ON_RAMP:.9g} {core:.9g})",
+                f"PWL(0 0 {reset_time:.9g} 0 {reset_time + EDGE:.9g} {core:.9g})",
+                f"PWL(0 0 {start_time:.9g} 0 {start_time + EDGE:.9g} {core:.9g} {start_time + 0.3e-6:.9g} {core:.9g} {start_time + 0.3e-6 + EDGE:.9g} 0)",
                 start_time + SEARCH_BUDGET)
     if power_up == "core_first":
         # The logic supply is up, reset released and the calibration started while VDD ramps.
         ramp_start = 2e-6
-        return (f"PWL(0 0 {ramp_start:g} 0 {ramp_start + RAMP:g} {vdd:g})", f"{core:g}",
-                f"PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} {core:g})",
-                f"PWL(0 0 {START_PULSE:g} 0 {START_PULSE + EDGE:g} {core:g} {START_PULSE + 0.3e-6:g} {core:g} {START_PULSE + 0.3e-6 + EDGE:g} 0)",
+        return (f"PWL(0 0 {ramp_start:.9g} 0 {ramp_start + RAMP:.9g} {vdd:.9g})", f"{core:.9g}",
+                f"PWL(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + EDGE:.9g} {core:.9g})",
+                f"PWL(0 0 {START_PULSE:.9g} 0 {START_PULSE + EDGE:.9g} {core:.9g} {START_PULSE + 0.3e-6:.9g} {core:.9g} {START_PULSE + 0.3e-6 + EDGE:.9g} 0)",
                 ramp_start + RAMP + SEARCH_BUDGET)
     if power_up == "vdd_first":
         # VDD ramps with the logic supply absent; the logic comes up once VDD has arrived.
         core_start = RAMP + 20e-6
         reset_time = core_start + 10e-6 + RESET_RELEASE
         start_time = reset_time + 0.5e-6
-        return (f"PWL(0 0 {RAMP:g} {vdd:g})",
-                f"PWL(0 0 {core_start:g} 0 {core_start + 10e-6:g} {core:g})",
-                f"PWL(0 0 {reset_time:g} 0 {reset_time + EDGE:g} {core:g})",
-                f"PWL(0 0 {start_time:g} 0 {start_time + EDGE:g} {core:g} {start_time + 0.3e-6:g} {core:g} {start_time + 0.3e-6 + EDGE:g} 0)",
+        return (f"PWL(0 0 {RAMP:.9g} {vdd:.9g})",
+                f"PWL(0 0 {core_start:.9g} 0 {core_start + 10e-6:.9g} {core:.9g})",
+                f"PWL(0 0 {reset_time:.9g} 0 {reset_time + EDGE:.9g} {core:.9g})",
+                f"PWL(0 0 {start_time:.9g} 0 {start_time + EDGE:.9g} {core:.9g} {start_time + 0.3e-6:.9g} {core:.9g} {start_time + 0.3e-6 + EDGE:.9g} 0)",
                 start_time + SEARCH_BUDGET)
     raise CalError(f"unknown power-up order {power_up!r}")
 

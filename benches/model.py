@@ -51,6 +51,11 @@ SIGNAL = "(i(vnfold_r) - i(vnfold_l) + i(vpfold_r) - i(vpfold_l))"
 
 BIAS_GUESS = ".nodeset v(xbias.ncore)=0.9 v(xbias.pcore)={vdd-1.1}"
 
+# The supply detector's hysteresis loop is bistable. At fast with the input at 1.9 V every DC
+# method stalled between its states, so the whole amplifier's op starts from the running state.
+SUPPLY_GOOD_GUESS = (".nodeset v(xdut.xbias.sense)=0 v(xdut.xbias.supply_low)=0 "
+                     "v(xdut.xbias.supply_good)={vdd} v(xdut.xbias.supply_bad)=0")
+
 
 class BenchError(Exception):
     pass
@@ -114,7 +119,8 @@ def operating_point(sim, mode, level):
     body = f"""Vfast fast_drive 0 {fast_level(mode)}
 Vin inp 0 {level:.10g}
 {AMPLIFIER}
-.include {ROOT / 'benches' / 'fixture.inc'}"""
+.include {ROOT / 'benches' / 'fixture.inc'}
+{SUPPLY_GOOD_GUESS}"""
     lets = [f"let model_v_{node} = v(xdut.{node})" for node in HELD_NODES]
     control = "\n".join([
         "op",

@@ -6,7 +6,10 @@ capacitors, and runs from 2.7 V to 3.6 V between -40 C and 125 C. In unity gain 
 to mid-supply in parallel with 20 pF, and in fast mode a 1 V step settles to 0.1% well within
 150 ns. A pin selects fast or slow mode (all currents scaled by four), and a 5-bit code trims the
 offset over about +-12 mV. The output pair is biased by two feedforward translinear class-AB
-loops, which hold the device that turns off near half its quiescent current.
+loops, which hold the device that turns off near half its quiescent current. A start-up
+calibration uses the amplifier itself to choose the code: SystemVerilog logic on the 1.2 V
+supply runs a successive approximation through level shifters, input switches and a clocked
+comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 
 ## Blocks
 
@@ -35,10 +38,17 @@ loops, which hold the device that turns off near half its quiescent current.
 | ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks and the floating source's own stack (drawn) |
 | ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line |
 | ip/hebrailamp_trim.sp | code buffers, five finger-built current cells, steering pairs |
+| ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and to out; the reference divider |
+| ip/hebrailamp_comparator.sp | clocked comparator of out against the reference, with its latch |
+| ip/hebrailamp_shift.sp, ip/hebrailamp_shiftdown.sp | level shifters up from vdd_core (placed by the chip) and down to it |
 | ip/hebrailamp_wires.sp | estimated wire loads on the nets between blocks |
+| rtl/hebrailamp_calibration.sv | the calibration logic |
+| flow/ | the script that takes the logic through the kit's stock OpenROAD flow |
 | layout/hebrailamp_classab.py | the klayout.db script that draws the core from the kit's PCells |
 | hebrailamp/layout_rules.py | our own measure of LU.b and the wide-metal spacing on a GDS |
 | hebrailamp/trim.py | the trim search |
+| hebrailamp/model.py | the error model of settling, offset and noise |
+| hebrailamp/plots.py, hebrailamp/datasheet.py | the datasheet's curves and results table, from the decks under plots/ and a sign-off run |
 | benches/ | the ngspice decks, their shared fixture, the trim search bench and the core's benches |
 
 Estimated wire loads follow one rule in the blocks that are not drawn: 2 fF on every net inside a
@@ -56,6 +66,9 @@ its extraction carries 330 fF of wiring capacitance (CI run below).
 | out | output | 2 kOhm to mid-supply and 20 pF |
 | fast | input | high selects fast mode |
 | trim4 .. trim0 | input | offset code, trim4 is the MSB, codes 15 and 16 lie half a step either side of zero |
+| vdd_core | supply | logic supply, 1.08 V to 1.32 V |
+| cal, integrate, strobe | input | calibration phases at VDD level, from the up-shifters; low in normal use |
+| bias_ok, decision | output | at vdd_core level, to the calibration logic |
 
 ## Layout
 
@@ -145,15 +158,21 @@ the startup row at every corner) and layout_open_centroid (caught by LVS) are in
     make typ                       # func and the main benches at typ, through signoff sim
     make corners MODE=fast         # that mode's benches at every corner
     make trim MC=8                 # the trim search on 8 mismatch samples
+    make model MODE=slow STEP=1.0  # the error model's settling, offset and noise (CORNER= picks another)
     make mismatch                  # force and idle on 8 mismatch samples at typ
+    make blocks                    # the calibration blocks' own benches at typ
+    make logic                     # the calibration logic's testbench and reset test in Icarus
+    make flow                      # the logic through the kit's stock OpenROAD flow
+    make calibration               # the calibration runs outside CI (doc/calibration.md)
     make layout                    # draw the core into build/layout
     make pex                       # draw and extract it (build/extracted)
-    make plots                     # the layout image in doc/images
+    make plots                     # the datasheet's curves and the layout image in doc/images
     make test                      # the test command that CI runs
 
-`make model` stops with a message until the error model exists. `make test` builds its own
-Python environment under build/venv from requirements.txt, runs the pytest tests and our own
-layout rules on the drawn core, and then `signoff run` on both configurations in signoff/.
+`make test` builds its own Python environment under build/venv from requirements.txt, runs the
+pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
+configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
+(VALUES=, by default that of the last `make test`).
 
 The project needs the `signoff` command, the project's sign-off tool, together with ngspice,
 KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off;

@@ -1,0 +1,59 @@
+# Start-up calibration
+
+The start-up calibration nulls the amplifier's offset with the amplifier itself. The logic,
+hebrailamp_calibration, searches the five trim bits MSB first. Each bit is set, the loop is closed
+in unity gain around a mid-supply reference for 2 us, both pair gates are then put on the
+reference for 5 us so that the open-loop amplifier integrates its own residual offset, and a
+clocked comparator reads out against the reference. The logic clears the bit when out ended
+above the reference. While cal is high the amplifier is held in fast mode and a half-step cell
+lowers the offset by half a code step, so the code that the search keeps leaves at most half a
+step either way in normal operation.
+
+## Blocks
+
+| Block | File | Role |
+|---|---|---|
+| hebrailamp_calswitch | ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and, for inn, to out; the rppd reference divider, on only during cal |
+| hebrailamp_comparator | ip/hebrailamp_comparator.sp | StrongARM latch of out against the reference, with a NOR latch that holds the decision |
+| hebrailamp_shiftdown | ip/hebrailamp_shiftdown.sp | decision and bias_ok down to vdd_core |
+| hebrailamp_shift | ip/hebrailamp_shift.sp | code, cal, integrate and strobe up from vdd_core; rests low without vdd_core |
+| hebrailamp_bias | ip/hebrailamp_bias.sp | bias_ok, once the core runs and vdd has passed 2.04 V to 2.49 V; fast mode forced while cal is high |
+| hebrailamp_trim | ip/hebrailamp_trim.sp | the half-step unit cell, to nfold_l while cal is high and to vdd otherwise |
+| hebrailamp_calibration | rtl/hebrailamp_calibration.sv | the search, on sg13g2_stdcell at vdd_core |
+
+## Whole-circuit bench
+
+benches/cal.py compiles the RTL with Icarus into its run folder and runs it inside ngspice through
+d_cosim (simulation="ivlng"), with one input vector and one output vector (benches/cal_cosim.sv).
+adc_bridge and dac_bridge models, with 1 ns edges at the vdd_core levels, connect the logic to the
+transistor blocks: the eight up-shifters placed by the bench, and the amplifier with its drawn
+core extracted. A 10 MHz clock with 1 ns edges drives the logic. In the run of the locked row both
+supplies rise from 0 V in 5 us, reset is released 0.5 us later and cal_start follows 0.5 us after
+that, with the fast pin high and code_in held at 01010. The bench checks that cal rose, that
+cal_done rose and that cal fell with it, and reads the offset as the mean of out less inp over the
+run's last microsecond, about 8 us after cal_done, with the buffer in unity gain at mid-supply.
+It prints cal.offset_mv (the magnitude), the signed offset and the code.
+
+## Runs outside CI
+
+The runs below were made once, each with the `signoff sim` line that `make calibration` holds for
+it (CAL_POWER_UP and CAL_FAST_PIN select the case), on the working tree of commit 3fcac10, with no
+mismatch unless a sample is named.
+
+| Case | Corner | What happened | Code | Offset after calibration |
+|---|---|---|---|---|
+| vdd_core first, VDD on the 1 ms ramp (C3) | typ | reset released and cal_start at 1 us with VDD at 0 V; cal rose at 675 us (VDD 2.22 V), cal_done at 716 us (VDD 2.36 V) | 16 | +0.328 mV at 3.3 V |
+| VDD first on the 1 ms ramp, vdd_core 20 us later (C3) | typ | cal stayed low while vdd_core was absent (its first rise past VDD/2 came after reset release at 1.031 ms); cal_done at 1.072 ms | 16 | +0.328 mV |
+| fast pin held low (C5) | slow_cold | cal forced fast mode; the search took 41.0 us as in fast mode | 16 | +0.259 mV, in slow mode |
+
+Both power-up orders end on the code and offset of the run at full supply (the locked row's run
+without mismatch, code 16). In the vdd_core-first order the search ran on the last part of the
+ramp, between 2.22 V and 2.36 V, and still kept code 16: the supply threshold of bias_ok lies
+between 2.04 V and 2.49 V over the corners (note bias_ok_supply), and the offset moves little
+with the supply above it. A ramp slower than 1 ms, or a fast corner whose threshold sits near
+2.04 V, moves the search further from the final supply. No run here covers that case.
+
+In the fast-pin-low run the offset is read in slow mode after calibration, so it carries the
+difference between the modes that the trim rows bound (offset_trimmed, worse of both modes).
+
+BOUNDARY
