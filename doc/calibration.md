@@ -56,4 +56,22 @@ with the supply above it. A ramp slower than 1 ms, or a fast corner whose thresh
 In the fast-pin-low run the offset is read in slow mode after calibration, so it carries the
 difference between the modes that the trim rows bound (offset_trimmed, worse of both modes).
 
-BOUNDARY
+## A null beside a code boundary (C1)
+
+Eight mismatch samples at typ (`signoff sim signoff/hebrailamp.toml cal --corner typ --samples 8
+-j 2`, with the code of commit 8c5745c) gave these codes and offsets after calibration. One code step is 0.80 mV at typ,
+so half a step is 0.40 mV.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Code | 15 | 16 | 16 | 16 | 18 | 18 | 17 | 17 |
+| Offset (mV) | -0.341 | +0.092 | +0.200 | -0.102 | -0.375 | +0.049 | -0.116 | -0.418 |
+
+Sample 8 has its null beside the boundary between codes 17 and 18. Code 18 would leave about
++0.38 mV, so with the half step the decision on bit 0 was taken on a residual of about -0.02 mV,
+which moves out by roughly 20 mV in the 5 us integration (2 pi GBW T times the residual, at about
+30 MHz). The search kept code 17, at -0.418 mV, so that decision came out high, within the reach
+of the comparator's own offset (3.6 mV sigma at typ in its bench) and of the switches' charge. That is
+half a step plus a decision error of about 0.02 mV, as the plan budgets (0.03 mV), and within the
+1 mV limit. Samples 1 to 4 are the four samples of the locked row at typ and give the same figures
+as the CI run.
