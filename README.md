@@ -190,8 +190,10 @@ PDK_ROOT, and OpenROAD-flow-scripts at FLOW_HOME with Yosys and OpenROAD. Only a
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
 `make test` and requires PASS or OPEN from both configurations. The whole `.ci/run` of the
 results above took 34 min 42 s on 8 cores, against an aim of 30 minutes. Up to three other
-simulations of ours shared the machine during its first 17 minutes. The amplifier's rows took 1682 s and its
-planted-fault runs 361 s. Most of it goes to the trim search (64 runs at four processes, about
+simulations of ours shared the machine during its first 17 minutes. The amplifier's rows took
+1682 s and its planted-fault runs 361 s. A second `.ci/run` on a clean clone of commit f77366b,
+which changes only documents, images and the reasons in signoff/pending, ran alone on the machine
+in 32 min 21 s, with both configurations at SIGNOFF PASS and every figure as above. Most of it goes to the trim search (64 runs at four processes, about
 105 CPU-minutes by the run folders' file times) and the calibration bench (20 runs of about 50 us
 of the whole circuit, about 45 CPU-minutes). Settle, startup and model follow with 13 to 16
 CPU-minutes each.
