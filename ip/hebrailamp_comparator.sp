@@ -3,9 +3,9 @@
 * LATCH
 * StrongARM latch, precharged while strobe is low, so it draws no current between decisions.
 * The NMOS inputs work from a reference at mid-supply; out at either rail simply turns one side off.
-XMT tail strobe vss vss sg13_hv_nmos w=4u l=0.45u
+XMT tail strobe vss vss sg13_hv_nmos w=4u l=0.45u     ; tail switch, on only while strobe is high
 XM1 side1 out tail vss sg13_hv_nmos w=4u l=2u         ; 8 um2: 3.5 mV sigma, and little kick into ref
-XM2 side2 ref tail vss sg13_hv_nmos w=4u l=2u
+XM2 side2 ref tail vss sg13_hv_nmos w=4u l=2u         ; equal to XM1
 XM3 low1 low2 side1 vss sg13_hv_nmos w=2u l=1u        ; latch mismatch divides by the input pair's gain
 XM4 low2 low1 side2 vss sg13_hv_nmos w=2u l=1u
 XM5 low1 low2 vdd vdd sg13_hv_pmos w=2u l=1u

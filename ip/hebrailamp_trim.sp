@@ -25,7 +25,7 @@ XML0 nfold_l trimb0 cell0 vss sg13_hv_nmos w=2u l=0.5u
 
 * HALF STEP
 * While cal is high one more unit goes to nfold_l, half a code step down, so the search, which
-* keeps the last code with a positive residual, ends within half a step of the null. Otherwise the
+* keeps the highest code whose residual is then negative, ends within half a step of the null. Otherwise the
 * unit is dumped into vdd and the bias line keeps its load.
 XMHL nfold_l cal_on cellh vss sg13_hv_nmos w=2u l=0.5u
 XMHD vdd cal_off cellh vss sg13_hv_nmos w=2u l=0.5u
