@@ -107,7 +107,8 @@ echo "cal_fall_s = $&cal_fall"
 echo "done_rise_s = $&done_rise"
 echo "vdd_end = $&supply"
 echo "vdd_core_end = $&core"
-let offset_v = 0
+* A failed meas keeps the value set before it, so every figure starts far outside its range.
+let offset_v = 1e30
 let follower_error = v(out) - v(inp)
 meas tran offset_v avg follower_error from={read_from:g} to={stop:g}
 echo "offset_signed_v = $&offset_v"
@@ -169,7 +170,7 @@ def supply_sources(power_up, vdd, core):
 def code_reads(stop):
     lines = []
     for bit in range(4, -1, -1):
-        lines += [f"let code_level{bit} = 0",
+        lines += [f"let code_level{bit} = 1e30",
                   f"meas tran code_level{bit} find v(code{bit}_core) at={stop:g}",
                   f'echo "code_bit{bit} = $&code_level{bit}"']
     return "\n".join(lines)
@@ -211,12 +212,14 @@ def judge(figures, vdd, core, stop):
     bits = [f"code_bit{bit}" for bit in range(4, -1, -1)]
     if "offset_signed_v" not in figures or any(bit not in figures for bit in bits):
         raise CalError("no offset or code was read after cal_done")
+    if not math.isfinite(figures["offset_signed_v"]) or abs(figures["offset_signed_v"]) > 0.1:
+        raise CalError(f"the offset read {figures['offset_signed_v']} V: its meas failed or the output does not follow")
     offset = figures["offset_signed_v"] * 1000
-    if not math.isfinite(offset):
-        raise CalError("the offset is not finite")
     code = 0
     for bit in bits:
         level = figures[bit] / core
+        if not -0.1 < level < 1.1:
+            raise CalError(f"{bit} read {figures[bit]} V: its meas failed")
         if 0.1 < level < 0.9:
             raise CalError(f"{bit} rests at {figures[bit]} V, between the logic levels")
         code = 2 * code + (level > 0.5)
