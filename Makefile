@@ -21,13 +21,13 @@ GDS := build/layout/hebrailamp_classab.gds
 
 .PHONY: typ corners trim mismatch blocks layout pex plots model logic flow calibration test
 
-typ:
+typ: layout
 	@for bench in $(TYP_BENCHES); do \
 		echo "== $$bench at typ"; \
 		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
 	done
 
-corners:
+corners: layout
 	@for corner in $(CORNERS); do \
 		for bench in $(MODE_BENCHES); do \
 			echo "== $$bench at $$corner"; \
@@ -35,18 +35,18 @@ corners:
 		done; \
 	done
 
-trim:
+trim: layout
 	signoff sim $(CONFIG) trim --corner typ --samples $(MC)
 
 # Fixed seeds: sample N is the same draw in every run.
-mismatch:
+mismatch: layout
 	@for bench in force idle; do \
 		echo "== $$bench at typ, 8 samples"; \
 		signoff sim $(CONFIG) $$bench --corner typ --samples 8 --out build/mismatch/$$bench || exit 1; \
 	done
 
 # The calibration blocks at typ, then the comparator's offset over mismatch.
-blocks:
+blocks: layout
 	@for bench in $(BLOCK_BENCHES); do \
 		echo "== $$bench at typ"; \
 		signoff sim $(CONFIG) $$bench --corner typ --out build/blocks/$$bench || exit 1; \
@@ -70,23 +70,23 @@ plots: layout $(VENV)/ready
 # The row stays on fast mode and the 1 V step. MODE and STEP add figures of their own.
 model: CORNER ?= typ
 model: STEP ?= 1.0
-model:
+model: layout
 	MODEL_MODE=$(MODE) MODEL_STEP=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	@cat build/model/spec/model/$(CORNER)/model.txt
 
 
-logic:
+logic: layout
 	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic
 
 # Runs outside CI, recorded in doc/calibration.md: both power-up orders on the 1 ms ramp (each
 # simulates more than 1 ms), the fast pin held low, and eight mismatch samples at typ.
-calibration:
+calibration: layout
 	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/core_first
 	CAL_POWER_UP=vdd_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/vdd_first
 	CAL_FAST_PIN=low signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --out build/calibration/fast_low
 	signoff sim $(CONFIG) cal --corner typ --samples 8 -j 2 --out build/calibration/samples
 
-flow:
+flow: layout
 	signoff sim $(CONFIG) flow --corner typ --out build/sim/flow
 
 $(VENV)/ready: requirements.txt
