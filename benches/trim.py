@@ -12,10 +12,6 @@ SUPPLIES = (2.7, 3.3, 3.6)
 TEMPERATURES = (27, -40, 125)
 MODES = ("fast", "slow")
 
-# The same op solved again from another starting point moves by far less than this,
-# while a new mismatch draw moves the offset by millivolts.
-REPEAT_TOLERANCE_MV = 0.01
-
 DECK = """\
 * hebrailamp trim search
 .include {header}
@@ -108,27 +104,23 @@ STATE_CHECK = [
 ]
 
 
-def control(name, temperature, anchor_supply):
-    """The step's op, then the anchor point (code 0, fast mode, 27 C), which shows the mismatch draw."""
-    parameters = {"trim4": "trim4_level", "trim3": "trim3_level", "trim2": "trim2_level",
-                  "trim1": "trim1_level", "trim0": "trim0_level"}
-    anchor = [f"alterparam {parameters.get(key, key)}={value}" for key, value in levels(anchor_supply, "fast", 0).items()]
+def control(name, temperature):
+    """The step's op, then every device's mismatch draw, which shows that the sample held."""
     return "\n".join(
         [".control", f"option temp={temperature}", "op", "let offset_mv = (v(out) - v(inp)) * 1000"]
         + STATE_CHECK
         + [f'echo "step {name} $curplot $&offset_mv"']
-        + anchor
-        + ["reset", "option temp=27", "op", "let anchor_mv = (v(out) - v(inp)) * 1000",
-           f'echo "step anchor_{name} $curplot $&anchor_mv"', "quit 0", ".endc"]
+        + [f'echo "{trim.DRAW_BEGIN}"', "show n : w l delvto factuo nsmm_rsh nsmm_w nsmm_l",
+           "show c : scale", f'echo "{trim.DRAW_END}"', "quit 0", ".endc"]
     )
 
 
-def simulate(directory, header, netlist, anchor_supply, phase, point):
+def simulate(directory, header, netlist, phase, point):
     supply, temperature, mode, code = point
     name = label(phase, *point)
     deck = directory / f"{name}.sp"
     body = DECK.format(header=header, netlist=netlist, **levels(supply, mode, code))
-    deck.write_text(body.replace(".end\n", control(name, temperature, anchor_supply) + "\n.end\n"))
+    deck.write_text(body.replace(".end\n", control(name, temperature) + "\n.end\n"))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(text)
@@ -140,29 +132,27 @@ def simulate(directory, header, netlist, anchor_supply, phase, point):
     elif found:
         raise trim.TrimError(f"step {name}: ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
     temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
-    if temperatures != [float(temperature), 27.0]:
-        raise trim.TrimError(f"step {name}: the ops ran at {temperatures} C, not at {temperature} C and 27 C")
-    offsets = trim.parse_steps(text)
-    return trim.require(offsets, [name, f"anchor_{name}"])
+    if temperatures != [float(temperature)]:
+        raise trim.TrimError(f"step {name}: the op ran at {temperatures} C, not at {temperature} C")
+    offset, = trim.require(trim.parse_steps(text), [name])
+    return offset, trim.mismatch_draw(result.stdout)
 
 
 class Sample:
-    """Every step of one mismatch sample, each checked against the same anchor."""
+    """Every step of one mismatch sample, each checked to carry the first step's draw."""
 
-    def __init__(self, directory, header, netlist, anchor_supply):
-        self.arguments = (directory, header, netlist, anchor_supply)
-        self.anchor = None
+    def __init__(self, directory, header, netlist):
+        self.arguments = (directory, header, netlist)
+        self.draw = None
 
     def measure(self, phase, points):
         offsets = []
         for point in points:
-            offset, anchor = simulate(*self.arguments, phase, point)
-            if self.anchor is None:
-                self.anchor = anchor
-            elif abs(anchor - self.anchor) > REPEAT_TOLERANCE_MV:
-                raise trim.TrimError(
-                    f"step {label(phase, *point)}: anchor {anchor} mV against {self.anchor} mV; the mismatch changed"
-                )
+            offset, draw = simulate(*self.arguments, phase, point)
+            if self.draw is None:
+                self.draw = draw
+            elif draw != self.draw:
+                raise trim.TrimError(f"step {label(phase, *point)}: the devices' mismatch draw changed")
             offsets.append(offset)
         return offsets
 
@@ -175,7 +165,7 @@ def main():
     corner_supply = float(environment("SIGNOFF_VDD"))
     netlist = signoff_netlist.amplifier(environment("SIGNOFF_NETLIST"), directory, BLOCKS)
 
-    sample = Sample(directory, header, netlist, corner_supply)
+    sample = Sample(directory, header, netlist)
 
     # SEARCH
     search = [(corner_supply, 27, mode, code) for mode in MODES for code in (0, trim.TOP_CODE)]

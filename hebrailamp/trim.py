@@ -19,6 +19,11 @@ class TrimError(Exception):
     pass
 
 
+# Markers around ngspice's listing of every device's mismatch parameters in one step.
+DRAW_BEGIN = "mismatch draw begin"
+DRAW_END = "mismatch draw end"
+
+
 FALLBACK = re.compile(r"source stepping failed|transient op started|transient op finished successfully", re.IGNORECASE)
 
 
@@ -59,6 +64,17 @@ def parse_steps(text):
         plots.add(plot)
         offsets[label] = number
     return offsets
+
+
+def mismatch_draw(text):
+    """The listing between the draw markers; steps of one sample must print the same one."""
+    lines = text.splitlines()
+    if lines.count(DRAW_BEGIN) != 1 or lines.count(DRAW_END) != 1:
+        raise TrimError("the step printed no single mismatch listing")
+    listing = lines[lines.index(DRAW_BEGIN) + 1:lines.index(DRAW_END)]
+    if not any(line.strip().startswith("delvto") for line in listing):
+        raise TrimError("the mismatch listing holds no transistor")
+    return "\n".join(listing)
 
 
 def require(offsets, labels):

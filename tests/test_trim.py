@@ -96,3 +96,31 @@ def test_fallback_accepted_only_when_it_finished():
     assert not trim.fallback_only(fallback[:2])
     assert not trim.fallback_only(fallback + ["Error: parameter 'trim4' not found"])
     assert not trim.fallback_only([])
+
+
+# MISMATCH LISTING
+LISTING = """step check_fast_code17_2.7V_27C op3 0.1
+mismatch draw begin
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xdut.xin.xmp1.n n.xdut.xin.xmp2.n
+     delvto           -0.00254573           0.0101366
+mismatch draw end
+"""
+
+
+def test_mismatch_listing_read():
+    assert "delvto" in trim.mismatch_draw(LISTING)
+    assert trim.mismatch_draw(LISTING) != trim.mismatch_draw(LISTING.replace("0.0101366", "0.0101367"))
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        LISTING.replace("mismatch draw end\n", ""),
+        LISTING + LISTING,
+        LISTING.replace("delvto", "factuo"),
+    ],
+)
+def test_broken_mismatch_listing_raises(text):
+    with pytest.raises(trim.TrimError):
+        trim.mismatch_draw(text)
