@@ -43,6 +43,10 @@ let handover = vector(modes)
 let replica_drop = vector(modes)
 let mid_current = vector(modes)
 let ugb_values = vector(points)
+let gm_values = vector(points)
+let gm_spread = vector(modes)
+let rest_spread = vector(modes)
+let gm_point = 0
 let vsd_values = vector(points)
 let current_values = vector(points)
 let mode = 0
@@ -112,7 +116,10 @@ while mode < modes
     let follower_error = 1
     let pair_current = 0
     let op_error = 1
+    let gm_point = 0
     op
+* The pair's transconductance is that of one device of each pair.
+    let gm_point = @n.xdut.xin.xmp1.nsg13_hv_pmos[gm] + @n.xdut.xin.xmn1.nsg13_hv_nmos[gm]
     let cm_error = abs(v(inp) - cm_value)
     let follower_error = abs(v(out) - v(inp))
     let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
@@ -142,11 +149,16 @@ while mode < modes
         else
           if unity_hz > 0
             let ugb_values[point] = unity_hz / 1e6
+            let gm_values[point] = gm_point * 1e6
+            let ugb_per_gm = ugb_values[point] / gm_values[point] * 1000
+            let gm_value = gm_values[point]
             let ugb_point = ugb_values[point]
             let vsd_point = vsd_values[point]
             let current_point = current_values[point] * 1e6
             echo "cm_v_$&point = $cm_string"
             echo "ugb_mhz_{$mode_name}_$&point = $&ugb_point"
+            echo "gm_in_us_{$mode_name}_$&point = $&gm_value"
+            echo "ugb_per_gm_{$mode_name}_$&point = $&ugb_per_gm"
             echo "tail_vsd_v_{$mode_name}_$&point = $&vsd_point"
             echo "tail_current_ua_{$mode_name}_$&point = $&current_point"
             let measured = measured + 1
@@ -162,6 +174,13 @@ while mode < modes
   let ugb_min[mode] = vecmin(ugb_values)
   let ugb_max[mode] = vecmax(ugb_values)
   let ugb_spread[mode] = (ugb_max[mode] - ugb_min[mode]) / ugb_min[mode] * 100
+
+* UGB SPLIT
+* The UGB is the input stage's gm times a factor set by the Miller capacitors and the poles beyond
+* them. The spread of each over the common mode is given in the same terms as ugb_spread_pct.
+  let gm_spread[mode] = (vecmax(gm_values) - vecmin(gm_values)) / vecmin(gm_values) * 100
+  let ugb_factor = ugb_values / gm_values
+  let rest_spread[mode] = (vecmax(ugb_factor) - vecmin(ugb_factor)) / vecmin(ugb_factor) * 100
   let mode = mode + 1
 end
 
@@ -187,6 +206,10 @@ if $?complete
   echo "ugb_min_mhz = $&ugb_min_mhz"
   echo "ugb_max_mhz = $&ugb_max_mhz"
   echo "ugb_spread_pct = $&ugb_spread_pct"
+  let gm_spread_pct = gm_spread[0]
+  let pole_spread_pct = rest_spread[0]
+  echo "ugb_spread_gm_pct = $&gm_spread_pct"
+  echo "ugb_spread_pole_pct = $&pole_spread_pct"
   echo "tail_ratio = $&tail_ratio"
   let mode = 0
   while mode < modes
@@ -213,6 +236,10 @@ if $?complete
   echo "offset_span_mv_slow = $&offset_span_mv_slow"
   echo "ugb_min_mhz_slow = $&ugb_min_mhz_slow"
   echo "ugb_spread_pct_slow = $&ugb_spread_pct_slow"
+  let gm_spread_pct_slow = gm_spread[1]
+  let pole_spread_pct_slow = rest_spread[1]
+  echo "ugb_spread_gm_pct_slow = $&gm_spread_pct_slow"
+  echo "ugb_spread_pole_pct_slow = $&pole_spread_pct_slow"
 else
   echo "error: only $&measured of $&needed measurements were made, the run is void"
   quit 1
