@@ -17,8 +17,8 @@ XNC1 fln bnc pfold_l vss sg13_hv_nmos w=60u l=0.5u ng=6    ; short for the foldi
 XNC2 gn bnc pfold_r vss sg13_hv_nmos w=60u l=0.5u ng=6
 
 * BOTTOM MIRROR
-XNB1 pfold_l fln vss vss sg13_hv_nmos w=180u l=3.6u ng=18  ; gm/Id near 7 at 145 uA, WL 648 um2 for its flicker
-XNB2 pfold_r fln vss vss sg13_hv_nmos w=180u l=3.6u ng=18
+XNB1 pfold_l fln vss vss sg13_hv_nmos w=100u l=2u ng=10    ; gm/Id near 7 at 145 uA, WL 200 um2
+XNB2 pfold_r fln vss vss sg13_hv_nmos w=100u l=2u ng=10
 
 * CASCODE BIAS
 * Each cascode gate is a replica of its cascode on top of a device in triode whose gate it also
@@ -27,16 +27,14 @@ XNB2 pfold_r fln vss vss sg13_hv_nmos w=180u l=3.6u ng=18
 XPCA pcx bpc vdd vdd sg13_hv_pmos w=6u l=2u ng=1           ; triode, about 0.28 V across XMT1 at typ
 XPCB bpc bpc pcx vdd sg13_hv_pmos w=12u l=0.5u ng=1        ; cascode density at 10 uA
 XPCS bpc bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XNCA ncx bnc vss vss sg13_hv_nmos w=3.2u l=3.6u ng=1       ; triode, about 0.31 V across XNB1 at typ
+XNCA ncx bnc vss vss sg13_hv_nmos w=1.8u l=2u ng=1         ; triode, about 0.31 V across XNB1 at typ
 XNCB bnc bnc ncx vss sg13_hv_nmos w=6u l=0.5u ng=1         ; cascode density at 10 uA
 XNCS bnc bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1           ; 10 uA
 
 * MILLER CAPACITORS
-* The zero sits near the fast-mode UGB, lower than usual, to return the phase that the larger
-* mirror's pole-zero pair at fln takes. Slow mode at the handover is left with the least margin.
-XRZ1 gp zp vss rppd w=2u l=28u                             ; about 3.6 kOhm
+XRZ1 gp zp vss rppd w=2u l=17u                             ; 2.2 kOhm, zero near 2 GBW
 XCM1 zp out cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
-XRZ2 gn zn vss rppd w=2u l=28u
+XRZ2 gn zn vss rppd w=2u l=17u
 XCM2 zn out cap_cmim w=31.6u l=31.6u
 
 * WIRE LOADS

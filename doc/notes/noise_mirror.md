@@ -54,9 +54,9 @@ at skew_hot and fast, on the working tree with the change alone.
 3. Mirror area 3.24 times larger (w=180u l=3.6u, XNCA at w=3.2u l=3.6u), with the Miller zero
    resistors XRZ1 and XRZ2 raised from about 2.2 kOhm (l=17u) to about 3.6 kOhm (l=28u). At
    l=25u the slow-mode margin at skew_hot was 54.5 degrees, and at l=32u the fast-mode margin at
-   the fast corner with the input at 0.3 V fell to 56.5 degrees. Kept.
+   the fast corner with the input at 0.3 V fell to 56.5 degrees.
 
-## Result
+## Attempt 3 in figures
 
 Attempt 3, the netlist of commit 95d9845, gives in nV/rtHz:
 
@@ -91,8 +91,20 @@ hot fast crossing XMT2 0.099 V and XMC2 0.080 V in fast mode (noise bench,
 `--corner fast --at vdd=2.7 --at temp=125`, build/a3x). In slow mode XNB2 sits at its saturation
 edge at every corner (-0.011 V at slow), as before (-0.014 V).
 
-pm_slow at skew_hot keeps only 1 degree over its limit. A layout of the summing block must be
-checked against it, since its wire loads are still estimates.
+pm_slow at skew_hot keeps only 1 degree over its limit, with the summing block still a schematic
+whose wire loads are estimates.
+
+## Decision
+
+Attempt 3 was not kept, and the mirror and zero of commit dcaf0a5 stand (reverted after commit
+61117e4). It brings fast mode under 20 nV/rtHz, but the row is judged on the worse mode, and slow
+mode stays out of reach with or without it (next section). In exchange it leaves pm_slow 1 degree
+over its locked limit before the summing block is drawn, and it doubles the UGB spread over the
+common mode (below), which the distortion at high frequency follows. A locked row's margin is
+worth more here than a stretch figure that the row still misses. Degeneration (attempt 2) is the
+stronger fix for fast mode, but it needs a mode signal in the summing block for slow mode and the
+same resistor under MFN's replica stack in the drawn class-AB core, so it waits for the core's
+next redraw. The stretch row stays in signoff/pending with the best figures above.
 
 ## Slow mode is out of reach
 
