@@ -294,3 +294,99 @@ note" are the ones outside CI in doc/calibration.md.
      - None in the loop. The calibration nulls the offset where it runs, and its drift is the
        trim drift that R1 mended.
      - The trim rows at typ, slow, fast and skew_hot on 16 samples in CI.
+
+Review of the specification as built
+------------------------------------
+
+The amplifier was read as netlists and benches at commit 816584e, when every locked row was met
+with the class-AB core extracted. Seven findings came back (S1 to S7). A review of the plan
+beyond the specification (shutdown, current limit, noise, drawn blocks and CI time) gave five
+more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - vdd_core first, VDD on a 1 ms ramp: the search runs at 2.2 V to 2.4 V, where mid-supply
+       lies inside the input handover. Slow_cold, sample 3: a code chosen there misses by up to
+       1.37 mV at 2.7 V.
+     - High
+     - CAL_FIX
+     - CAL_RUN
+   * - S2
+     - typ, no load current: fast-mode Iq 452 uA at mid-supply and 758 uA at VDD - 0.3 V, because
+       the NMOS pair takes its tail from the top folding nodes and the class-AB branch falls from
+       100 uA to 55 uA.
+     - Medium
+     - IQ_FIX
+     - IQ_RUN
+   * - S3
+     - slow, fast mode, 100 kHz: 22.5 nV/rtHz, the bottom mirror's flicker leading.
+     - Low
+     - The noise bench runs both modes and prints the contributors' split. Three attempts are
+       recorded (note noise_mirror). The best brings fast mode under 20 nV/rtHz at every corner
+       but leaves pm_slow 1 degree over its limit at skew_hot and doubles the UGB spread over
+       the common mode, so it was not kept. Slow mode runs the pairs and the fold at a quarter
+       of the current, and without the mirror its other devices still give 25.0 nV/rtHz at
+       slow, so the stretch row stays pending.
+     - NOISE_RUN
+   * - S4
+     - Clean clone with an empty HOME: ``make typ`` stops after 1 s for want of the drawn core.
+     - Medium
+     - Every target that simulates depends on ``make layout``.
+     - ``make typ`` on a clean clone of commit 27e16a1 with an empty HOME: the core drawn and all
+       seven benches run at typ in 2 min 41 s.
+   * - S5
+     - core_offdevice is 0.27 at slow_cold, a corner that the core's own configuration did not
+       run.
+     - Low
+     - The core's configuration runs typ, slow, slow_cold, skew_hot and fast.
+     - CORE_RUN
+   * - S6
+     - No bench switched from slow mode to fast mode.
+     - Low
+     - The idle bench runs fast, slow and fast again, and the project row mode_return holds the
+       supply current after the return to 2% of the first value.
+     - MODE_RUN
+   * - S7
+     - The cal bench fails in a run folder whose path holds a capital letter, because ngspice
+       lowercases d_cosim's arguments.
+     - Medium
+     - S7_FIX
+     - S7_RUN
+   * - B1
+     - Shutdown with only gp and gn clamped: MABN carries 145 uA and vddo draws 159 uA 20 us after
+       the edge.
+     - Critical
+     - Planned: dp2 to vdd, dn2 and dn2f to vss, and every bias line clamped to its rail.
+     - Not built yet. It goes with the shutdown pin, the next piece of work.
+   * - B2
+     - The supply detector draws about 2 uA in shutdown.
+     - High
+     - Planned: its stack switched off by enable, with supply_bad held high.
+     - Not built yet, as B1.
+   * - B3
+     - A current limit referred to the bias lines would move by four with the mode.
+     - High
+     - Planned: a reference from a pcore leg outside the mode switch.
+     - Not built yet. It goes with the output current limit, the next piece of work.
+   * - B4
+     - The noise was put down to the thermal gm of the folding sources, while the bottom
+       mirror's flicker leads, and degeneration has little headroom.
+     - Medium
+     - The split is printed, and the mirror area and rppd degeneration were weighed at
+       slow_cold and at ff, 125 C, 2.7 V (note noise_mirror). Degeneration needs a mode signal
+       in the summing block and a matching resistor in the drawn core, so it waits for the
+       core's next redraw.
+     - B4_RUN
+   * - B5
+     - CI took 32 to 35 minutes against an aim of 30.
+     - Medium
+     - B5_FIX
+     - B5_RUN
