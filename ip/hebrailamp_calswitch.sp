@@ -20,11 +20,13 @@ XSON out reset_on inn_gate vss sg13_hv_nmos w=20u l=0.45u ng=4   ; inside the re
 XSOP out reset_off inn_gate vdd sg13_hv_pmos w=80u l=0.4u ng=8
 
 * REFERENCE
-* Mid-supply from an rppd divider, about 45 uA at 3.6 V and only while cal is high. With cal low
-* the lower half holds ref at vss, so no node floats.
-XMREF refhigh cal_off vdd vdd sg13_hv_pmos w=20u l=0.4u ng=4     ; a few tenths of a percent of the upper half
-XRREF1 refhigh ref vss rppd w=2u l=310u                           ; 40 kOhm
-XRREF2 ref vss vss rppd w=2u l=310u
+* A quarter of VDD from an rppd divider, about 45 uA at 3.6 V and only while cal is high. Mid-supply
+* lies inside the input handover at the low supplies where bias_ok is already high, so the search
+* runs below it on the PMOS pair alone. With cal low the lower resistor holds ref at vss, so no
+* node floats.
+XMREF refhigh cal_off vdd vdd sg13_hv_pmos w=20u l=0.4u ng=4     ; a few tenths of a percent of XRREF1
+XRREF1 refhigh ref vss rppd w=2u l=465u                           ; 60 kOhm
+XRREF2 ref vss vss rppd w=2u l=155u                               ; 20 kOhm
 XCREF ref vss cap_cmim w=63.2u l=63.2u                            ; 6 pF against comparator kickback
 
 * PHASE LOGIC
