@@ -65,6 +65,7 @@ vloadpin load_a 0 0
 * LOGIC
 .model to_digital adc_bridge(in_low={threshold:g} in_high={threshold:g})
 .model to_analog dac_bridge(out_low=0 out_high={core:g} t_rise=1n t_fall=1n)
+* ngspice lowercases sim_args, so the program is named relative to the run folder.
 .model calibration d_cosim simulation="ivlng" sim_args=["{vvp}"]
 abridge_in [clk_a reset_a start_a load_a code_in4_a code_in3_a code_in2_a code_in1_a code_in0_a bias_ok decision]
 + [d_clk d_reset_n d_cal_start d_load d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_bias_ok d_decision] to_digital
@@ -133,7 +134,7 @@ def compile_logic(directory):
     # ngspice hangs in the transient when d_cosim finds no program, so a failed build stops here.
     if result.returncode != 0 or not vvp.is_file():
         raise CalError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return vvp
+    return vvp.name
 
 
 def supply_sources(power_up, vdd, core):
@@ -239,12 +240,15 @@ def main(argv=None):
     vdd = float(environment("SIGNOFF_VDD"))
     core = float(environment("SIGNOFF_VDD_CORE"))
     vdd_source, core_source, reset_source, start_source, stop = supply_sources(args.power_up, vdd, core)
+    vvp = compile_logic(directory)
+    if vvp != vvp.lower():
+        raise CalError(f"the logic's program {vvp} holds a capital, which ngspice would lowercase")
     deck = directory / "cal.sp"
     deck.write_text(DECK.format(
         header=header, netlist=netlist, vdd_source=vdd_source, core_source=core_source,
         reset_source=reset_source, start_source=start_source, mid=vdd / 2, core=core,
         threshold=core / 2, cal_threshold=vdd / 2, fast_level=vdd if args.fast_pin == "high" else 0,
-        code_in_sources=code_in_sources(core), vvp=compile_logic(directory), shifter=SHIFTER,
+        code_in_sources=code_in_sources(core), vvp=vvp, shifter=SHIFTER,
         stop=stop, read_from=stop - AVERAGE_WINDOW, code_reads=code_reads(stop)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr
