@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,18 +31,25 @@ RAMP = 1e-3                  # the slow supply ramp of the power-up runs
 ON_RAMP = 5e-6               # both supplies together, in the run of the row
 CODE_IN = 0b01010            # held on code_in, unlike any code the search should end on
 
+# SUPPLY HELD AT THE DETECTOR'S THRESHOLD
+LOW_START = 1.85             # V, below the lowest rising threshold of bias_ok over corners and samples
+LOW_START_RAMP = 5e-6
+LOW_CLIMB = 25e3             # V/s, slow enough that VDD moves a few mV while bias_ok rises
+LOW_CLIMB_LIMIT = 2.65       # V, the climb stops here even without bias_ok
+LOW_READ_SUPPLY = 2.7        # V, the lowest supply of the specification
+LOW_RAISE = 2e-6             # from the held supply to the read supply after cal_done
+LOW_BIAS_BUDGET = (LOW_CLIMB_LIMIT - LOW_START) / LOW_CLIMB + 2e-6
+
 DECK = """\
 * hebrailamp start-up calibration, whole circuit with the logic in Icarus
 .include {header}
 .include {netlist}
 
 * SUPPLIES
-vdd vdd 0 {vdd_source}
-vddo vddo 0 {vdd_source}
+{supplies}
 vcore vdd_core 0 {core_source}
 vss vss 0 0
 vsso vsso 0 0
-vmid mid 0 {mid:g}
 
 * INPUT AND LOAD
 * Unity gain at mid-supply through the usual source resistance, with the settle bench's load.
@@ -87,32 +95,42 @@ xshiftstrobe vdd vss vdd_core strobe_core strobe {shifter}
 * AMPLIFIER
 xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 
+* TIME SINCE CAL_DONE
+* One volt a microsecond once cal_done is high; the run stops on it and the reads follow it.
+btimer 0 timer I = 1u * (v(done_core) > {threshold:g})
+ctimer timer 0 1p
+
 .control
 set num_threads=1
-save v(out) v(inp) v(vdd) v(vdd_core) v(cal) v(bias_ok) v(done_core) v(code4_core) v(code3_core) v(code2_core) v(code1_core) v(code0_core)
+save v(out) v(inp) v(vdd) v(vdd_core) v(cal) v(bias_ok) v(done_core) v(timer) v(code4_core) v(code3_core) v(code2_core) v(code1_core) v(code0_core)
+{stop_rule}
 tran 10n {stop:g}
 set curplot = const
 let cal_rise = -1
 let cal_fall = -1
 let done_rise = -1
+let bias_rise = -1
 let supply = 0
 let core = 0
+let end_time = 0
 setplot tran1
-meas tran cal_rise when v(cal)={cal_threshold:g} rise=1
+let end_time = time[length(time) - 1]
+meas tran cal_rise when v(cal)={cal_threshold:g} rise={cal_rise}
 meas tran done_rise when v(done_core)={threshold:g} rise=1
 meas tran cal_fall when v(cal)={cal_threshold:g} fall=last
-meas tran supply find v(vdd) at={stop:g}
-meas tran core find v(vdd_core) at={stop:g}
+meas tran bias_rise when v(bias_ok)={threshold:g} rise=last
 echo "cal_rise_s = $&cal_rise"
 echo "cal_fall_s = $&cal_fall"
 echo "done_rise_s = $&done_rise"
+echo "bias_rise_s = $&bias_rise"
+echo "end_s = $&end_time"
+* A failed meas keeps the value set before it, so every figure starts far outside its range.
+let follower_error = v(out) - v(inp)
+{reads}
+meas tran supply find v(vdd) at=$&read_to
+meas tran core find v(vdd_core) at=$&read_to
 echo "vdd_end = $&supply"
 echo "vdd_core_end = $&core"
-* A failed meas keeps the value set before it, so every figure starts far outside its range.
-let offset_v = 1e30
-let follower_error = v(out) - v(inp)
-meas tran offset_v avg follower_error from={read_from:g} to={stop:g}
-echo "offset_signed_v = $&offset_v"
 {code_reads}
 quit 0
 .endc
@@ -126,6 +144,21 @@ class CalError(Exception):
     pass
 
 
+@dataclass
+class Case:
+    """Sources, length and offset read of one run of the deck."""
+    supplies: str
+    core_source: str
+    reset_source: str
+    start_source: str
+    stop: float
+    read_supply: float
+    read_from: float             # s, from cal_done when after_done, else from zero
+    after_done: bool
+    cal_threshold: float
+    cal_rise: str = "1"         # the pin's rise that starts the search
+
+
 def compile_logic(directory):
     vvp = directory / "calibration.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "cal_cosim", "-o", str(vvp), *map(str, RTL)],
@@ -137,42 +170,104 @@ def compile_logic(directory):
     return vvp.name
 
 
-def supply_sources(power_up, vdd, core):
-    """Sources of vdd, vdd_core, reset_n and cal_start for one power-up order."""
+def pulse(time, level):
+    return (f"PWL(0 0 {time:.9g} 0 {time + EDGE:.9g} {level:.9g} {time + 0.3e-6:.9g} {level:.9g} "
+            f"{time + 0.3e-6 + EDGE:.9g} 0)")
+
+
+def step(time, level):
+    return f"PWL(0 0 {time:.9g} 0 {time + EDGE:.9g} {level:.9g})"
+
+
+def fixed_supplies(source, vdd):
+    return f"vdd vdd 0 {source}\nvddo vddo 0 {source}\nvmid mid 0 {vdd / 2:.9g}"
+
+
+def low_supplies(threshold):
+    # VDD climbs slowly from below every threshold, stops where bias_ok rises, and holds there until
+    # cal_done. It then rises to the read supply in LOW_RAISE.
+    raise_us = LOW_RAISE * 1e6
+    return "\n".join([
+        f"vbase base 0 PWL(0 0 {LOW_START_RAMP:.9g} {LOW_START:g})",
+        f"bclimb 0 climb I = 1p * {LOW_CLIMB:g} * (time > {LOW_START_RAMP:.9g}) * (v(bias_ok) < {threshold:g})"
+        f" * (v(base) + v(climb) < {LOW_CLIMB_LIMIT:g})",
+        "cclimb climb 0 1p",
+        "bhold hold 0 V = v(base) + v(climb)",
+        f"bvdd vdd 0 V = v(hold) + ({LOW_READ_SUPPLY:g} - v(hold)) * min(max(v(timer) / {raise_us:g}, 0), 1)",
+        "bvddo vddo 0 V = v(vdd)",
+        "bmid mid 0 V = v(vdd) / 2",
+    ])
+
+
+def case(power_up, vdd, core):
+    """Sources and reads for one power-up order."""
     if power_up == "on":
         # Both supplies rise together from zero, so the run needs no operating point of the
         # running amplifier, which some mismatch samples do not find.
         reset_time = ON_RAMP + RESET_RELEASE
         start_time = ON_RAMP + START_PULSE
-        return (f"PWL(0 0 {ON_RAMP:.9g} {vdd:.9g})", f"PWL(0 0 {ON_RAMP:.9g} {core:.9g})",
-                f"PWL(0 0 {reset_time:.9g} 0 {reset_time + EDGE:.9g} {core:.9g})",
-                f"PWL(0 0 {start_time:.9g} 0 {start_time + EDGE:.9g} {core:.9g} {start_time + 0.3e-6:.9g} {core:.9g} {start_time + 0.3e-6 + EDGE:.9g} 0)",
-                start_time + SEARCH_BUDGET)
+        return Case(fixed_supplies(f"PWL(0 0 {ON_RAMP:.9g} {vdd:.9g})", vdd), f"PWL(0 0 {ON_RAMP:.9g} {core:.9g})",
+                    step(reset_time, core), pulse(start_time, core), start_time + SEARCH_BUDGET,
+                    vdd, SETTLE_AFTER_DONE, True, vdd / 2)
+    if power_up == "low":
+        # The logic supply is up and the calibration started before VDD arrives, as in core_first,
+        # but VDD holds where bias_ok rises for the whole search (design review, finding S1).
+        stop = LOW_START_RAMP + LOW_BIAS_BUDGET + SEARCH_BUDGET + LOW_RAISE + SETTLE_AFTER_DONE + AVERAGE_WINDOW
+        # The cal pin can follow VDD while VDD is below about 1 V, so it may rise once before the search.
+        return Case(low_supplies(core / 2), f"{core:.9g}", step(RESET_RELEASE, core), pulse(START_PULSE, core),
+                    stop, LOW_READ_SUPPLY, LOW_RAISE + SETTLE_AFTER_DONE, True, 0.8, "last")
     if power_up == "core_first":
         # The logic supply is up, reset released and the calibration started while VDD ramps.
         ramp_start = 2e-6
-        return (f"PWL(0 0 {ramp_start:.9g} 0 {ramp_start + RAMP:.9g} {vdd:.9g})", f"{core:.9g}",
-                f"PWL(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + EDGE:.9g} {core:.9g})",
-                f"PWL(0 0 {START_PULSE:.9g} 0 {START_PULSE + EDGE:.9g} {core:.9g} {START_PULSE + 0.3e-6:.9g} {core:.9g} {START_PULSE + 0.3e-6 + EDGE:.9g} 0)",
-                ramp_start + RAMP + SEARCH_BUDGET)
+        stop = ramp_start + RAMP + SEARCH_BUDGET
+        return Case(fixed_supplies(f"PWL(0 0 {ramp_start:.9g} 0 {ramp_start + RAMP:.9g} {vdd:.9g})", vdd), f"{core:.9g}",
+                    step(RESET_RELEASE, core), pulse(START_PULSE, core), stop, vdd, stop - AVERAGE_WINDOW,
+                    False, vdd / 2, "last")
     if power_up == "vdd_first":
         # VDD ramps with the logic supply absent; the logic comes up once VDD has arrived.
         core_start = RAMP + 20e-6
         reset_time = core_start + 10e-6 + RESET_RELEASE
         start_time = reset_time + 0.5e-6
-        return (f"PWL(0 0 {RAMP:.9g} {vdd:.9g})",
-                f"PWL(0 0 {core_start:.9g} 0 {core_start + 10e-6:.9g} {core:.9g})",
-                f"PWL(0 0 {reset_time:.9g} 0 {reset_time + EDGE:.9g} {core:.9g})",
-                f"PWL(0 0 {start_time:.9g} 0 {start_time + EDGE:.9g} {core:.9g} {start_time + 0.3e-6:.9g} {core:.9g} {start_time + 0.3e-6 + EDGE:.9g} 0)",
-                start_time + SEARCH_BUDGET)
+        stop = start_time + SEARCH_BUDGET
+        return Case(fixed_supplies(f"PWL(0 0 {RAMP:.9g} {vdd:.9g})", vdd),
+                    f"PWL(0 0 {core_start:.9g} 0 {core_start + 10e-6:.9g} {core:.9g})",
+                    step(reset_time, core), pulse(start_time, core), stop, vdd, stop - AVERAGE_WINDOW,
+                    False, vdd / 2)
     raise CalError(f"unknown power-up order {power_up!r}")
 
 
-def code_reads(stop):
+def stop_rule(run):
+    if not run.after_done:
+        return ""
+    # The run ends once the offset has been read, not at its budget.
+    return f"stop when v(timer) > {(run.read_from + AVERAGE_WINDOW) * 1e6:.6g}"
+
+
+def reads(run):
+    if run.after_done:
+        lines = [f"let read_from = done_rise + {run.read_from:.9g}",
+                 f"let read_to = done_rise + {run.read_from + AVERAGE_WINDOW:.9g}"]
+    else:
+        lines = [f"let read_from = {run.read_from:.9g}", f"let read_to = {run.read_from + AVERAGE_WINDOW:.9g}"]
+    lines += ["let offset_v = 1e30",
+              "meas tran offset_v avg follower_error from=$&read_from to=$&read_to",
+              'echo "offset_signed_v = $&offset_v"',
+              "let read_supply = 1e30",
+              "meas tran read_supply find v(vdd) at=$&read_from",
+              'echo "read_supply_v = $&read_supply"',
+              'echo "read_to_s = $&read_to"']
+    for name, moment in (("cal_rise", "cal_rise"), ("done_rise", "done_rise")):
+        lines += [f"let supply_{name} = 1e30",
+                  f"meas tran supply_{name} find v(vdd) at=$&{moment}",
+                  f'echo "vdd_at_{name} = $&supply_{name}"']
+    return "\n".join(lines)
+
+
+def code_reads():
     lines = []
     for bit in range(4, -1, -1):
         lines += [f"let code_level{bit} = 1e30",
-                  f"meas tran code_level{bit} find v(code{bit}_core) at={stop:g}",
+                  f"meas tran code_level{bit} find v(code{bit}_core) at=$&read_to",
                   f'echo "code_bit{bit} = $&code_level{bit}"']
     return "\n".join(lines)
 
@@ -195,20 +290,23 @@ def parse(text):
     return figures
 
 
-def judge(figures, vdd, core, stop):
-    """Checks that the calibration ran and finished; the signed offset and the code."""
-    needed = ["cal_rise_s", "cal_fall_s", "done_rise_s", "vdd_end", "vdd_core_end"]
+def judge(figures, run, core):
+    """Checks that the calibration ran and finished and that the offset was read where it should be."""
+    needed = ["cal_rise_s", "cal_fall_s", "done_rise_s", "end_s", "vdd_end", "vdd_core_end", "read_supply_v",
+              "read_to_s", "vdd_at_cal_rise", "vdd_at_done_rise"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise CalError("missing figures: " + ", ".join(missing))
-    if abs(figures["vdd_end"] - vdd) > 1e-6 or abs(figures["vdd_core_end"] - core) > 1e-6:
+    if abs(figures["vdd_end"] - run.read_supply) > 1e-6 or abs(figures["vdd_core_end"] - core) > 1e-6:
         raise CalError(f"the run ended at {figures['vdd_end']} V and {figures['vdd_core_end']} V, "
-                       f"not at the corner's {vdd} V and {core} V")
+                       f"not at {run.read_supply} V and {core} V")
+    if abs(figures["read_supply_v"] - run.read_supply) > 1e-6:
+        raise CalError(f"the offset was read at {figures['read_supply_v']} V, not at {run.read_supply} V")
     if figures["cal_rise_s"] <= 0 or figures["done_rise_s"] <= 0:
         raise CalError("the calibration never ran to cal_done")
     if figures["cal_fall_s"] <= figures["cal_rise_s"] or figures["cal_fall_s"] > figures["done_rise_s"] + 1e-6:
         raise CalError("cal did not fall at the end of the search")
-    if figures["done_rise_s"] > stop - AVERAGE_WINDOW - SETTLE_AFTER_DONE:
+    if figures["end_s"] < figures["read_to_s"] - 1e-12:
         raise CalError(f"cal_done rose at {figures['done_rise_s'] * 1e6:.2f} us, too late to read the offset")
     bits = [f"code_bit{bit}" for bit in range(4, -1, -1)]
     if "offset_signed_v" not in figures or any(bit not in figures for bit in bits):
@@ -227,10 +325,35 @@ def judge(figures, vdd, core, stop):
     return offset, code
 
 
+def judge_low(figures):
+    """The search must have run on a supply held where bias_ok rose."""
+    start, end = figures["vdd_at_cal_rise"], figures["vdd_at_done_rise"]
+    if not (LOW_START < start < LOW_CLIMB_LIMIT - 0.01):
+        raise CalError(f"the search started at {start} V, not on the held supply")
+    if abs(end - start) > 2e-3:
+        raise CalError(f"VDD moved from {start} V to {end} V during the search")
+
+
+def simulate(directory, name, deck_text):
+    deck = directory / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise CalError(f"{name}: ngspice exited with {result.returncode}")
+    found = trim.failures(text)
+    if found:
+        raise CalError(f"{name}: ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
+    return parse(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-circuit calibration run at one corner and sample")
-    parser.add_argument("--power-up", default=os.environ.get("CAL_POWER_UP", "on"),
-                        choices=("on", "core_first", "vdd_first"))
+    # CI runs the default: the power-up of the locked row, then the search held at the supply
+    # threshold. Each order alone is a run outside CI.
+    parser.add_argument("--power-up", default=os.environ.get("CAL_POWER_UP", "both"),
+                        choices=("both", "on", "low", "core_first", "vdd_first"))
     parser.add_argument("--fast-pin", default=os.environ.get("CAL_FAST_PIN", "high"), choices=("high", "low"))
     args = parser.parse_args(argv)
 
@@ -239,31 +362,34 @@ def main(argv=None):
     netlist = amplifier(environment("SIGNOFF_NETLIST"), directory, BLOCKS + (SHIFTER,))
     vdd = float(environment("SIGNOFF_VDD"))
     core = float(environment("SIGNOFF_VDD_CORE"))
-    vdd_source, core_source, reset_source, start_source, stop = supply_sources(args.power_up, vdd, core)
     vvp = compile_logic(directory)
     if vvp != vvp.lower():
         raise CalError(f"the logic's program {vvp} holds a capital, which ngspice would lowercase")
-    deck = directory / "cal.sp"
-    deck.write_text(DECK.format(
-        header=header, netlist=netlist, vdd_source=vdd_source, core_source=core_source,
-        reset_source=reset_source, start_source=start_source, mid=vdd / 2, core=core,
-        threshold=core / 2, cal_threshold=vdd / 2, fast_level=vdd if args.fast_pin == "high" else 0,
-        code_in_sources=code_in_sources(core), vvp=vvp, shifter=SHIFTER,
-        stop=stop, read_from=stop - AVERAGE_WINDOW, code_reads=code_reads(stop)))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (directory / "cal.log").write_text(text)
-    if result.returncode != 0:
-        raise CalError(f"ngspice exited with {result.returncode}")
-    found = trim.failures(text)
-    if found:
-        raise CalError(f"ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
-    figures = parse(text)
-    offset, code = judge(figures, vdd, core, stop)
-    print(f"code = {code}")
-    print(f"search_us = {(figures['done_rise_s'] - figures['cal_rise_s']) * 1e6:.3f}")
-    print(f"offset_signed_mv = {offset:.4f}")
-    print(f"offset_mv = {abs(offset):.4f}")
+    orders = ("on", "low") if args.power_up == "both" else (args.power_up,)
+
+    results = {}
+    for power_up in orders:
+        run = case(power_up, vdd, core)
+        name = "cal" if power_up in ("on", "both") or len(orders) == 1 else f"cal_{power_up}"
+        figures = simulate(directory, name, DECK.format(
+            header=header, netlist=netlist, supplies=run.supplies, core_source=run.core_source,
+            reset_source=run.reset_source, start_source=run.start_source, core=core, threshold=core / 2,
+            cal_threshold=run.cal_threshold, fast_level=vdd if args.fast_pin == "high" else 0,
+            cal_rise=run.cal_rise, code_in_sources=code_in_sources(core), vvp=vvp, shifter=SHIFTER, stop=run.stop,
+            stop_rule=stop_rule(run), reads=reads(run), code_reads=code_reads()))
+        results[power_up] = (figures, judge(figures, run, core))
+        if power_up == "low":
+            judge_low(figures)
+
+    for power_up in orders:
+        figures, (offset, code) = results[power_up]
+        suffix = "_low" if power_up == "low" and len(orders) > 1 else ""
+        print(f"code{suffix} = {code}")
+        print(f"search{suffix}_us = {(figures['done_rise_s'] - figures['cal_rise_s']) * 1e6:.3f}")
+        if power_up in ("low", "core_first"):
+            print(f"vdd_search{suffix}_v = {figures['vdd_at_cal_rise']:.4f}")
+        print(f"offset{suffix}_signed_mv = {offset:.4f}")
+        print(f"offset{suffix}_mv = {abs(offset):.4f}")
     return 0
 
 
