@@ -2,19 +2,24 @@
 
 The start-up calibration nulls the amplifier's offset with the amplifier itself. The logic,
 hebrailamp_calibration, searches the five trim bits MSB first. Each bit is set, the loop is closed
-in unity gain around a mid-supply reference for 2 us, both pair gates are then put on the
+in unity gain around a reference at a quarter of VDD for 2 us, both pair gates are then put on the
 reference for 5 us so that the open-loop amplifier integrates its own residual offset, and a
 clocked comparator reads out against the reference. The logic clears the bit when out ended
 above the reference. While cal is high the amplifier is held in fast mode and a half-step cell
 lowers the offset by half a code step, so the code that the search keeps leaves at most half a
 step either way in normal operation.
 
+The reference lies below the input handover at every supply where bias_ok can be high, so the
+search always nulls the PMOS pair alone, also when it runs at the supply threshold on a slow ramp
+(note calibration_low_supply). The code is then used at the pins' common mode, which moves the
+offset by about 0.06 mV between a quarter of VDD and mid-supply.
+
 ## Blocks
 
 | Block | File | Role |
 |---|---|---|
-| hebrailamp_calswitch | ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and, for inn, to out; the rppd reference divider, on only during cal |
-| hebrailamp_comparator | ip/hebrailamp_comparator.sp | StrongARM latch of out against the reference, with a NOR latch that holds the decision |
+| hebrailamp_calswitch | ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and, for inn, to out; the rppd reference divider at a quarter of VDD, on only during cal |
+| hebrailamp_comparator | ip/hebrailamp_comparator.sp | StrongARM latch with PMOS inputs of out against the reference, with a NAND latch that holds the decision |
 | hebrailamp_shiftdown | ip/hebrailamp_shiftdown.sp | decision and bias_ok down to vdd_core |
 | hebrailamp_shift | ip/hebrailamp_shift.sp | code, cal, integrate and strobe up from vdd_core; rests low without vdd_core |
 | hebrailamp_bias | ip/hebrailamp_bias.sp | bias_ok, once the core runs and vdd has passed 2.04 V to 2.49 V; fast mode forced while cal is high |
@@ -25,14 +30,22 @@ step either way in normal operation.
 
 benches/cal.py compiles the RTL with Icarus into its run folder and runs it inside ngspice through
 d_cosim (simulation="ivlng"), with one input vector and one output vector (benches/cal_cosim.sv).
-adc_bridge and dac_bridge models, with 1 ns edges at the vdd_core levels, connect the logic to the
-transistor blocks: the eight up-shifters placed by the bench, and the amplifier with its drawn
-core extracted. A 10 MHz clock with 1 ns edges drives the logic. In the run of the locked row both
-supplies rise from 0 V in 5 us, reset is released 0.5 us later and cal_start follows 0.5 us after
-that, with the fast pin high and code_in held at 01010. The bench checks that cal rose, that
-cal_done rose and that cal fell with it, and reads the offset as the mean of out less inp over the
-run's last microsecond, about 8 us after cal_done, with the buffer in unity gain at mid-supply.
-It prints cal.offset_mv (the magnitude), the signed offset and the code.
+ngspice lowercases the deck, d_cosim's sim_args among it, so the program is named by its file
+name alone, relative to the run folder, and the bench runs from a folder whose path holds
+capitals. adc_bridge and dac_bridge models, with 1 ns edges at the vdd_core levels, connect the
+logic to the transistor blocks: the eight up-shifters placed by the bench, and the amplifier with
+its drawn core extracted. A 10 MHz clock with 1 ns edges drives the logic. Each run of the bench
+makes two transients, and in both the fast pin is high and code_in is held at 01010.
+
+| Case | Supplies and start | Offset read | Figures |
+|---|---|---|---|
+| power-up of the locked row | both supplies rise from 0 V in 5 us, reset is released 0.5 us later and cal_start follows 0.5 us after that | at the corner's VDD | code, search_us, offset_signed_mv, offset_mv |
+| search at the supply threshold | vdd_core up, reset released and cal_start given with VDD at 0 V; VDD rises to 1.85 V in 5 us, climbs at 25 mV/us until bias_ok rises and holds there until cal_done, then rises to 2.7 V in 2 us | at 2.7 V | code_low, search_low_us, vdd_search_low_v, offset_low_signed_mv, offset_low_mv |
+
+The bench checks that cal rose, that cal_done rose and that cal fell with it, and reads the offset
+as the mean of out less inp from 3 us to 4 us after cal_done, with the buffer in unity gain at
+mid-supply. Each transient stops once that read is over. In the second case it also checks that
+the search started on the held supply and that VDD moved by less than 2 mV during it.
 
 ## Runs outside CI
 
@@ -50,11 +63,37 @@ Both power-up orders end on the code and offset of the run at full supply (the l
 without mismatch, code 16). In the vdd_core-first order the search ran on the last part of the
 ramp, between 2.22 V and 2.36 V, and still kept code 16: the supply threshold of bias_ok lies
 between 2.04 V and 2.49 V over the corners (note bias_ok_supply), and the offset moves little
-with the supply above it. A ramp slower than 1 ms, or a fast corner whose threshold sits near
-2.04 V, moves the search further from the final supply. No run here covers that case.
+with the supply above it. These runs had no mismatch and predate the reference at a quarter of
+VDD. With mismatch and the reference at mid-supply, a search held at the supply threshold missed
+by up to 1.08 mV at 2.7 V (note calibration_low_supply), and CI now holds that case in
+offset_low_mv.
 
 In the fast-pin-low run the offset is read in slow mode after calibration, so it carries the
 difference between the modes that the trim rows bound (offset_trimmed, worse of both modes).
+
+## The 1 ms ramp with mismatch
+
+With the reference at a quarter of VDD, the vdd_core-first order on the 1 ms ramp was run on
+mismatch samples at the two cold corners, where bias_ok rises lowest and highest with wcs
+passives:
+
+    CAL_POWER_UP=core_first signoff sim signoff/hebrailamp.toml cal --corner slow_cold --samples 4 -j 1 --out build/calibration/core_first_slow_cold
+    CAL_POWER_UP=core_first signoff sim signoff/hebrailamp.toml cal --corner fast_wcs_cold --samples 4 -j 1 --out build/calibration/core_first_fast_wcs_cold
+
+Each sample simulates 1.052 ms and takes about 21 minutes. Only the samples in the table were run
+to their end. The offset is read at the end of the run, at the corner's VDD, and vdd_search_v is
+VDD when cal rose.
+
+| Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | Full-supply case of the CI run |
+|---|---|---|---|---|---|
+| slow_cold | 1 | 2.279 V, 2.389 V | 15 | -0.344 mV at 2.7 V | 15, -0.344 mV |
+| fast_wcs_cold | 1 | 2.053 V, 2.201 V | 15 | -0.248 mV at 3.6 V | 15, -0.248 mV |
+| fast_wcs_cold | 2 | 2.012 V, 2.159 V | 16 | +0.063 mV at 3.6 V | 16, +0.063 mV |
+
+Every sample run ended on the code and offset of the full-supply case of the CI runs
+(build/run_cal_sc and build/run_cal_fwc in note calibration_low_supply), although
+its search ran on the ramp between 2.01 V and 2.39 V. Samples 3 and 4 at fast_wcs_cold and 2 to 4
+at slow_cold were not run, for time.
 
 ## A null beside a code boundary (C1)
 
