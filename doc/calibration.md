@@ -87,13 +87,14 @@ VDD when cal rose.
 | Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | Full-supply case of the CI run |
 |---|---|---|---|---|---|
 | slow_cold | 1 | 2.279 V, 2.389 V | 15 | -0.344 mV at 2.7 V | 15, -0.344 mV |
+| slow_cold | 2 | 2.238 V, 2.349 V | 16 | +0.173 mV at 2.7 V | 16, +0.173 mV |
 | fast_wcs_cold | 1 | 2.053 V, 2.201 V | 15 | -0.248 mV at 3.6 V | 15, -0.248 mV |
 | fast_wcs_cold | 2 | 2.012 V, 2.159 V | 16 | +0.063 mV at 3.6 V | 16, +0.063 mV |
 
 Every sample run ended on the code and offset of the full-supply case of the CI runs
 (build/run_cal_sc and build/run_cal_fwc in note calibration_low_supply), although
-its search ran on the ramp between 2.01 V and 2.39 V. Samples 3 and 4 at fast_wcs_cold and 2 to 4
-at slow_cold were not run, for time.
+its search ran on the ramp between 2.01 V and 2.39 V. Samples 3 and 4 at both corners were not
+run, for time.
 
 ## A null beside a code boundary (C1)
 
