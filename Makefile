@@ -79,12 +79,15 @@ logic: layout
 	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic
 
 # Runs outside CI, recorded in doc/calibration.md: both power-up orders on the 1 ms ramp (each
-# simulates more than 1 ms), the fast pin held low, and eight mismatch samples at typ.
+# simulates more than 1 ms), the fast pin held low, eight mismatch samples at typ, and the 1 ms ramp
+# with vdd_core first on four samples at slow_cold and fast_wcs_cold (about 20 CPU-minutes each).
 calibration: layout
 	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/core_first
 	CAL_POWER_UP=vdd_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/vdd_first
 	CAL_FAST_PIN=low signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --out build/calibration/fast_low
 	signoff sim $(CONFIG) cal --corner typ --samples 8 -j 2 --out build/calibration/samples
+	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner slow_cold --samples 4 -j 4 --out build/calibration/core_first_slow_cold
+	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner fast_wcs_cold --samples 4 -j 4 --out build/calibration/core_first_fast_wcs_cold
 
 flow: layout
 	signoff sim $(CONFIG) flow --corner typ --out build/sim/flow

@@ -334,6 +334,29 @@ def judge_low(figures):
         raise CalError(f"VDD moved from {start} V to {end} V during the search")
 
 
+# d_cosim hands Icarus each analog time point as it is tried. When ngspice then rejects the step,
+# the logic has already run to the rejected time and cannot go back, and the shim says so. The
+# logic samples its inputs on a 100 ns clock, so a reversal under 1 ns moves no decision.
+REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT = 1e-9
+
+
+def cosim_reversals(text):
+    """Count and strip the shim's time reversals, failing on one that is not small."""
+    kept = []
+    count = 0
+    for line in text.splitlines():
+        match = REVERSAL.fullmatch(line.strip())
+        if not match:
+            kept.append(line)
+            continue
+        logic_time, analog_time = (float(value) for value in match.groups())
+        if not 0 < logic_time - analog_time < REVERSAL_LIMIT:
+            raise CalError(f"the logic ran {logic_time - analog_time:.3g} s ahead of the analog time: {line.strip()}")
+        count += 1
+    return count, "\n".join(kept)
+
+
 def simulate(directory, name, deck_text):
     deck = directory / f"{name}.sp"
     deck.write_text(deck_text)
@@ -342,6 +365,10 @@ def simulate(directory, name, deck_text):
     (directory / f"{name}.log").write_text(text)
     if result.returncode != 0:
         raise CalError(f"{name}: ngspice exited with {result.returncode}")
+    reversals, text = cosim_reversals(text)
+    if reversals:
+        print(f"note: {name}: {reversals} time reversals in the logic, each under {REVERSAL_LIMIT * 1e9:g} ns",
+              file=sys.stderr)
     found = trim.failures(text)
     if found:
         raise CalError(f"{name}: ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
@@ -350,9 +377,9 @@ def simulate(directory, name, deck_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-circuit calibration run at one corner and sample")
-    # CI runs the default: the power-up of the locked row, then the search held at the supply
-    # threshold. Each order alone is a run outside CI.
-    parser.add_argument("--power-up", default=os.environ.get("CAL_POWER_UP", "both"),
+    # The bench cal runs the power-up of the locked row and cal_low the search held at the supply
+    # threshold. "both" runs the two in turn, and the slow power-up orders are runs outside CI.
+    parser.add_argument("--power-up", default=os.environ.get("CAL_POWER_UP", "on"),
                         choices=("both", "on", "low", "core_first", "vdd_first"))
     parser.add_argument("--fast-pin", default=os.environ.get("CAL_FAST_PIN", "high"), choices=("high", "low"))
     args = parser.parse_args(argv)

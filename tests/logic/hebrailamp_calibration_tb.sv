@@ -13,7 +13,7 @@ module hebrailamp_calibration_tb;
   // AMPLIFIER MODEL
   localparam real PI = 3.14159265358979;
   localparam real SUPPLY = 3.3;
-  localparam real REFERENCE = SUPPLY / 2;
+  localparam real REFERENCE = SUPPLY / 4;
   localparam real SLEW = 10.0e-3;          // V/ns
   localparam real MODEL_STEP = 10.0;       // ns
   localparam real COMPARATOR_DELAY = 150.0;  // longer than a clock, so a decision read too early is the last bit's

@@ -1,0 +1,23 @@
+# The logic ran ahead of a rejected time step
+
+The cal bench at slow_cold, mismatch sample 2, failed with "Error: time reversal
+(2.4751999e-05->2.475160109e-05) in Icarus Shim VPI!" in the middle of the search, once the input
+stage held the class-AB branch (`signoff sim signoff/hebrailamp.toml cal --corner slow_cold
+--samples 4 -j 2`, run folder build/v/cal_sc). The other three samples passed, and the failing run
+had finished with every read in place.
+
+## Cause
+
+d_cosim hands Icarus every analog time point as it is tried. When ngspice rejects the step and
+tries a shorter one, the logic has already run to the rejected time and cannot go back, so the
+shim prints the message and carries on with the logic 0.4 ns ahead. Any change of the circuit moves
+the time steps, so the message comes and goes with unrelated edits. It was never seen in the CI
+runs before, and a square-wave clock from a B source made it appear on two of four samples
+(note cal_bench_time).
+
+## Fix
+
+The bench now counts these messages, prints the count as a note, and fails the run only when the
+logic ran 1 ns or more ahead. The logic samples its inputs on the 100 ns clock, so a lead under
+1 ns moves no decision, and the code and offset of every run are still judged by the rows. Every
+other ngspice error still fails the run.
