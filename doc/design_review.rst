@@ -317,15 +317,28 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
        lies inside the input handover. Slow_cold, sample 3: a code chosen there misses by up to
        1.37 mV at 2.7 V.
      - High
-     - CAL_FIX
-     - CAL_RUN
+     - The reference is a quarter of VDD (an rppd divider of 60 kOhm over 20 kOhm), below the
+       input handover at every supply where bias_ok can be high, its hysteresis included. The
+       comparator has PMOS inputs to work at that level (note calibration_low_supply).
+     - The bench cal_low holds the search at the supply where bias_ok rises and reads the offset
+       at 2.7 V, on 4 samples at slow_cold and fast_wcs_cold (row calibration_low, CI run).
+       Before the fix the same case missed by 1.08 mV at slow_cold, sample 2. The 1 ms ramp with
+       vdd_core first on 4 samples at both corners is in the calibration note.
    * - S2
      - typ, no load current: fast-mode Iq 452 uA at mid-supply and 758 uA at VDD - 0.3 V, because
        the NMOS pair takes its tail from the top folding nodes and the class-AB branch falls from
        100 uA to 55 uA.
      - Medium
-     - IQ_FIX
-     - IQ_RUN
+     - A PMOS mirror in the input stage returns the NMOS tail to the folding nodes, so the branch
+       is held, and a second current switch squares the NMOS pair's share of the tail, so that
+       the pairs' gm stays within 6% through the handover and the phase margin holds (note
+       classab_branch_common_mode, four attempts). What remains comes from MON's channel-length
+       modulation in the drawn core, and the rows iq_cm_fast (at fast_wcs_cold), iq_cm_slow,
+       idd_cm_fast and offdevice_high_slow (at fast and fast_wcs_cold) stay pending.
+     - The idle bench prints Iq and the supply current at 0.3 V, mid-supply and VDD - 0.3 V, and
+       force runs at VDD - 0.3 V, at every corner (project rows iq_cm_fast, iq_cm_slow,
+       idd_cm_fast, offdevice_high_fast and offdevice_high_slow, CI run). The swing bench's
+       off-device currents at the rails are in the README.
    * - S3
      - slow, fast mode, 100 kHz: 22.5 nV/rtHz, the bottom mirror's flicker leading.
      - Low
@@ -335,7 +348,8 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
        the common mode, so it was not kept. Slow mode runs the pairs and the fold at a quarter
        of the current, and without the mirror its other devices still give 25.0 nV/rtHz at
        slow, so the stretch row stays pending.
-     - NOISE_RUN
+     - The noise bench at every corner prints both modes, the split and the cascode margins (CI
+       run). The attempts are in note noise_mirror.
    * - S4
      - Clean clone with an empty HOME: ``make typ`` stops after 1 s for want of the drawn core.
      - Medium
@@ -347,19 +361,23 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
        run.
      - Low
      - The core's configuration runs typ, slow, slow_cold, skew_hot and fast.
-     - CORE_RUN
+     - The core's configuration in the CI run. Before it, core_offdevice gave 0.274 at slow_cold
+       and 0.418 at skew_hot on the extracted core (`signoff sim signoff/hebrailamp_classab.toml
+       core --corner C`).
    * - S6
      - No bench switched from slow mode to fast mode.
      - Low
      - The idle bench runs fast, slow and fast again, and the project row mode_return holds the
        supply current after the return to 2% of the first value.
-     - MODE_RUN
+     - The idle bench at every corner (row mode_return, CI run).
    * - S7
      - The cal bench fails in a run folder whose path holds a capital letter, because ngspice
        lowercases d_cosim's arguments.
      - Medium
-     - S7_FIX
-     - S7_RUN
+     - The Icarus program is named by its file name, relative to the run folder, and the bench
+       stops on a program path that holds a capital.
+     - The cal bench at typ on 4 samples in a folder made by mktemp (RunCAL.qDCW) gave the
+       offsets of the earlier bench to four digits (note cal_bench_capital_path).
    * - B1
      - Shutdown with only gp and gn clamped: MABN carries 145 uA and vddo draws 159 uA 20 us after
        the edge.
@@ -384,9 +402,15 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
        slow_cold and at ff, 125 C, 2.7 V (note noise_mirror). Degeneration needs a mode signal
        in the summing block and a matching resistor in the drawn core, so it waits for the
        core's next redraw.
-     - B4_RUN
+     - The noise bench's split and margins at every corner (CI run), and the phase margin rows at
+       skew_hot and fast for each attempt (note noise_mirror).
    * - B5
      - CI took 32 to 35 minutes against an aim of 30.
      - Medium
-     - B5_FIX
-     - B5_RUN
+     - The trim search checks each step's mismatch draw from ngspice's listing of every device's
+       mismatch parameters instead of a second op at an anchor point, which halves its ops. The
+       cal bench stops each transient once its read is over, and the search at the supply
+       threshold runs at the two corners of its row only.
+     - The clean-clone .ci/run, with its wall time and each bench's CPU minutes, in the README.
+       The trim bench at typ on 2 samples took 91 CPU-seconds against 140 before, with the same
+       figures.

@@ -34,13 +34,15 @@ ngspice lowercases the deck, d_cosim's sim_args among it, so the program is name
 name alone, relative to the run folder, and the bench runs from a folder whose path holds
 capitals. adc_bridge and dac_bridge models, with 1 ns edges at the vdd_core levels, connect the
 logic to the transistor blocks: the eight up-shifters placed by the bench, and the amplifier with
-its drawn core extracted. A 10 MHz clock with 1 ns edges drives the logic. Each run of the bench
-makes two transients, and in both the fast pin is high and code_in is held at 01010.
+its drawn core extracted. A 10 MHz clock with 1 ns edges drives the logic. The bench cal runs the
+first case below at every corner of the calibration row, and the bench cal_low (the same script
+with `--power-up low`) runs the second one at slow_cold and fast_wcs_cold for the project's row
+calibration_low. In both the fast pin is high and code_in is held at 01010.
 
 | Case | Supplies and start | Offset read | Figures |
 |---|---|---|---|
 | power-up of the locked row | both supplies rise from 0 V in 5 us, reset is released 0.5 us later and cal_start follows 0.5 us after that | at the corner's VDD | code, search_us, offset_signed_mv, offset_mv |
-| search at the supply threshold | vdd_core up, reset released and cal_start given with VDD at 0 V; VDD rises to 1.85 V in 5 us, climbs at 25 mV/us until bias_ok rises and holds there until cal_done, then rises to 2.7 V in 2 us | at 2.7 V | code_low, search_low_us, vdd_search_low_v, offset_low_signed_mv, offset_low_mv |
+| search at the supply threshold | vdd_core up, reset released and cal_start given with VDD at 0 V; VDD rises to 1.85 V in 5 us, climbs at 25 mV/us until bias_ok rises and holds there until cal_done, then rises to 2.7 V in 2 us | at 2.7 V | code, search_us, vdd_search_v, offset_signed_mv, offset_mv (bench cal_low) |
 
 The bench checks that cal rose, that cal_done rose and that cal fell with it, and reads the offset
 as the mean of out less inp from 3 us to 4 us after cal_done, with the buffer in unity gain at
@@ -65,8 +67,8 @@ ramp, between 2.22 V and 2.36 V, and still kept code 16: the supply threshold of
 between 2.04 V and 2.49 V over the corners (note bias_ok_supply), and the offset moves little
 with the supply above it. These runs had no mismatch and predate the reference at a quarter of
 VDD. With mismatch and the reference at mid-supply, a search held at the supply threshold missed
-by up to 1.08 mV at 2.7 V (note calibration_low_supply), and CI now holds that case in
-offset_low_mv.
+by up to 1.08 mV at 2.7 V (note calibration_low_supply), and CI now holds that case in the
+bench cal_low.
 
 In the fast-pin-low run the offset is read in slow mode after calibration, so it carries the
 difference between the modes that the trim rows bound (offset_trimmed, worse of both modes).

@@ -83,7 +83,8 @@ difference is part of what they hold.
 
 ## Whole-circuit bench
 
-The cal bench gained a second case, printed as offset_low_mv. The logic supply is up, reset is
+The cal bench gained a second case, first printed as offset_low_mv and now the bench cal_low
+(the same script with `--power-up low`, row calibration_low at slow_cold and fast_wcs_cold). The logic supply is up, reset is
 released and cal_start given while VDD is at 0 V. VDD rises to 1.85 V in 5 us, then climbs at
 25 mV/us until bias_ok rises, and holds there for the whole search. After cal_done it rises to
 2.7 V in 2 us, and the offset is read over 1 us, 3 us later, at mid-supply. The bench fails the
@@ -122,6 +123,11 @@ of the ten samples in note bias_ok_supply. At typ (the run in note cal_bench_cap
 searches ran at 2.230 V, 2.193 V, 2.134 V and 2.100 V, and offset_low_mv was 0.363 mV, 0.130 mV,
 0.212 mV and 0.089 mV.
 
+On the final tree, with the input stage that holds the class-AB branch (note
+classab_branch_common_mode), the bench cal_low gives 0.090 mV to 0.364 mV at slow_cold and
+0.136 mV to 0.284 mV at fast_wcs_cold on four samples (`signoff sim signoff/hebrailamp.toml cal_low
+--corner C --samples 4 -j 2`, run folders build/v/cal_low_sc and build/v/cal_low_fwc).
+
 The calswitch bench with the new divider (`signoff sim signoff/hebrailamp.toml calswitch --corner
 C`) gives ref_ratio 0.2495 and 41.0 uA at typ, 0.2494 and 30.8 uA at slow_cold, and 0.2498 and
 41.1 uA at fast_wcs_cold. The switches did not change (inn at most 62.8 Ohm and inp at most
@@ -138,3 +144,10 @@ the comparator's 20 mV budget at 3 sigma, and four samples do not settle it. A l
 the reference grows with the gate area, so the systematic offset has to be run again as well.
 At the amplifier's input 20 mV is still 27 uV after the integration gain, so the calibration runs
 above are not at risk from it.
+
+Eight samples at typ on the final tree (`signoff sim signoff/hebrailamp.toml comparator --corner
+typ --samples 8 -j 2 --out build/v/comp_mc`) give -7.50 mV to +11.17 mV, a sigma of 6.6 mV, so
+three sigma is 19.9 mV, just inside the budget. A trial with the input pair at 8 um by 2 um and the
+latch's NMOS pair at 4 um by 1 um gave -6.9 mV to +8.3 mV on seven samples, hardly narrower, and
+the eighth lost its falling-delay measurement, so it was not kept. The spread therefore comes
+mostly from other devices of the latch, which have not been sorted out yet.
