@@ -33,13 +33,13 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 | File | Contents |
 |---|---|
 | ip/hebrailamp.sp | top cell, wiring only |
-| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror |
+| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), a second switch that squares the NMOS pair's share of the tail, and the mirror that returns the NMOS tail to the folding nodes |
 | ip/hebrailamp_summing.sp | top sources on their own line, cascodes, bottom mirror, triode-referenced cascode biases, Miller capacitors with Rz |
 | ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks and the floating source's own stack (drawn) |
 | ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line |
 | ip/hebrailamp_trim.sp | code buffers, five finger-built current cells, steering pairs |
-| ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and to out; the reference divider |
-| ip/hebrailamp_comparator.sp | clocked comparator of out against the reference, with its latch |
+| ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and to out; the reference divider at a quarter of VDD |
+| ip/hebrailamp_comparator.sp | clocked StrongARM comparator with PMOS inputs of out against the reference, with its hold latch |
 | ip/hebrailamp_shift.sp, ip/hebrailamp_shiftdown.sp | level shifters up from vdd_core (placed by the chip) and down to it |
 | ip/hebrailamp_wires.sp | estimated wire loads on the nets between blocks |
 | rtl/hebrailamp_calibration.sv | the calibration logic |
@@ -173,13 +173,14 @@ and two ngspice and Icarus traps met here. Every locked row is met.
     make blocks                    # the calibration blocks' own benches at typ
     make logic                     # the calibration logic's testbench and reset test in Icarus
     make flow                      # the logic through the kit's stock OpenROAD flow
-    make calibration               # the calibration runs outside CI (doc/calibration.md)
+    make calibration               # the calibration runs outside CI (doc/calibration.md), hours of CPU
     make layout                    # draw the core into build/layout
     make pex                       # draw and extract it (build/extracted)
     make plots                     # the datasheet's curves and the layout image in doc/images
     make test                      # the test command that CI runs
 
-`make test` builds its own Python environment under build/venv from requirements.txt, runs the
+Every target that simulates draws the core first (`make layout`), so each one runs on a clean
+clone. `make test` builds its own Python environment under build/venv from requirements.txt, runs the
 pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
 configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
 (VALUES=, by default that of the last `make test`).

@@ -3,11 +3,13 @@
 hebrailamp is a rail-to-rail input and output buffer for sensor and ADC-driver channels on IHP
 SG13G2. It is built from sg13_hv transistors, rppd resistors and cap_cmim capacitors. Complementary
 input pairs with a current switch feed a folded-cascode summing stage with two Miller capacitors,
-each with its own zero resistor. The common-source output pair is biased by two feedforward
+each with its own zero resistor. A second switch squares the NMOS pair's share of the tail, so the
+pairs' gm stays nearly flat through the handover, and the NMOS tail is returned to the folding
+nodes, so the class-AB branch keeps its current whichever pair works. The common-source output pair is biased by two feedforward
 translinear class-AB loops, which keep the device that turns off near half its quiescent current.
 A beta-multiplier sets every current, and the fast pin scales them all by four. A 5-bit current
 DAC at the folding nodes trims the offset. A start-up calibration uses the amplifier itself as
-the sensor: for each bit the loop is closed around a mid-supply reference, the amplifier then
+the sensor: for each bit the loop is closed around a reference at a quarter of VDD, the amplifier then
 integrates its own residual offset with both inputs on the reference, and a clocked comparator
 reads the output. A successive-approximation register in the 1.2 V logic, through level shifters,
 drives the same DAC.
@@ -64,8 +66,10 @@ the loop closed around the reference, 5 us of integration, and one clock of stro
 after the strobe the synchronised decision clears the bit if out ended above the reference. While
 cal is high a half-step cell lowers the offset by half a code step, so the code that the search
 keeps leaves at most half a step either way once cal falls. A calibration takes about 41 us from
-cal_start with the bias up. The reference divider draws about 41 uA at 3.3 V during calibration
-and nothing otherwise.
+cal_start with the bias up. The reference, a quarter of VDD from an rppd divider, lies below the
+input handover at every supply where bias_ok can be high, so the search nulls the PMOS pair alone
+even when it runs at the supply threshold on a slow ramp. The divider draws about 41 uA at 3.3 V
+during calibration and nothing otherwise.
 
 ## Results
 
