@@ -329,12 +329,13 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
        the NMOS pair takes its tail from the top folding nodes and the class-AB branch falls from
        100 uA to 55 uA.
      - Medium
-     - A PMOS mirror in the input stage returns the NMOS tail to the folding nodes, so the branch
-       is held, and a second current switch squares the NMOS pair's share of the tail, so that
-       the pairs' gm stays within 6% through the handover and the phase margin holds (note
-       classab_branch_common_mode, four attempts). What remains comes from MON's channel-length
-       modulation in the drawn core, and the rows iq_cm_fast (at fast_wcs_cold), iq_cm_slow,
-       idd_cm_fast and offdevice_high_slow (at fast and fast_wcs_cold) stay pending.
+     - Not mended after four recorded attempts (note classab_branch_common_mode). Holding the
+       branch exposes a gm peak of about 35% at the handover that costs the phase margin there
+       (attempts 1 to 3). A second switch that squares the NMOS pair's share flattened the gm and
+       held every margin, but slowed the rising step across the handover to 75.9 ns at skew_hot
+       against 40.9 ns falling, and model_settling failed at three corners in the whole run of
+       commit 16b4006, so it was taken out. The rows iq_cm_fast, iq_cm_slow and idd_cm_fast stay
+       pending, and the note high_rail_off_device now names the branch current as the cause.
      - The idle bench prints Iq and the supply current at 0.3 V, mid-supply and VDD - 0.3 V, and
        force runs at VDD - 0.3 V, at every corner (project rows iq_cm_fast, iq_cm_slow,
        idd_cm_fast, offdevice_high_fast and offdevice_high_slow, CI run). The swing bench's

@@ -10,22 +10,7 @@ XMP2 pfold_l inn ptail ptail sg13_hv_pmos w=240u l=1u ng=24
 * CURRENT SWITCH
 XMSW nmir vsw ptail ptail sg13_hv_pmos w=45u l=1u ng=5      ; nine replicas wide
 XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; diode for the switched tail
-
-* SECOND SWITCH
-* Both pairs in moderate inversion gave about 30% more gm through the handover than one pair, and
-* that peak cost the loop its phase margin once the summing branches were held. A quarter of the
-* switched tail goes through a second switch that sees the same common mode, so the NMOS tail
-* follows the square of the switched share and the NMOS pair gains gm about as fast as the PMOS
-* pair loses it. The chain runs at L=1u because its small currents must charge it while a step
-* crosses the handover.
-XMNC ncopy nmir vss vss sg13_hv_nmos w=5u l=2u ng=1         ; a quarter of the switched tail
-XMPT0 ncopy ncopy vdd vdd sg13_hv_pmos w=30u l=1u ng=3      ; 0.75 uA a square at most, for headroom
-XMPT1 ptail2 ncopy vdd vdd sg13_hv_pmos w=30u l=1u ng=3
-XMR1 vss inp ptail2 ptail2 sg13_hv_pmos w=60u l=1u ng=6     ; a quarter of the pair
-XMR2 vss inn ptail2 ptail2 sg13_hv_pmos w=60u l=1u ng=6
-XMSW2 nmir2 vsw ptail2 ptail2 sg13_hv_pmos w=8u l=1u ng=1   ; under a quarter of XMSW, so it takes over later
-XMNM5 nmir2 nmir2 vss vss sg13_hv_nmos w=2.5u l=1u ng=1
-XMNM2 ntail nmir2 vss vss sg13_hv_nmos w=9.7u l=1u ng=2     ; NMOS pair alone near the PMOS pair's gm
+XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair has no gm to spare when hot
 
 * SWITCH REPLICA
 * The gate sits one switch V_SG at tail density, less the drop of the XRSW string, below VDD. The
@@ -46,14 +31,6 @@ XMSRN vsw bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA or 2.5 uA sin
 XMN1 nfold_r inp ntail vss sg13_hv_nmos w=120u l=1.3u ng=12 ; gm/Id near 15 at 45 uA, WL 156 um2
 XMN2 nfold_l inn ntail vss sg13_hv_nmos w=120u l=1.3u ng=12
 
-* NMOS PAIR SUPPLY
-* The NMOS pair draws its tail from the top folding nodes. XMPC1 and XMPC2 give that current back
-* from a copy of the NMOS tail, so the summing branches keep their current whichever pair works.
-XMNM3 ncomp nmir2 vss vss sg13_hv_nmos w=2.43u l=1u ng=1    ; a quarter of the NMOS tail
-XMPC0 ncomp ncomp vdd vdd sg13_hv_pmos w=30u l=1u ng=3      ; diode
-XMPC1 nfold_l ncomp vdd vdd sg13_hv_pmos w=60u l=1u ng=6    ; 2:1, half the NMOS tail each
-XMPC2 nfold_r ncomp vdd vdd sg13_hv_pmos w=60u l=1u ng=6
-
 * WIRE LOADS
 C1 ptail vss 5f
 C2 ntail vss 5f
@@ -64,8 +41,4 @@ C9 bpt vss 2f
 C6 rsw2 vss 2f
 C7 rsw3 vss 2f
 C8 rsw4 vss 2f
-C10 ncomp vss 2f
-C11 ncopy vss 2f
-C12 ptail2 vss 2f
-C13 nmir2 vss 2f
 .ends

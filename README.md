@@ -33,7 +33,7 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 | File | Contents |
 |---|---|
 | ip/hebrailamp.sp | top cell, wiring only |
-| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), a second switch that squares the NMOS pair's share of the tail, and the mirror that returns the NMOS tail to the folding nodes |
+| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror |
 | ip/hebrailamp_summing.sp | top sources on their own line, cascodes, bottom mirror, triode-referenced cascode biases, Miller capacitors with Rz |
 | ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks and the floating source's own stack (drawn) |
 | ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line |

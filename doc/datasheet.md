@@ -3,9 +3,7 @@
 hebrailamp is a rail-to-rail input and output buffer for sensor and ADC-driver channels on IHP
 SG13G2. It is built from sg13_hv transistors, rppd resistors and cap_cmim capacitors. Complementary
 input pairs with a current switch feed a folded-cascode summing stage with two Miller capacitors,
-each with its own zero resistor. A second switch squares the NMOS pair's share of the tail, so the
-pairs' gm stays nearly flat through the handover, and the NMOS tail is returned to the folding
-nodes, so the class-AB branch keeps its current whichever pair works. The common-source output pair is biased by two feedforward
+each with its own zero resistor. The common-source output pair is biased by two feedforward
 translinear class-AB loops, which keep the device that turns off near half its quiescent current.
 A beta-multiplier sets every current, and the fast pin scales them all by four. A 5-bit current
 DAC at the folding nodes trims the offset. A start-up calibration uses the amplifier itself as

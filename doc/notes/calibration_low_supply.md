@@ -123,8 +123,8 @@ of the ten samples in note bias_ok_supply. At typ (the run in note cal_bench_cap
 searches ran at 2.230 V, 2.193 V, 2.134 V and 2.100 V, and offset_low_mv was 0.363 mV, 0.130 mV,
 0.212 mV and 0.089 mV.
 
-On the final tree, with the input stage that holds the class-AB branch (note
-classab_branch_common_mode), the bench cal_low gives 0.090 mV to 0.364 mV at slow_cold and
+On the tree of commit d0697bf, whose input stage held the class-AB branch (attempt 4 of note
+classab_branch_common_mode, since taken out), the bench cal_low gave 0.090 mV to 0.364 mV at slow_cold and
 0.136 mV to 0.284 mV at fast_wcs_cold on four samples (`signoff sim signoff/hebrailamp.toml cal_low
 --corner C --samples 4 -j 2`, run folders build/v/cal_low_sc and build/v/cal_low_fwc).
 

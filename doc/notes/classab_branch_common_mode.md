@@ -15,12 +15,12 @@ The fast-mode supply current is 0.824 mA, 0.881 mA and 1.189 mA at the three lev
 
 ## Attempts to hold the branch current
 
-Each attempt was run on the schematic with the extracted core (`signoff sim signoff/hebrailamp.toml BENCH --corner CORNER`). Attempts 1 to 3 miss the phase margin row at the handover; attempt 4 is kept.
+Each attempt was run on the schematic with the extracted core (`signoff sim signoff/hebrailamp.toml BENCH --corner CORNER`). Attempts 1 to 3 miss the phase margin row at the handover, and attempt 4 the settling model, so none is kept.
 
 1. The top sources carry an extra half NMOS tail. A 0.95u/2u output of the handover mirror sinks from the top sources' diode line bpt (a new port of hebrailamp_input and hebrailamp_summing), so each top source rises from 100 uA to 150 uA while the NMOS pair works. At typ the branch stays within 2% and Iq at 3.0 V falls from 758 uA to 507 uA (fast mode). The other rows suffered. pm_fast is 54.97 degrees at the fast corner (handover, 53.6 MHz), the settling time at the slow corner grows from 83 ns to 149.6 ns, and startup at typ stops with a too small time step in the 1 ms ramp. The top sources' large gates on a 10 uA diode make a slow line, so the extra current arrives long after the NMOS tail has moved. At the fast process, 125 C and 2.7 V the top source at 202 uA kept 0.38 V against a V_DSsat of 0.32 V.
 2. A PMOS mirror inside hebrailamp_input returns the NMOS tail to the folding nodes. A 5u/2u output of the handover mirror feeds a diode (30u/1u), and two 60u/1u outputs each source half the NMOS tail into nfold_l and nfold_r. The branch then stays within 1% at every common mode at typ, and settling is back to 70.0 ns at slow and 82.5 ns at slow_cold. pm_fast at the fast corner is 54.15 degrees at the handover (54.2 MHz), and 55.8 degrees at skew_hot.
 3. The return current at a third of the NMOS tail (outputs of 20u/1u). pm_fast at the handover is 63.6 degrees at the fast corner but 56.9 degrees at skew_hot, against 62.3 degrees or more before. The branch falls to about 70 uA with the NMOS pair alone, and Iq at 3.0 V is 656 uA at typ in fast mode (spread 45%, 60% in slow mode).
-4. A second current switch squares the NMOS tail. This is the circuit now. Attempt 2 is the base, so the branch stays held. The margin is won back at the input stage, as described below, but the force row at VDD - 0.3 V is missed in slow mode.
+4. A second current switch squares the NMOS tail. It holds the phase margin but slows the step that crosses the handover, and was taken out (below). Attempt 2 is the base, so the branch stays held. The margin is won back at the input stage, as described below, but the force row at VDD - 0.3 V is missed in slow mode.
 
 ## Why the margin falls
 
@@ -71,7 +71,7 @@ At typ the function error is 0.61 mV, the swing errors are 0.31 mV (high) and 0.
 
 Every phase margin is now above 61 degrees at the four common modes of the bench. The lowest ugb_fast is 20.8 MHz at the slow corner, at mid-supply, where the PMOS pair alone sets it. Attempt 2 read 23.4 MHz there only because the NMOS pair already added about 13% of gm at 1.35 V. The rising step of the settling bench crosses the handover at the slow corners, and there the squared NMOS tail makes the total tail smaller for a while, so settling grows from 70.0 ns to 98.6 ns at slow and from 82.5 ns to 110.8 ns at slow_cold.
 
-Attempt 4 is the circuit now. It misses the project's force row at VDD - 0.3 V in slow mode: ratio_high_slow is 0.246 at the fast corner and 0.234 at fast_wcs_cold. Holding the branch keeps Iq near its mid-supply value at VDD - 0.3 V, and in slow mode MOP with only 0.3 V across it then turns off too far while sinking 3 mA. That is the same loss as in attempt 1, so it comes from holding the branch and not from the handover. Returning less of the NMOS tail only trades it against the Iq spread. With XMNM3 at 85% and at 80% of its size, ratio_high_slow at fast_wcs_cold is 0.244 and 0.247 (the force deck of build/a4/f4_force_fast_wcs_cold with the input stage replaced). The fix belongs in the class-AB control at the high rail, in the drawn core, and waits for its next redraw. We kept attempt 4 over the collapsed branch, because it takes the Iq spread from 47% to 76% down to 9% to 16% in fast mode with every phase margin above 61 degrees, and the force ratio at VDD - 0.3 V misses by at most 0.016 in slow mode only.
+Attempt 4 went into the circuit at commit 732ca7c and was taken out again after the whole sign-off run of commit 16b4006 (`.ci/run` on a clean clone). Its rising step, which crosses the handover at the 2.7 V corners, settles far slower than the falling one: 75.9 ns against 40.9 ns at skew_hot, 98.6 ns at slow and 110.8 ns at slow_cold, against 42 ns to 83 ns before. The squared share makes the total tail dip by up to a quarter in the middle of the handover, and the small currents of the second switch's chain follow the common mode slowly. The error model has neither, so the locked row model_settling failed at three corners (28.4% at slow, 29.1% at slow_cold and 48.9% at skew_hot, limit 15%). Slowing the amplifier's large-signal response to hold its quiescent current is the wrong trade, so the branch still collapses above the handover. The same run also missed the project's force row at VDD - 0.3 V in slow mode with attempt 4 (0.246 at fast, 0.234 at fast_wcs_cold), because MOP with 0.3 V across it turns off too far while sinking 3 mA once the branch is held. Returning less of the NMOS tail only traded it against the Iq spread (0.244 and 0.247 at fast_wcs_cold with XMNM3 at 85% and 80% of its size). A held branch therefore needs, besides a flat gm, a handover whose tail does not dip and a class-AB control that keeps MOP on at the high rail, which belongs to the drawn core's next redraw.
 
 Two steps on the way did worse. A current sink on nmir (30 uA, a dead zone of a third of the tail) lowered the peak to 12% but left a 21% dip before the NMOS pair starts, and settling at slow grew to 87.2 ns (build/a4/b30_settle_slow). The first form of the second switch took an eighth of the switched tail and ran its mirrors at L=2u. Its small currents charged them so slowly that settling took 131.2 ns at slow and 138.8 ns at slow_cold (build/a4/v1k_settle_slow, build/a4/v1k_settle_slow_cold). With a quarter of the tail and L=1u it takes 98.6 ns.
 
