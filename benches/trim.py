@@ -70,6 +70,7 @@ xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 c
 * The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
 * a guess near the running core. The start-up branch still decides the state.
 .nodeset v(xdut.xbias.ncore)=0.85 v(xdut.xbias.pcore)={{supply-1.1}} v(xdut.bn)=0.85 v(xdut.bp)={{supply-1.05}}
+{guess}
 .end
 """
 
@@ -115,18 +116,36 @@ def control(name, temperature):
     )
 
 
+# FURTHER STARTING POINTS
+# At -40 C a few mismatch samples fail every DC method from the first guess and converge from
+# another one; which guess works changes from sample to sample. The comparator's tail floats
+# between its off switch and the input pair, so the extra guesses place it. Each result is held
+# to the same state check.
+GUESSES = (
+    "",
+    "* COMPARATOR TAIL GUESS\n.nodeset v(xdut.xcomp.tail)={supply_guess}",
+    "* COMPARATOR TAIL AND LATCH GUESS\n.nodeset v(xdut.xcomp.tail)={tail_low} v(xdut.decision_high)=0 v(xdut.xcomp.decision_low)={supply_guess}",
+)
+
+
 def simulate(directory, header, netlist, phase, point):
     supply, temperature, mode, code = point
     name = label(phase, *point)
     deck = directory / f"{name}.sp"
-    body = DECK.format(header=header, netlist=netlist, **levels(supply, mode, code))
-    deck.write_text(body.replace(".end\n", control(name, temperature) + "\n.end\n"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise trim.TrimError(f"ngspice exited with {result.returncode} in step {name}")
-    found = trim.failures(text)
+    for attempt, guess in enumerate(GUESSES):
+        guess = guess.format(supply_guess=f"{supply - 0.3:g}", tail_low=f"{supply - 0.6:g}")
+        body = DECK.format(header=header, netlist=netlist, guess=guess, **levels(supply, mode, code))
+        deck.write_text(body.replace(".end\n", control(name, temperature) + "\n.end\n"))
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (directory / f"{name}.log").write_text(text)
+        if result.returncode != 0:
+            raise trim.TrimError(f"ngspice exited with {result.returncode} in step {name}")
+        found = trim.failures(text)
+        if not found or trim.fallback_only(found):
+            break
+        if attempt + 1 < len(GUESSES):
+            print(f"note: step {name}: no op from starting point {attempt + 1}, trying the next", file=sys.stderr)
     if trim.fallback_only(found):
         print(f"note: step {name}: the op came from the transient fallback; its state was checked", file=sys.stderr)
     elif found:

@@ -31,3 +31,21 @@ configuration, because it removes the hard failure and moves no figure. The benc
 bias-core guess and check the state they measure (input level, output near the input, bias line
 up, the input stage's current before and after an AC analysis), so an op from the transient
 fallback is used only when it is the running amplifier. The remaining cause stays open.
+
+## With the PMOS-input comparator
+
+The whole run of commit 2e54fbe (`.ci/run` on a clean clone) failed twice on this. The trim
+search lost typical sample 7 at 3.3 V, -40 C and code 16 in fast mode, where every DC method and
+the transient op failed. The startup bench at the fast corner stopped its 10 us ramp at 6.1 us
+with a step of 1e-20 s ("trouble with node inp"). Neither had failed before the comparator got
+PMOS inputs.
+
+- The trim step converged from a guess for the comparator's tail, which floats between the off
+  tail switch and the input pair, and also from a guess for the hold latch. The same guesses made
+  other cold steps fail (sample 1, slow mode, 3.6 V, -40 C, and sample 7 at the same point), and
+  those steps converged with no extra guess or with both. Which start works changes from step to
+  step, so the bench now tries up to three starting points (none, the tail, the tail and the
+  latch) and holds each result to the same state check, with a note in the log.
+- The startup bench runs its 10 us ramp and its held case with a largest step of 2 ns, which took
+  the fast corner through (0.517 us, `signoff sim signoff/hebrailamp.toml startup --corner fast`).
+  The 1 ms ramp keeps its 100 ns.
