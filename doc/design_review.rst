@@ -323,7 +323,8 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
      - The bench cal_low holds the search at the supply where bias_ok rises and reads the offset
        at 2.7 V, on 4 samples at slow_cold and fast_wcs_cold (row calibration_low, CI run).
        Before the fix the same case missed by 1.08 mV at slow_cold, sample 2. The 1 ms ramp with
-       vdd_core first on 4 samples at both corners is in the calibration note.
+       vdd_core first is in the calibration note: 2 samples at each corner on the released
+       circuit, and 4 on a tree with an input stage that was taken out again.
    * - S2
      - typ, no load current: fast-mode Iq 452 uA at mid-supply and 758 uA at VDD - 0.3 V, because
        the NMOS pair takes its tail from the top folding nodes and the class-AB branch falls from

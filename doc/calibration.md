@@ -75,17 +75,33 @@ difference between the modes that the trim rows bound (offset_trimmed, worse of 
 
 ## The 1 ms ramp with mismatch
 
-With the reference at a quarter of VDD, the vdd_core-first order on the 1 ms ramp was run on four
-mismatch samples at slow_cold and at fast_wcs_cold, the corners of the review's failing case, on
-the tree of commit d0697bf (the input stage that holds the class-AB branch):
+With the reference at a quarter of VDD, the vdd_core-first order on the 1 ms ramp was run on
+mismatch samples at slow_cold and fast_wcs_cold, the corners of the review's failing case:
 
     CAL_POWER_UP=core_first signoff sim signoff/hebrailamp.toml cal --corner slow_cold --samples 4 -j 4 --out build/calibration/core_first_slow_cold
     CAL_POWER_UP=core_first signoff sim signoff/hebrailamp.toml cal --corner fast_wcs_cold --samples 4 -j 4 --out build/calibration/core_first_fast_wcs_cold
 
-Each sample simulates 1.052 ms and took about 30 minutes with eight runs sharing the machine. The
-offset is read at the end of the run, at the corner's VDD. The last column gives the case held at
-the supply threshold on the same tree (bench cal_low, read at 2.7 V, run folders build/v/cal_low_sc
-and build/v/cal_low_fwc).
+Each sample simulates 1.052 ms and takes 21 to 30 minutes. The offset is read at the end of the
+run, at the corner's VDD.
+
+On the circuit as released (the calibration blocks of commit 1cbfa41 with the input stage that
+lets the class-AB branch fall above the handover), samples 1 and 2 at each corner were run. The
+last column is the full-supply case of the cal bench on the same tree (run folders build/run_cal_sc
+and build/run_cal_fwc in note calibration_low_supply). Samples 3 and 4 were not run on this
+circuit, for time.
+
+| Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | Full-supply case |
+|---|---|---|---|---|---|
+| slow_cold | 1 | 2.279 V, 2.389 V | 15 | -0.344 mV at 2.7 V | 15, -0.344 mV |
+| slow_cold | 2 | 2.238 V, 2.349 V | 16 | +0.173 mV at 2.7 V | 16, +0.173 mV |
+| fast_wcs_cold | 1 | 2.053 V, 2.201 V | 15 | -0.248 mV at 3.6 V | 15, -0.248 mV |
+| fast_wcs_cold | 2 | 2.012 V, 2.159 V | 16 | +0.063 mV at 3.6 V | 16, +0.063 mV |
+
+All four samples at both corners were run on the tree of commit d0697bf, whose input stage held
+the class-AB branch with a second switch (attempt 4 of note classab_branch_common_mode, taken out
+afterwards). Its extra devices change the mismatch draws, so its codes differ from the table
+above. The last column is the case held at the supply threshold on that tree (bench cal_low, read
+at 2.7 V, run folders build/v/cal_low_sc and build/v/cal_low_fwc).
 
 | Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | cal_low: VDD of the search, code, offset |
 |---|---|---|---|---|---|
@@ -98,10 +114,11 @@ and build/v/cal_low_fwc).
 | fast_wcs_cold | 3 | 1.951 V, 2.099 V | 16 | -0.183 mV at 3.6 V | 1.956 V, 16, -0.161 mV |
 | fast_wcs_cold | 4 | 1.913 V, 2.060 V | 15 | -0.364 mV at 3.6 V | 1.917 V, 15, -0.284 mV |
 
-Every sample meets the calibration row's 1 mV, although its search ran on the ramp between
-1.91 V and 2.39 V. At slow_cold the ramp ends on the codes and offsets of the full-supply case
-(build/v/cal_sc2). Sample 1 at fast_wcs_cold lies near a code boundary, so the search on the ramp
-kept code 13 and the one held at the threshold code 14, each within half a step.
+Every sample run meets the calibration row's 1 mV, although its search ran on the ramp between
+1.91 V and 2.39 V. Sample 1 at fast_wcs_cold of the second set lies near a code boundary, so the
+search on the ramp kept code 13 and the one held at the threshold code 14, each within half a
+step. The ramp and the supply-threshold case are both searches on the PMOS pair alone, and the
+CI run holds the threshold case on the released circuit (row calibration_low).
 
 ## A null beside a code boundary (C1)
 
