@@ -8,16 +8,16 @@ XMI2 strobe_low strobe vss vss sg13_hv_nmos w=1u l=0.45u
 * StrongARM latch with PMOS inputs, reset to vss while strobe is low, so it draws no current
 * between decisions. The reference sits at a quarter of VDD, below the input handover, where an
 * NMOS pair would have no headroom in the cold; out at either rail simply turns one side off.
-XMT tail strobe_low vdd vdd sg13_hv_pmos w=8u l=0.4u    ; tail switch, on only while strobe is high
+XMT tail strobe_low vdd vdd sg13_hv_pmos w=8u l=0.4u    ; tail switch, on only while strobe is high, twice the pair's width
 XM1 side1 out tail tail sg13_hv_pmos w=4u l=2u          ; 8 um2 as the NMOS pair had, for its kick into ref
 XM2 side2 ref tail tail sg13_hv_pmos w=4u l=2u          ; equal to XM1
 XM3 high1 high2 side1 vdd sg13_hv_pmos w=4u l=1u        ; latch mismatch divides by the input pair's gain
 XM4 high2 high1 side2 vdd sg13_hv_pmos w=4u l=1u
-XM5 high1 high2 vss vss sg13_hv_nmos w=1u l=1u
+XM5 high1 high2 vss vss sg13_hv_nmos w=1u l=1u          ; small for speed; its share of the 6.6 mV spread is not yet known
 XM6 high2 high1 vss vss sg13_hv_nmos w=1u l=1u
 
 * RESET
-XMR1 high1 strobe_low vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMR1 high1 strobe_low vss vss sg13_hv_nmos w=0.5u l=0.45u ; least width, a few fF on each latch node
 XMR2 high2 strobe_low vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMR3 side1 strobe_low vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMR4 side2 strobe_low vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -33,7 +33,7 @@ XMB4 set_low high2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 * HOLD
 * NAND set-reset latch: set_low falls when out is above ref, clear_low when it is below. Both
 * rest high during reset, so the decision holds until the next strobe.
-XMS1 decision set_low vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMS1 decision set_low vdd vdd sg13_hv_pmos w=1u l=0.4u   ; gate sizes, it drives only the down-shifter
 XMS2 decision decision_low vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMS3 decision set_low setstack vss sg13_hv_nmos w=1u l=0.45u
 XMS4 setstack decision_low vss vss sg13_hv_nmos w=1u l=0.45u

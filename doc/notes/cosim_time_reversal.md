@@ -17,7 +17,10 @@ runs before, and a square-wave clock from a B source made it appear on two of fo
 
 ## Fix
 
-The bench now counts these messages, prints the count as a note, and fails the run only when the
-logic ran 1 ns or more ahead. The logic samples its inputs on the 100 ns clock, so a lead under
-1 ns moves no decision, and the code and offset of every run are still judged by the rows. Every
-other ngspice error still fails the run.
+The cal bench now counts these messages, prints the count as a note, and fails the run when
+hebrailamp_calibration ran 1 ns or more ahead of the analog time. hebrailamp_calibration takes
+bias_ok and decision through two flip-flops on the 10 MHz clock, so a lead under 1 ns moves the
+moment at which it sees an input by less than 1% of a clock period. A step rejected across a clock
+edge could still show it an extra clock edge; that case was not looked for in the logs. The rows
+judge the code and offset of every run, so a search that went wrong this way would fail them.
+Every other ngspice error still fails the run.
