@@ -198,7 +198,9 @@ in the kit's own DRC deck. Every locked row is met.
     make test                      # the test command that CI runs
 
 Every target that simulates draws the core first (`make layout`), so each one runs on a clean
-clone. `make test` builds its own Python environment under build/venv from requirements.txt, runs the
+clone. `make typ` runs all seven benches, and while the idle bench's project rows iq_cm_fast,
+iq_cm_slow and idd_cm_fast are missed (they stand in signoff/pending) it ends with an error after
+printing them; on a fresh clone of commit 01a9346 with an empty HOME it did so after 2 min 38 s. `make test` builds its own Python environment under build/venv from requirements.txt, runs the
 pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
 configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
 (VALUES=, by default that of the last `make test`).
