@@ -32,9 +32,9 @@ xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 c
 
 * TIMESTEP
 * With the core dead, the 1 ms ramp at the fast corner stalls near 3.48 V with the default
-* truncation-error factor; a tighter one (trtol = 1) lets it through. The 10 us ramp at the fast
-* corner stalled at 6.1 us with a step of 1e-20 s once the comparator had PMOS inputs, and a 2 ns
-* largest step lets it through.
+* truncation-error factor; a tighter one (trtol = 1) lets it through. On the 10 us ramp at the
+* fast corner the default 10 ns largest step stalls at 6.1 us, where the supply detector flips,
+* so that ramp runs with at most 5 ns.
 .option trtol=1
 
 * HELD BIAS LINES
@@ -66,7 +66,7 @@ foreach mode fast slow
       alterparam held=0
       let final_time = 10e-6
       set step = 10n
-      set largest = 2n
+      set largest = 5n
     else
       if $is_ramp_1ms = 0
         alterparam ramp_time=1m
@@ -81,7 +81,7 @@ foreach mode fast slow
         alterparam held=1
         let final_time = 0
         set step = 10n
-        set largest = 2n
+        set largest = 10n
       end
     end
     let stop_time = final_time + 40e-6
