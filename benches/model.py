@@ -374,8 +374,9 @@ Vin in_drive 0 PWL(0 {low:g} {RISE_TIME:g} {low:g} {RISE_TIME + INPUT_EDGE:g} {h
 Rin in_drive inp 50
 {AMPLIFIER}
 .include {ROOT / 'benches' / 'fixture.inc'}"""
+    # The settle bench's largest step of 0.5 ns, with the band exit interpolated between samples.
     control = f"""save v(out) v(vdd)
-tran 0.1n {END_TIME:g}
+tran 0.1n {END_TIME:g} 0 0.5n
 let model_vdd = v(vdd)[0]
 {prints("vdd")}
 set wr_singlescale

@@ -16,12 +16,14 @@ xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 c
 .control
 set num_threads=1
 save out
-tran 0.1n 4.5u
+
+* STEP
+* A largest step of 0.5 ns reads within 0.4 ns of a 0.1 ns run at slow_cold, in a fifth of the time.
+tran 0.1n 4.5u 0 0.5n
 
 * SETTLING TIMES
 * The final value is the output 1 ns before the plateau ends. The exit from the 1 mV band
-* is taken at the first sample inside it after the last sample outside, which reads late
-* by at most one step of 0.1 ns.
+* is interpolated between the last sample outside it and the next sample, which lies inside.
 foreach edge rise fall
   strcmp fall "$edge" "fall"
   if $fall = 0
@@ -59,7 +61,13 @@ foreach edge rise fall
     echo "ERROR: settle $edge: the output does not stay in the band"
     quit 1
   end
-  let settle_ns = (first_inside - $edge_time)*1e9
+
+  * BAND EXIT
+  let excess = abs(v(out) - final) - 1e-3
+  let excess_outside = vecmax(excess*(time eq last_outside))
+  let excess_inside = vecmin(excess*(time eq first_inside))
+  let exit_time = last_outside + (first_inside - last_outside)*excess_outside/(excess_outside - excess_inside)
+  let settle_ns = (exit_time - $edge_time)*1e9
   set t_$edge = "$&settle_ns"
 end
 

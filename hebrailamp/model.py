@@ -398,8 +398,9 @@ def require(figures, names):
 
 # TRANSISTOR SETTLING
 def settling_from_waveform(times, values, edge_time, final_time, band):
-    """Settling of a sampled output after an input edge: from the edge to the first sample inside
-    the band after the last sample outside it. The final value is the output at final_time."""
+    """Settling of a sampled output after an input edge: from the edge to the band exit, which is
+    interpolated between the last sample outside the band and the next one. The final value is
+    the output at final_time."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.ndim != 1 or times.shape != values.shape or len(times) < 3:
@@ -419,4 +420,7 @@ def settling_from_waveform(times, values, edge_time, final_time, band):
     last = np.flatnonzero(outside)[-1]
     if last + 1 >= len(times) or times[last + 1] >= final_time:
         raise ModelError("the output does not stay in the band")
-    return final, times[last + 1] - edge_time
+    excess_outside = abs(values[last] - final) - band
+    excess_inside = abs(values[last + 1] - final) - band
+    exit_time = times[last] + (times[last + 1] - times[last]) * excess_outside / (excess_outside - excess_inside)
+    return final, exit_time - edge_time

@@ -160,6 +160,12 @@ def test_waveform_settling_of_an_exponential():
     assert settled == pytest.approx(10e-9 * math.log(1000), abs=0.11e-9)
 
 
+def test_waveform_settling_is_interpolated_between_samples():
+    times, values = exponential_step(10e-9, 0.9, 1.9, 0.5e-6, 2.5e-6, sample=0.5e-9)
+    _, settled = model.settling_from_waveform(times, values, 0.5e-6, 2.5e-6 - 1e-9, 1e-3)
+    assert settled == pytest.approx(10e-9 * math.log(1000), abs=0.02e-9)
+
+
 def test_waveform_settling_of_a_falling_edge():
     times, values = exponential_step(20e-9, 1.9, 0.9, 0.5e-6, 2.5e-6)
     _, settled = model.settling_from_waveform(times, values, 0.5e-6, 2.5e-6 - 1e-9, 1e-3)
