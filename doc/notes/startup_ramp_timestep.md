@@ -27,5 +27,10 @@ startup_cut patch applied gave 40 us at every corner. On that loaded machine a c
 170 s of ngspice time, and about 155 s with the patch applied, against about 320 s at the fast
 corner with the 2 ns steps.
 
+The margin was checked on the 10 us ramp alone: with 8 ns it passed in both modes at all six
+corners, on the clean circuit and with the startup_cut patch. A larger step on the 1 ms ramp is
+not safe. With 500 ns in place of 100 ns that ramp stalled in the same way at 0.57 ms to 0.60 ms
+(VDD near 2.1 V) at fast and fast_wcs_cold, so it keeps 100 ns.
+
 Any change to the bias or the calibration blocks can move the step sequence again. A stall shows
 as a failed run of the startup row with "timestep too small", never as a pass.
