@@ -21,39 +21,13 @@ DECK = """\
 * mode at 2.7 V and -40 C; with 500 it converges, to the solution the transient op fallback found.
 .option itl1=500
 
-
-* STEP PARAMETERS
-* Every step is a fresh ngspice run. Steps that followed one another in one session by alterparam
-* and reset failed every DC method at 2.7 V and -40 C, where the same step on its own converges.
-.param supply={supply} fast_level={fast_level}
-.param trim4_level={trim4} trim3_level={trim3} trim2_level={trim2} trim1_level={trim1} trim0_level={trim0}
-
-* SUPPLIES
-vdd vdd 0 {{supply}}
-vddo vddo 0 {{supply}}
-vss vss 0 0
-vsso vsso 0 0
-vmid mid 0 {{supply/2}}
-
+{supplies}
 * INPUT AND LOAD
 rsource mid inp 1k
 rload out mid 2k
 cload out 0 20p
 
-* CONTROL PINS
-vfast fast_drive 0 {{fast_level}}
-rfast fast_drive fast 1k
-vtrim4 trim4_drive 0 {{trim4_level}}
-rtrim4 trim4_drive trim4 1k
-vtrim3 trim3_drive 0 {{trim3_level}}
-rtrim3 trim3_drive trim3 1k
-vtrim2 trim2_drive 0 {{trim2_level}}
-rtrim2 trim2_drive trim2 1k
-vtrim1 trim1_drive 0 {{trim1_level}}
-rtrim1 trim1_drive trim1 1k
-vtrim0 trim0_drive 0 {{trim0_level}}
-rtrim0 trim0_drive trim0 1k
-
+{pins}
 * CALIBRATION PINS
 * The logic supply stays at the corner's value. The calibration rests, as in normal use.
 vcore vdd_core 0 {{vdd_core}}
@@ -87,6 +61,75 @@ def label(phase, supply, temperature, mode, code):
     return f"{phase}_{mode}_code{code}_{supply:g}V_{temperature}C"
 
 
+STEP_SUPPLIES = """
+* STEP PARAMETERS
+* Every step is a fresh ngspice run. Steps that followed one another in one session by alterparam
+* and reset failed every DC method at 2.7 V and -40 C, where the same step on its own converges.
+.param supply={supply} fast_level={fast_level}
+.param trim4_level={trim4} trim3_level={trim3} trim2_level={trim2} trim1_level={trim1} trim0_level={trim0}
+
+* SUPPLIES
+vdd vdd 0 {{supply}}
+vddo vddo 0 {{supply}}
+vss vss 0 0
+vsso vsso 0 0
+vmid mid 0 {{supply/2}}
+"""
+
+STEP_PINS = """\
+* CONTROL PINS
+vfast fast_drive 0 {{fast_level}}
+rfast fast_drive fast 1k
+vtrim4 trim4_drive 0 {{trim4_level}}
+rtrim4 trim4_drive trim4 1k
+vtrim3 trim3_drive 0 {{trim3_level}}
+rtrim3 trim3_drive trim3 1k
+vtrim2 trim2_drive 0 {{trim2_level}}
+rtrim2 trim2_drive trim2 1k
+vtrim1 trim1_drive 0 {{trim1_level}}
+rtrim1 trim1_drive trim1 1k
+vtrim0 trim0_drive 0 {{trim0_level}}
+rtrim0 trim0_drive trim0 1k
+"""
+
+# In a session of several points every supply-dependent source follows vsupply, so that a dc
+# sweep over it moves them all and each point starts from the previous solution. The fast pin and
+# the trim pins of set bits follow it by the gain of their E source.
+SESSION_SUPPLIES = """\
+* SWEPT SOURCES
+.param supply={supply}
+vsupply supply 0 {supply}
+{trim_rail}
+
+* SUPPLIES
+evdd vdd 0 supply 0 1
+evddo vddo 0 supply 0 1
+vss vss 0 0
+vsso vsso 0 0
+emid mid 0 supply 0 0.5
+"""
+
+SESSION_PINS = """\
+* CONTROL PINS
+efast fast_drive 0 supply 0 0
+rfast fast_drive fast 1k
+etrim4 trim4_drive 0 trim_rail 0 {trim4}
+rtrim4 trim4_drive trim4 1k
+etrim3 trim3_drive 0 trim_rail 0 {trim3}
+rtrim3 trim3_drive trim3 1k
+etrim2 trim2_drive 0 trim_rail 0 {trim2}
+rtrim2 trim2_drive trim2 1k
+etrim1 trim1_drive 0 trim_rail 0 {trim1}
+rtrim1 trim1_drive trim1 1k
+etrim0 trim0_drive 0 trim_rail 0 {trim0}
+rtrim0 trim0_drive trim0 1k
+"""
+
+# The search sets the trim rail itself, the check makes it follow the supply.
+SEARCH_RAIL = "vtrim trim_rail 0 0"
+CHECK_RAIL = "etrim trim_rail 0 supply 0 1"
+
+
 def levels(supply, mode, code):
     fast_level = supply if mode == "fast" else 0
     pins = {f"trim{pin}": f"{bit * supply:g}" for pin, bit in zip(range(4, -1, -1), trim.bits(code))}
@@ -96,13 +139,16 @@ def levels(supply, mode, code):
 # An op that ngspice reached only by its transient fallback is used when it shows the running
 # amplifier: the bias line up and the output following the input within the trim range.
 STATE_CHECK = [
-    "if v(xdut.bn) < 0.5",
+    f"if v(xdut.bn) < {trim.BIAS_LOW_V}",
     '  echo "error: the bias line is down"',
     "end",
-    "if abs(offset_mv) > 30",
+    f"if abs(offset_mv) > {trim.FOLLOW_MV}",
     '  echo "error: the output does not follow the input"',
     "end",
 ]
+
+DRAW = [f'echo "{trim.DRAW_BEGIN}"', "show n : w l delvto factuo nsmm_rsh nsmm_w nsmm_l",
+        "show c : scale", f'echo "{trim.DRAW_END}"']
 
 
 def control(name, temperature):
@@ -111,8 +157,7 @@ def control(name, temperature):
         [".control", f"option temp={temperature}", "op", "let offset_mv = (v(out) - v(inp)) * 1000"]
         + STATE_CHECK
         + [f'echo "step {name} $curplot $&offset_mv"']
-        + [f'echo "{trim.DRAW_BEGIN}"', "show n : w l delvto factuo nsmm_rsh nsmm_w nsmm_l",
-           "show c : scale", f'echo "{trim.DRAW_END}"', "quit 0", ".endc"]
+        + DRAW + ["quit 0", ".endc"]
     )
 
 
@@ -132,9 +177,11 @@ def simulate(directory, header, netlist, phase, point):
     supply, temperature, mode, code = point
     name = label(phase, *point)
     deck = directory / f"{name}.sp"
+    step_levels = levels(supply, mode, code)
+    sources = {"supplies": STEP_SUPPLIES.format(**step_levels), "pins": STEP_PINS.format(**step_levels)}
     for attempt, guess in enumerate(GUESSES):
         guess = guess.format(supply_guess=f"{supply - 0.3:g}", tail_low=f"{supply - 0.6:g}")
-        body = DECK.format(header=header, netlist=netlist, guess=guess, **levels(supply, mode, code))
+        body = DECK.format(header=header, netlist=netlist, guess=guess, **sources)
         deck.write_text(body.replace(".end\n", control(name, temperature) + "\n.end\n"))
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
         text = result.stdout + result.stderr
@@ -150,29 +197,121 @@ def simulate(directory, header, netlist, phase, point):
         print(f"note: step {name}: the op came from the transient fallback; its state was checked", file=sys.stderr)
     elif found:
         raise trim.TrimError(f"step {name}: ngspice reported {len(found)} failures, first: " + " | ".join(found[:3]))
-    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
-    if temperatures != [float(temperature)]:
-        raise trim.TrimError(f"step {name}: the op ran at {temperatures} C, not at {temperature} C")
+    check_temperature(name, text, [temperature])
     offset, = trim.require(trim.parse_steps(text), [name])
     return offset, trim.mismatch_draw(result.stdout)
 
 
+def check_temperature(name, text, wanted):
+    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if temperatures != [float(temperature) for temperature in wanted]:
+        raise trim.TrimError(f"{name}: the analyses ran at {temperatures} C, not at {wanted} C")
+
+
+# SESSIONS
+# A session holds one temperature and a run for each mode. The trim and mode pins switch logic, so
+# a point across their threshold costs more than a fresh op: the search runs one op for each code
+# and mode, and the check one dc sweep over the supply for each mode. Both supply sweeps run
+# downwards, so the slow-mode op at 2.7 V and -40 C, which fails every DC method from a cold start
+# on a few samples, starts from the one at 3.0 V.
+SUPPLY_SWEEP = (max(SUPPLIES), min(SUPPLIES), -0.3)
+MODE_GAINS = {"fast": 1, "slow": 0}
+
+POINT_VECTORS = {
+    "offset": "(v(out) - v(inp)) * 1000",
+    "bias": "v(xdut.bn)",
+    "supply": "v(supply)",
+    "fast": "v(fast_drive)",
+    "trim": "v(trim_rail)",
+}
+POINT_ECHO = 'echo "point $curplot $&point_supply $&point_fast $&point_trim $&point_offset $&point_bias"'
+
+
+def point_print(analysis):
+    """Lines that echo every point of the analysis; an op's vectors are scalars."""
+    if analysis == "op":
+        return [f"let point_{name} = {vector}" for name, vector in POINT_VECTORS.items()] + [POINT_ECHO]
+    return (
+        [f"let {name}_values = {vector}" for name, vector in POINT_VECTORS.items()]
+        + ["let index = 0", "while index < length(offset_values)"]
+        + [f"  let point_{name} = {name}_values[index]" for name in POINT_VECTORS]
+        + ["  " + POINT_ECHO, "  let index = index + 1", "end"]
+    )
+
+
+def session_control(temperature, runs):
+    lines = [".control", f"option temp={temperature}"]
+    for settings, analysis in runs:
+        lines += settings + [analysis] + point_print(analysis)
+    return "\n".join(lines + DRAW + ["quit 0", ".endc"])
+
+
+def run_session(directory, header, netlist, name, temperature, supply, code, trim_rail, runs):
+    """One session of several points: its log, its listing, and the reason why none of it counts."""
+    deck = directory / f"{name}.sp"
+    pins = {f"trim{pin}": bit for pin, bit in zip(range(4, -1, -1), trim.bits(code))}
+    sources = {
+        "supplies": SESSION_SUPPLIES.format(supply=f"{supply:g}", trim_rail=trim_rail),
+        "pins": SESSION_PINS.format(**pins),
+    }
+    body = DECK.format(header=header, netlist=netlist, guess="", **sources)
+    deck.write_text(body.replace(".end\n", session_control(temperature, runs) + "\n.end\n"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        return text, None, f"ngspice exited with {result.returncode}"
+    draw = trim.mismatch_draw(result.stdout)
+    found = trim.failures(text)
+    if found:
+        return text, draw, f"ngspice reported {len(found)} failures, first: " + " | ".join(found[:3])
+    check_temperature(f"session {name}", text, [temperature] * len(runs))
+    return text, draw, None
+
+
 class Sample:
-    """Every step of one mismatch sample, each checked to carry the first step's draw."""
+    """Every step of one mismatch sample, each session checked to carry the first session's draw."""
 
     def __init__(self, directory, header, netlist):
         self.arguments = (directory, header, netlist)
         self.draw = None
 
-    def measure(self, phase, points):
+    def hold(self, name, draw):
+        if self.draw is None:
+            self.draw = draw
+        elif draw != self.draw:
+            raise trim.TrimError(f"{name}: the devices' mismatch draw changed")
+
+    def single(self, phase, point):
+        offset, draw = simulate(*self.arguments, phase, point)
+        self.hold(f"step {label(phase, *point)}", draw)
+        return offset
+
+    def session(self, phase, temperature, supply, code, trim_rail, runs, points):
+        """Offsets of the points, each given with its supply, fast pin and trim rail levels.
+
+        A point that the session did not reach or whose state fails runs as its own step, and
+        so does every point of a session in which ngspice reported a failure.
+        """
+        name = f"{phase}_{temperature}C"
+        text, draw, reason = run_session(*self.arguments, name, temperature, supply, code, trim_rail, runs)
+        if draw is not None:
+            self.hold(f"session {name}", draw)
+        found = [] if reason else trim.parse_points(text)
         offsets = []
-        for point in points:
-            offset, draw = simulate(*self.arguments, phase, point)
-            if self.draw is None:
-                self.draw = draw
-            elif draw != self.draw:
-                raise trim.TrimError(f"step {label(phase, *point)}: the devices' mismatch draw changed")
-            offsets.append(offset)
+        for point, point_levels in points:
+            reached = None if reason else trim.find_point(found, *point_levels)
+            if reason:
+                why = reason
+            elif reached is None:
+                why = "no such point in its output"
+            else:
+                why = "; ".join(trim.state_faults(reached.bias_v, reached.offset_mv))
+            if why:
+                print(f"note: session {name}: {why}; step {label(phase, *point)} runs on its own", file=sys.stderr)
+                offsets.append(self.single(phase, point))
+            else:
+                offsets.append(reached.offset_mv)
         return offsets
 
 
@@ -188,17 +327,23 @@ def main():
 
     # SEARCH
     search = [(corner_supply, 27, mode, code) for mode in MODES for code in (0, trim.TOP_CODE)]
-    fast_low, fast_high, slow_low, slow_high = sample.measure("search", search)
+    rails = {0: 0, trim.TOP_CODE: corner_supply}
+    runs = [([f"alter efast gain={MODE_GAINS[mode]}", f"alter vtrim dc={rails[code]:g}"], "op")
+            for _, _, mode, code in search]
+    points = [(point, (corner_supply, corner_supply * MODE_GAINS[point[2]], rails[point[3]])) for point in search]
+    fast_low, fast_high, slow_low, slow_high = sample.session(
+        "search", 27, corner_supply, trim.TOP_CODE, SEARCH_RAIL, runs, points)
     code = trim.choose_code(fast_low, fast_high, slow_low, slow_high)
 
     # CHECK THE CODE
-    checks = [
-        (supply, temperature, mode, code)
-        for temperature in TEMPERATURES
-        for supply in SUPPLIES
-        for mode in MODES
-    ]
-    checked = dict(zip(checks, sample.measure("check", checks)))
+    top, bottom, step = SUPPLY_SWEEP
+    runs = [([f"alter efast gain={MODE_GAINS[mode]}"], f"dc vsupply {top:g} {bottom:g} {step:g}") for mode in MODES]
+    checked = {}
+    for temperature in TEMPERATURES:
+        checks = [(supply, temperature, mode, code) for supply in SUPPLIES for mode in MODES]
+        points = [(point, (point[0], point[0] * MODE_GAINS[point[2]], point[0])) for point in checks]
+        offsets = sample.session("check", temperature, top, code, CHECK_RAIL, runs, points)
+        checked.update(zip(checks, offsets))
 
     def worst_of(mode, temperatures):
         return trim.worst(value for point, value in checked.items() if point[2] == mode and point[1] in temperatures)

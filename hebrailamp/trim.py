@@ -1,8 +1,19 @@
 import math
 import re
+from collections import namedtuple
 
 TOP_CODE = 31
 STEP_LINE = re.compile(r"step (\S+) (\S+) (\S+)")
+POINT_LINE = re.compile(r"point (\S+)" + r" (\S+)" * 5)
+
+# STATE CHECK
+BIAS_LOW_V = 0.5
+FOLLOW_MV = 30
+
+# Levels print with six digits, and points lie a tenth of a volt or more apart.
+LEVEL_TOLERANCE = 1e-3
+
+Point = namedtuple("Point", "plot supply fast trim offset_mv bias_v")
 
 # Lines that void a session. A singular first Newton pass or a failed dynamic gmin
 # stepping still ends in a converged op when a later stepping completes, so only the end
@@ -55,15 +66,59 @@ def parse_steps(text):
             raise TrimError(f"step {label} printed twice")
         if plot in plots:
             raise TrimError(f"step {label} made no new operating point (plot {plot} again)")
-        try:
-            number = float(value)
-        except ValueError:
-            raise TrimError(f"step {label}: {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise TrimError(f"step {label}: {value!r} is not finite")
         plots.add(plot)
-        offsets[label] = number
+        offsets[label] = number(f"step {label}", value)
     return offsets
+
+
+def number(name, value):
+    try:
+        result = float(value)
+    except ValueError:
+        raise TrimError(f"{name}: {value!r} is not a number") from None
+    if not math.isfinite(result):
+        raise TrimError(f"{name}: {value!r} is not finite")
+    return result
+
+
+def parse_points(text):
+    """Points of a session from lines 'point PLOT SUPPLY FAST TRIM OFFSET_MV BIAS_V'.
+
+    SUPPLY, FAST and TRIM are the levels in V of the supply, the fast pin's drive and the drive
+    of every set trim bit.
+    """
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        match = POINT_LINE.fullmatch(line.strip())
+        if not match:
+            raise TrimError(f"garbled point line: {line!r}")
+        plot, *values = match.groups()
+        points.append(Point(plot, *(number(f"point line {line.strip()!r}", value) for value in values)))
+    return points
+
+
+def find_point(points, supply, fast, trim):
+    """The one point at these levels, or None where the session printed none."""
+    found = [
+        point for point in points
+        if all(abs(level - wanted) < LEVEL_TOLERANCE
+               for level, wanted in ((point.supply, supply), (point.fast, fast), (point.trim, trim)))
+    ]
+    if len(found) > 1:
+        raise TrimError(f"the point at {supply:g} V, fast pin {fast:g} V, trim {trim:g} V came {len(found)} times")
+    return found[0] if found else None
+
+
+def state_faults(bias_v, offset_mv):
+    """Why an op does not show the running amplifier; empty when it does."""
+    faults = []
+    if not bias_v >= BIAS_LOW_V:
+        faults.append("the bias line is down")
+    if not abs(offset_mv) <= FOLLOW_MV:
+        faults.append("the output does not follow the input")
+    return faults
 
 
 def mismatch_draw(text):

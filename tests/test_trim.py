@@ -98,6 +98,52 @@ def test_fallback_accepted_only_when_it_finished():
     assert not trim.fallback_only([])
 
 
+
+# SESSION POINTS
+def test_captured_session():
+    points = trim.parse_points((CASES / "trim_check_typ_sample_1.txt").read_text())
+    assert len(points) == 8
+    slow = trim.find_point(points, 2.7, 0, 2.7)
+    assert (slow.plot, slow.offset_mv, slow.bias_v) == ("dc2", -0.592969, 0.709616)
+    assert trim.find_point(points, 2.7, 2.7, 2.7).offset_mv == -0.434738
+    assert trim.find_point(points, 3.0, 0, 3.0).offset_mv == -0.598082
+
+
+def test_unreached_point_is_none():
+    points = trim.parse_points((CASES / "trim_check_typ_sample_1.txt").read_text())
+    assert trim.find_point(points, 2.7, 0, 0) is None
+    assert trim.find_point(points, 2.4, 0, 2.4) is None
+
+
+def test_repeated_point_raises():
+    text = "point op1 3.3 0 0 -15.0325 0.670864\npoint op2 3.3 0 0 -15.0325 0.670864\n"
+    with pytest.raises(trim.TrimError):
+        trim.find_point(trim.parse_points(text), 3.3, 0, 0)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "point dc1 3.6 0 3.6 -0.606311\n",
+        "point dc1 3.6 0 3.6 -0.606311 0.712532 1\n",
+        "point dc1 3.6 0 3.6 nan 0.712532\n",
+        "point dc1 3.6 0 3.6 -0.606311 inf\n",
+        "point dc1 3.6 0 3..6 -0.606311 0.712532\n",
+    ],
+)
+def test_garbled_points_raise(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_points(text)
+
+
+def test_state_check():
+    assert trim.state_faults(0.709616, -0.592969) == []
+    assert trim.state_faults(0.5, 30) == []
+    assert trim.state_faults(0.49, 0.1) == ["the bias line is down"]
+    assert trim.state_faults(0.8, -30.5) == ["the output does not follow the input"]
+    assert len(trim.state_faults(float("nan"), float("nan"))) == 2
+
+
 # MISMATCH LISTING
 LISTING = """step check_fast_code17_2.7V_27C op3 0.1
 mismatch draw begin
