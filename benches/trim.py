@@ -209,11 +209,11 @@ def check_temperature(name, text, wanted):
 
 
 # SESSIONS
-# A session holds one temperature and a run for each mode. The trim and mode pins switch logic, so
-# a point across their threshold costs more than a fresh op: the search runs one op for each code
-# and mode, and the check one dc sweep over the supply for each mode. Both supply sweeps run
-# downwards, so the slow-mode op at 2.7 V and -40 C, which fails every DC method from a cold start
-# on a few samples, starts from the one at 3.0 V.
+# A session holds one temperature. The trim and mode pins switch logic, and a point across their
+# threshold costs more than a fresh op, so the search runs an op for each code and mode and the
+# check a dc sweep over the supply for each mode. Both supply sweeps run downwards, so the
+# slow-mode op at 2.7 V and -40 C, which fails every DC method from a cold start on a few samples,
+# starts from the one at 3.0 V.
 SUPPLY_SWEEP = (max(SUPPLIES), min(SUPPLIES), -0.3)
 MODE_GAINS = {"fast": 1, "slow": 0}
 
@@ -297,13 +297,14 @@ class Sample:
         text, draw, reason = run_session(*self.arguments, name, temperature, supply, code, trim_rail, runs)
         if draw is not None:
             self.hold(f"session {name}", draw)
-        found = [] if reason else trim.parse_points(text)
+        if reason:
+            print(f"note: session {name}: {reason}; each of its points runs on its own", file=sys.stderr)
+            return [self.single(phase, point) for point, _ in points]
+        found = trim.parse_points(text)
         offsets = []
         for point, point_levels in points:
-            reached = None if reason else trim.find_point(found, *point_levels)
-            if reason:
-                why = reason
-            elif reached is None:
+            reached = trim.find_point(found, *point_levels)
+            if reached is None:
                 why = "no such point in its output"
             else:
                 why = "; ".join(trim.state_faults(reached.bias_v, reached.offset_mv))

@@ -57,3 +57,49 @@ pairs both follow the beta-multiplier's 1/R. The step was not changed for temper
 with one code stays within 1.53 mV, against the limit of 2.5 mV. The worst sample at 27 C is
 sample 10 at three corners, in slow mode: its null codes are 16.03 in fast mode and 15.05 in
 slow mode, and the code midway between them leaves 0.85 mV in slow mode.
+
+## One session for each temperature
+
+The trim bench took 48 of the CI run's CPU-minutes. Each sample ran 22 fresh ngspice sessions of
+one op each, at about 0.6 s of set-up and 1.4 s or more for the op. A sample now runs four
+sessions: the search, with one op for each code and mode, and the check at each temperature, with
+a dc sweep over the supply for each mode. The sweeps run from 3.6 V down to 2.7 V in 0.3 V steps,
+so 3.0 V is solved on the way and not judged. Every supply-dependent source follows the swept
+source through an E source, so each point of a sweep starts from the solution of the one before.
+
+- The fast and trim pins drive logic, and a dc point across their threshold costs more Newton
+  iterations than a fresh op. A sweep from code 0 to code 31 took 3976 iterations against 2430
+  for two ops (typ sample 1, fast mode, 27 C), so codes and modes are not swept. Each is an op of
+  its own or the first point of a sweep.
+- A B source that multiplied the supply by a mode level, v(mode) * v(supply), tripled the
+  iterations of a fresh op (4461 against 1490). The fast pin is an E source from the supply whose
+  gain is set to 0 or 1 by alter.
+
+Every point is held to the state check of the single step (bias line above 0.5 V, output within
+30 mV of the input), and every session prints the mismatch listing, which must match the
+sample's first. A point that a session did not print or whose state fails, and every point of a
+session in which ngspice reported any failure, runs as the single step with its further starting
+points, and the bench prints a note.
+
+The runs below compare commit bc0f466 (single steps) with commit 41701e9 (sessions), from
+`signoff sim signoff/hebrailamp.toml trim --corner C --samples N -j 2`. CPU time is the user
+time from /usr/bin/time over the samples, on a machine that other jobs shared.
+
+| Corner | Samples | CPU per sample, bc0f466 | CPU per sample, 41701e9 | Largest difference of an offset |
+|---|---|---|---|---|
+| typ | 16 | 54.8 s | 26.6 s | 0.69 uV |
+| typ | 4 | 48.2 s | 19.2 s | 0.02 uV |
+| slow | 4 | 50.2 s | 20.4 s | 0.82 uV |
+| fast | 2 | 49.4 s | 21.7 s | 0.49 uV |
+| skew_hot | 2 | 50.6 s | 20.1 s | 0.66 uV |
+
+Every sample chose the same code, and no printed figure moved by more than 0.0007 mV. Cold starts at
+-40 C failed at bc0f466 in typ samples 7 (fast mode, 3.3 V) and 15 (slow mode, 3.6 V), each
+converging from the second starting point. In the sessions, sample 7 reached its point by the
+sweep without a failure. The slow-mode sweep of sample 15 failed at its first point, so the six
+points at -40 C ran as single steps, and the sample took 121 s against 102 s at bc0f466. Slow
+sample 4 took its op at fast mode, 3.3 V and -40 C from the transient fallback at bc0f466, and its
+sweep reached the same point without a failure, 0.26 uV away. The other two ways of falling back
+were forced once on typ sample 1 by a copy of the bench outside the project, with a bias limit of
+0.75 V (every slow-mode point) and with a 0.45 V supply step (every 3.3 V point), and gave the
+same figures.
