@@ -98,7 +98,6 @@ def test_fallback_accepted_only_when_it_finished():
     assert not trim.fallback_only([])
 
 
-
 # SESSION POINTS
 def test_captured_session():
     points = trim.parse_points((CASES / "trim_check_typ_sample_1.txt").read_text())
