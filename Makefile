@@ -80,7 +80,7 @@ logic: layout
 
 # Runs outside CI, recorded in doc/calibration.md: both power-up orders on the 1 ms ramp (each
 # simulates more than 1 ms), the fast pin held low, eight mismatch samples at typ, and the 1 ms ramp
-# with vdd_core first on four samples at slow_cold and fast_wcs_cold (about 20 CPU-minutes each).
+# with vdd_core first on four samples at slow_cold and fast_wcs_cold (about 23 CPU-minutes each).
 calibration: layout
 	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/core_first
 	CAL_POWER_UP=vdd_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/vdd_first

@@ -323,8 +323,8 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
      - The bench cal_low holds the search at the supply where bias_ok rises and reads the offset
        at 2.7 V, on 4 samples at slow_cold and fast_wcs_cold (row calibration_low, CI run).
        Before the fix the same case missed by 1.08 mV at slow_cold, sample 2. The 1 ms ramp with
-       vdd_core first is in the calibration note: 2 samples at each corner on the released
-       circuit, and 4 on a tree with an input stage that was taken out again.
+       vdd_core first ran outside CI on 4 samples at each corner on the released circuit, worst
+       0.428 mV (calibration note).
    * - S2
      - typ, no load current: fast-mode Iq 452 uA at mid-supply and 758 uA at VDD - 0.3 V, because
        the NMOS pair takes its tail from the top folding nodes and the class-AB branch falls from
@@ -336,7 +336,9 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
        held every margin, but slowed the rising step across the handover to 75.9 ns at skew_hot
        against 40.9 ns falling, and model_settling failed at three corners in the whole run of
        commit 16b4006, so it was taken out. The rows iq_cm_fast, iq_cm_slow and idd_cm_fast stay
-       pending, and the note high_rail_off_device now names the branch current as the cause.
+       pending, and the note high_rail_off_device now names the branch current as the cause. The
+       branch is taken up again with a changed input stage and a new count of attempts, together
+       with the loop's margins over the whole input range.
      - The idle bench prints Iq and the supply current at 0.3 V, mid-supply and VDD - 0.3 V, and
        force runs at VDD - 0.3 V, at every corner (project rows iq_cm_fast, iq_cm_slow,
        idd_cm_fast, offdevice_high_fast and offdevice_high_slow, CI run). The swing bench's
@@ -410,9 +412,13 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
      - CI took 32 to 35 minutes against an aim of 30.
      - Medium
      - The trim search checks each step's mismatch draw from ngspice's listing of every device's
-       mismatch parameters instead of a second op at an anchor point, which halves its ops. The
-       cal bench stops each transient once its read is over, and the search at the supply
-       threshold runs at the two corners of its row only.
-     - The clean-clone .ci/run, with its wall time and each bench's CPU minutes, in the README.
-       The trim bench at typ on 2 samples took 91 CPU-seconds against 140 before, with the same
-       figures.
+       mismatch parameters instead of a second op at an anchor point, and solves the points of
+       one temperature in one session by dc sweeps over the supply (note trim_steps). The cal
+       bench stops each transient once its read is over, and the search at the supply threshold
+       runs at the two corners of its row only. The startup bench's 10 us ramp takes a largest
+       step of 5 ns and its held start the default, in place of 2 ns for both (note
+       startup_ramp_timestep). The settling runs take a largest step of 0.5 ns with the band
+       exit interpolated, in place of 0.1 ns.
+     - The clean-clone .ci/run of commit 61d7432, alone on 8 cores: 23 min 20 s (rows 959 s,
+       faults 405 s, 119.8 CPU-minutes of benches), against 34 min 56 s for commit 403797a. The
+       README gives each bench's CPU minutes.

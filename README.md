@@ -92,7 +92,7 @@ other corners).
 ## Results
 
 All figures come from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit 403797a with an empty HOME. It ended in SIGNOFF OPEN, because three of the
+clean clone of commit 61d7432 with an empty HOME. It ended in SIGNOFF OPEN, because three of the
 project's own rows are missed and stand in signoff/pending, and the core's own configuration
 ended in SIGNOFF PASS. Every locked row is met. Every amplifier bench simulates the class-AB core
 from its extraction and the other blocks from their schematics; signoff marks such rows "on the
@@ -112,7 +112,7 @@ values.csv (with `--limits signoff/hebrailamp.toml` for the project's rows), and
 | pm_fast | >= 55 deg | 70.49 | 62.28 | skew_hot | transistors, extracted core |
 | ugb_slow | >= 4 MHz | 9.449 | 6.444 | slow | transistors, extracted core |
 | pm_slow | >= 55 deg | 69.57 | 61.19 | skew_hot | transistors, extracted core |
-| settle_fast | <= 150 ns | 61.14 | 83.06 | slow_cold | transistors, extracted core |
+| settle_fast | <= 150 ns | 61.09 | 83.32 | slow_cold | transistors, extracted core |
 | swing_high | <= 10 mV | 0.4325 | 0.5847 | skew_hot | transistors, extracted core |
 | swing_low | <= 10 mV | 0.626 | 1.015 | slow | transistors, extracted core |
 | offset_trimmed | <= 1 mV | 0.4952 | 0.5384 | slow sample 3 | transistors, extracted core |
@@ -122,8 +122,8 @@ values.csv (with `--limits signoff/hebrailamp.toml` for the project's rows), and
 | offdevice_fast | >= 0.25 | 0.4426 | 0.3122 | slow_cold | transistors, extracted core |
 | offdevice_slow | >= 0.25 | 0.4134 | 0.3651 | slow_cold | transistors, extracted core |
 | idd_fast | <= 1.6 mA | 0.881 | 0.881 | typ | transistors, extracted core |
-| startup | <= 20 us | 0.5957 | 0.7736 | slow_cold | transistors, extracted core |
-| model_settling | <= 15 % | 4.255 | 9.473 | skew_hot | model and extracted core |
+| startup | <= 20 us | 0.5956 | 0.7746 | slow_cold | transistors, extracted core |
+| model_settling | <= 15 % | 4.173 | 10.25 | skew_hot | model and extracted core |
 | noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.59 | slow | transistors, extracted core |
 | ugb_cm_flat (stretch) | <= 20 % | 30.47 | 58.35 | fast_wcs_cold | transistors, extracted core |
 | calibration | <= 1 mV | 0.3409 | 0.4684 | skew_hot sample 1 | transistors, extracted core |
@@ -209,36 +209,45 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 (with its d_cosim code model for Icarus), Icarus Verilog, KLayout, the IHP SG13G2 kit under
 PDK_ROOT, and OpenROAD-flow-scripts at FLOW_HOME with Yosys and OpenROAD. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
-`make test` and requires PASS or OPEN from both configurations. The `.ci/run` of the results
-above ran alone on the machine (8 cores) in 34 min 56 s, over the limit of 30 minutes: the rows
-took 1340 s and the planted faults 716 s. The startup bench's 2 ns largest step, added in that
-commit to take the fast corner's 10 us ramp through, raised startup from 9.9 to 28.3
-CPU-minutes, and the fault startup_cut runs the same bench at every corner after the rows. The
-run of commit 2e54fbe, with the default step, took 22 min 30 s alone but lost that startup run and
-one trim sample. Giving the 2 ns step to the fast corner's ramp alone is the next cut. The CPU minutes of each bench below come from the same run, as the sum over its runs of the
-time from the first to the last file written in each run folder (each run is one single-threaded
+`make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The `.ci/run` of the results
+above ran alone on the machine (8 cores) in 23 min 20 s: the amplifier's rows took 959 s and its
+planted faults 405 s. The faults run after the rows, two cores each, so the startup bench of
+startup_cut runs its six corners in three rounds. Three cuts took the run from 34 min 56 s (commit
+403797a) to this figure, each with the same corners, samples and checks:
+
+- The startup bench's 10 us ramp runs with a largest step of 5 ns and its held start with the
+  default 10 ns, in place of 2 ns for both (note startup_ramp_timestep).
+- The settle bench and the model bench's transistor run take a largest step of 0.5 ns in place
+  of 0.1 ns, and the exit from the 1 mV band is interpolated between samples. The worst
+  settle_fast figure moved from 83.06 ns to 83.32 ns, and the worst model_settling from 9.47% to
+  10.25%.
+- The trim bench solves the points of one temperature in one ngspice session, by a dc sweep over
+  the supply in each mode, and falls back to a session for each point where a sweep fails (note
+  trim_steps). On the samples compared (16 at typ, 4 at slow, 2 at fast and at skew_hot) its
+  codes and figures are those of the single steps to within 0.001 mV, and the trim rows of this
+  run equal those of the run of 403797a.
+
+The CPU minutes of each bench below come from the same run, as the sum over its runs of the time
+from the first to the last file written in each run folder (each run is one single-threaded
 ngspice or script), generated by `python3 -m hebrailamp.bench_minutes
 build/signoff/hebrailamp/spec`. The planted faults ran after the rows and are not in the table.
-The trim search no longer solves an anchor op beside every step: each step checks its mismatch
-draw from ngspice's listing of every device's mismatch parameters instead, which took the trim
-bench at typ on 2 samples from 140 to 91 CPU-seconds with the same figures.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trim | 64 | 48.0 |
-| cal | 20 | 37.8 |
-| startup | 6 | 28.3 |
-| cal_low | 8 | 17.2 |
-| model | 6 | 11.7 |
-| settle | 6 | 10.7 |
-| cm | 6 | 4.6 |
-| flow | 1 | 3.0 |
-| func | 6 | 2.4 |
-| ac_slow | 6 | 2.1 |
-| force | 6 | 1.4 |
-| ac_fast | 6 | 1.3 |
-| swing | 6 | 0.9 |
-| idle | 6 | 0.9 |
-| noise | 6 | 0.7 |
-| logic | 1 | 0.0 |
-| all | 160 | 171.2 |
+| cal | 20 | 38.6 |
+| trim | 64 | 23.7 |
+| cal_low | 8 | 18.1 |
+| startup | 6 | 16.0 |
+| cm | 6 | 5.3 |
+| model | 6 | 4.0 |
+| flow | 1 | 2.5 |
+| settle | 6 | 2.5 |
+| func | 6 | 1.9 |
+| force | 6 | 1.7 |
+| ac_slow | 6 | 1.3 |
+| idle | 6 | 1.1 |
+| swing | 6 | 1.0 |
+| ac_fast | 6 | 1.0 |
+| noise | 6 | 0.9 |
+| logic | 1 | 0.1 |
+| all | 160 | 119.8 |

@@ -81,44 +81,34 @@ mismatch samples at slow_cold and fast_wcs_cold, the corners of the review's fai
     CAL_POWER_UP=core_first signoff sim signoff/hebrailamp.toml cal --corner slow_cold --samples 4 -j 4 --out build/calibration/core_first_slow_cold
     CAL_POWER_UP=core_first signoff sim signoff/hebrailamp.toml cal --corner fast_wcs_cold --samples 4 -j 4 --out build/calibration/core_first_fast_wcs_cold
 
-Each sample simulates 1.052 ms and takes 21 to 30 minutes. The offset is read at the end of the
+Each sample simulates 1.052 ms and takes about 23 minutes. The offset is read at the end of the
 run, at the corner's VDD.
 
-On the circuit as released (the calibration blocks of commit 1cbfa41 with the input stage that
-lets the class-AB branch fall above the handover), samples 1 and 2 at each corner were run. The
-last column is the full-supply case of the cal bench on the same tree (run folders build/run_cal_sc
-and build/run_cal_fwc in note calibration_low_supply). Samples 3 and 4 were not run on this
-circuit, for time.
-
-| Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | Full-supply case |
-|---|---|---|---|---|---|
-| slow_cold | 1 | 2.279 V, 2.389 V | 15 | -0.344 mV at 2.7 V | 15, -0.344 mV |
-| slow_cold | 2 | 2.238 V, 2.349 V | 16 | +0.173 mV at 2.7 V | 16, +0.173 mV |
-| fast_wcs_cold | 1 | 2.053 V, 2.201 V | 15 | -0.248 mV at 3.6 V | 15, -0.248 mV |
-| fast_wcs_cold | 2 | 2.012 V, 2.159 V | 16 | +0.063 mV at 3.6 V | 16, +0.063 mV |
-
-All four samples at both corners were run on the tree of commit d0697bf, whose input stage held
-the class-AB branch with a second switch (attempt 4 of note classab_branch_common_mode, taken out
-afterwards). Its extra devices change the mismatch draws, so its codes differ from the table
-above. The last column is the case held at the supply threshold on that tree (bench cal_low, read
-at 2.7 V, run folders build/v/cal_low_sc and build/v/cal_low_fwc).
+All four samples at both corners were run on the released circuit (commit bc0f466, with -j 2 in
+place of -j 4). The last column is the case held at the supply threshold on the same samples, from
+the bench cal_low in the CI run of commit 61d7432, read at 2.7 V.
 
 | Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | cal_low: VDD of the search, code, offset |
 |---|---|---|---|---|---|
-| slow_cold | 1 | 2.279 V, 2.389 V | 14 | +0.166 mV at 2.7 V | 2.283 V, 14, +0.166 mV |
-| slow_cold | 2 | 2.238 V, 2.349 V | 21 | +0.090 mV at 2.7 V | 2.243 V, 21, +0.090 mV |
-| slow_cold | 3 | 2.179 V, 2.290 V | 16 | -0.137 mV at 2.7 V | 2.184 V, 16, -0.137 mV |
-| slow_cold | 4 | 2.141 V, 2.252 V | 15 | -0.365 mV at 2.7 V | 2.146 V, 15, -0.364 mV |
-| fast_wcs_cold | 1 | 2.053 V, 2.201 V | 13 | -0.331 mV at 3.6 V | 2.057 V, 14, +0.238 mV |
-| fast_wcs_cold | 2 | 2.012 V, 2.159 V | 21 | +0.077 mV at 3.6 V | 2.016 V, 21, -0.136 mV |
-| fast_wcs_cold | 3 | 1.951 V, 2.099 V | 16 | -0.183 mV at 3.6 V | 1.956 V, 16, -0.161 mV |
-| fast_wcs_cold | 4 | 1.913 V, 2.060 V | 15 | -0.364 mV at 3.6 V | 1.917 V, 15, -0.284 mV |
+| slow_cold | 1 | 2.279 V, 2.389 V | 15 | -0.344 mV at 2.7 V | 2.283 V, 15, -0.344 mV |
+| slow_cold | 2 | 2.238 V, 2.349 V | 16 | +0.173 mV at 2.7 V | 2.243 V, 16, +0.173 mV |
+| slow_cold | 3 | 2.179 V, 2.290 V | 16 | +0.183 mV at 2.7 V | 2.184 V, 16, +0.183 mV |
+| slow_cold | 4 | 2.141 V, 2.252 V | 16 | -0.136 mV at 2.7 V | 2.146 V, 16, -0.136 mV |
+| fast_wcs_cold | 1 | 2.053 V, 2.201 V | 15 | -0.248 mV at 3.6 V | 2.057 V, 15, -0.278 mV |
+| fast_wcs_cold | 2 | 2.012 V, 2.159 V | 16 | +0.063 mV at 3.6 V | 2.016 V, 16, +0.114 mV |
+| fast_wcs_cold | 3 | 1.951 V, 2.099 V | 15 | -0.428 mV at 3.6 V | 1.956 V, 16, +0.209 mV |
+| fast_wcs_cold | 4 | 1.913 V, 2.060 V | 16 | -0.124 mV at 3.6 V | 1.917 V, 16, -0.156 mV |
 
-Every sample run meets the calibration row's 1 mV, although its search ran on the ramp between
-1.91 V and 2.39 V. Sample 1 at fast_wcs_cold of the second set lies near a code boundary, so the
-search on the ramp kept code 13 and the one held at the threshold code 14, each within half a
-step. The ramp and the supply-threshold case are both searches on the PMOS pair alone, and the
-CI run holds the threshold case on the released circuit (row calibration_low).
+Every sample meets the calibration row's 1 mV (worst 0.428 mV), although its search ran on the
+ramp between 1.91 V and 2.39 V. At slow_cold the ramp and the held case end on the same code and
+offset. Sample 3 at fast_wcs_cold has its null near the boundary between codes 15 and 16, so the
+search on the ramp kept code 15 and the one held at the threshold code 16, each within half a
+step. The ramp and the supply-threshold case are both searches on the PMOS pair alone.
+
+An earlier set of the same runs, on the tree of commit d0697bf whose input stage held the
+class-AB branch with a second switch (attempt 4 of note classab_branch_common_mode, taken out
+afterwards), also met 1 mV on every sample (worst 0.365 mV). Its extra devices change the mismatch
+draws, so its codes differ from the table above.
 
 ## A null beside a code boundary (C1)
 
