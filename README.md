@@ -212,8 +212,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run`
 `make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The `.ci/run` of the results
 above ran alone on the machine (8 cores) in 23 min 20 s: the amplifier's rows took 959 s and its
 planted faults 405 s. The faults run after the rows, two cores each, so the startup bench of
-startup_cut runs its six corners in three rounds. Three cuts took the run from 34 min 56 s (commit
-403797a) to this figure, each with the same corners, samples and checks:
+startup_cut runs its six corners in three rounds. A second clean-clone run, on commit 8f7f868
+(documents, the pending list and its print in `.ci/run` changed), took 23 min 59 s and gave the
+same tables. Three cuts took the run from 34 min 56 s (commit 403797a) to these figures, each
+with the same corners, samples and checks:
 
 - The startup bench's 10 us ramp runs with a largest step of 5 ns and its held start with the
   default 10 ns, in place of 2 ns for both (note startup_ramp_timestep).
