@@ -76,22 +76,6 @@ vsso vsso 0 0
 vmid mid 0 {{supply/2}}
 """
 
-STEP_PINS = """\
-* CONTROL PINS
-vfast fast_drive 0 {{fast_level}}
-rfast fast_drive fast 1k
-vtrim4 trim4_drive 0 {{trim4_level}}
-rtrim4 trim4_drive trim4 1k
-vtrim3 trim3_drive 0 {{trim3_level}}
-rtrim3 trim3_drive trim3 1k
-vtrim2 trim2_drive 0 {{trim2_level}}
-rtrim2 trim2_drive trim2 1k
-vtrim1 trim1_drive 0 {{trim1_level}}
-rtrim1 trim1_drive trim1 1k
-vtrim0 trim0_drive 0 {{trim0_level}}
-rtrim0 trim0_drive trim0 1k
-"""
-
 # In a session of several points every supply-dependent source follows vsupply, so that a dc
 # sweep over it moves them all and each point starts from the previous solution. The fast pin and
 # the trim pins of set bits follow it by the gain of their E source.
@@ -109,21 +93,22 @@ vsso vsso 0 0
 emid mid 0 supply 0 0.5
 """
 
-SESSION_PINS = """\
-* CONTROL PINS
-efast fast_drive 0 supply 0 0
-rfast fast_drive fast 1k
-etrim4 trim4_drive 0 trim_rail 0 {trim4}
-rtrim4 trim4_drive trim4 1k
-etrim3 trim3_drive 0 trim_rail 0 {trim3}
-rtrim3 trim3_drive trim3 1k
-etrim2 trim2_drive 0 trim_rail 0 {trim2}
-rtrim2 trim2_drive trim2 1k
-etrim1 trim1_drive 0 trim_rail 0 {trim1}
-rtrim1 trim1_drive trim1 1k
-etrim0 trim0_drive 0 trim_rail 0 {trim0}
-rtrim0 trim0_drive trim0 1k
-"""
+def control_pins(fast_source, trim_source):
+    """The fast pin and the trim pins, each through 1 kOhm from the source that its line names."""
+    lines = ["* CONTROL PINS", fast_source, "rfast fast_drive fast 1k"]
+    for pin in range(4, -1, -1):
+        lines += [trim_source(pin), f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def step_pins():
+    return control_pins("vfast fast_drive 0 {fast_level}", lambda pin: f"vtrim{pin} trim{pin}_drive 0 {{trim{pin}_level}}")
+
+
+def session_pins(code):
+    bits = dict(zip(range(4, -1, -1), trim.bits(code)))
+    return control_pins("efast fast_drive 0 supply 0 0", lambda pin: f"etrim{pin} trim{pin}_drive 0 trim_rail 0 {bits[pin]}")
+
 
 # The search sets the trim rail itself, the check makes it follow the supply.
 SEARCH_RAIL = "vtrim trim_rail 0 0"
@@ -178,7 +163,7 @@ def simulate(directory, header, netlist, phase, point):
     name = label(phase, *point)
     deck = directory / f"{name}.sp"
     step_levels = levels(supply, mode, code)
-    sources = {"supplies": STEP_SUPPLIES.format(**step_levels), "pins": STEP_PINS.format(**step_levels)}
+    sources = {"supplies": STEP_SUPPLIES.format(**step_levels), "pins": step_pins()}
     for attempt, guess in enumerate(GUESSES):
         guess = guess.format(supply_guess=f"{supply - 0.3:g}", tail_low=f"{supply - 0.6:g}")
         body = DECK.format(header=header, netlist=netlist, guess=guess, **sources)
@@ -249,10 +234,9 @@ def session_control(temperature, runs):
 def run_session(directory, header, netlist, name, temperature, supply, code, trim_rail, runs):
     """One session of several points: its log, its listing, and the reason why none of it counts."""
     deck = directory / f"{name}.sp"
-    pins = {f"trim{pin}": bit for pin, bit in zip(range(4, -1, -1), trim.bits(code))}
     sources = {
         "supplies": SESSION_SUPPLIES.format(supply=f"{supply:g}", trim_rail=trim_rail),
-        "pins": SESSION_PINS.format(**pins),
+        "pins": session_pins(code),
     }
     body = DECK.format(header=header, netlist=netlist, guess="", **sources)
     deck.write_text(body.replace(".end\n", session_control(temperature, runs) + "\n.end\n"))

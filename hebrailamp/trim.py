@@ -51,17 +51,22 @@ def failures(text):
     return [line for line in text.splitlines() if FAILURES.search(line)]
 
 
+def matched_lines(text, word, pattern):
+    """Each line that starts with WORD, with its groups; every such line must match PATTERN."""
+    for line in text.splitlines():
+        if not line.startswith(word + " "):
+            continue
+        match = pattern.fullmatch(line.strip())
+        if not match:
+            raise TrimError(f"garbled {word} line: {line!r}")
+        yield line.strip(), match.groups()
+
+
 def parse_steps(text):
     """Offsets in mV by label, from lines 'step LABEL PLOT VALUE'; each step needs its own op plot."""
     offsets = {}
     plots = set()
-    for line in text.splitlines():
-        if not line.startswith("step "):
-            continue
-        match = STEP_LINE.fullmatch(line.strip())
-        if not match:
-            raise TrimError(f"garbled step line: {line!r}")
-        label, plot, value = match.groups()
+    for _, (label, plot, value) in matched_lines(text, "step", STEP_LINE):
         if label in offsets:
             raise TrimError(f"step {label} printed twice")
         if plot in plots:
@@ -86,16 +91,21 @@ def parse_points(text):
 
     SUPPLY, FAST and TRIM are the levels in V of the supply, the fast pin's drive and the drive
     of every set trim bit.
+
+    An analysis that made no plot of its own leaves the previous one current, so its lines would
+    repeat that plot's points. A plot that comes back after another one, or that prints one supply
+    twice, is refused.
     """
     points = []
-    for line in text.splitlines():
-        if not line.startswith("point "):
-            continue
-        match = POINT_LINE.fullmatch(line.strip())
-        if not match:
-            raise TrimError(f"garbled point line: {line!r}")
-        plot, *values = match.groups()
-        points.append(Point(plot, *(number(f"point line {line.strip()!r}", value) for value in values)))
+    finished = set()
+    for line, (plot, *values) in matched_lines(text, "point", POINT_LINE):
+        point = Point(plot, *(number(f"point line {line!r}", value) for value in values))
+        if points and points[-1].plot != plot:
+            finished.add(points[-1].plot)
+        same_plot = [earlier for earlier in points if earlier.plot == plot]
+        if plot in finished or any(abs(earlier.supply - point.supply) < LEVEL_TOLERANCE for earlier in same_plot):
+            raise TrimError(f"point line {line!r}: plot {plot} printed again, so its analysis made no plot of its own")
+        points.append(point)
     return points
 
 

@@ -123,6 +123,20 @@ def test_repeated_point_raises():
 @pytest.mark.parametrize(
     "text",
     [
+        # An op that made no plot: its line repeats the previous op's plot and levels.
+        "point op1 3.3 3.3 0 -15.0325 0.670864\npoint op1 3.3 3.3 0 -15.0325 0.670864\n",
+        # A sweep that made no plot: its lines come back to the first sweep's plot.
+        "point dc1 3.6 3.6 3.6 -0.6 0.71\npoint dc2 3.6 0 3.6 -0.5 0.71\npoint dc1 3.3 3.3 3.3 -0.6 0.71\n",
+    ],
+)
+def test_plot_printed_again_raises(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_points(text)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
         "point dc1 3.6 0 3.6 -0.606311\n",
         "point dc1 3.6 0 3.6 -0.606311 0.712532 1\n",
         "point dc1 3.6 0 3.6 nan 0.712532\n",
