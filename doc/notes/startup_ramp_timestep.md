@@ -1,12 +1,12 @@
 # The 10 us ramp stalled where the supply detector flips
 
-Once the comparator had PMOS inputs, the startup bench's 10 us ramp at the fast corner stopped
-with "timestep too small" at 6.12 us (step 1.25e-20 s, trouble reported at inp). VDD is 2.20 V
-there, and the supply detector of bias_ok flips: supply_low falls through the inverter's
-threshold, and the hysteresis branch (XMV5 through its switch XMV6) then pulls it down
-regeneratively within a few nanoseconds. With the default largest step of 10 ns ngspice reached that edge with a step
-too long for Newton to follow, cut the step and never converged again. Raising itl4 to 50 or 100 and maxord = 2 did
-not help.
+Once the comparator had PMOS inputs, the startup bench's 10 us ramp at the fast corner stopped with
+"timestep too small" at 6.12 us (step 1.25e-20 s, trouble reported at inp). VDD is 2.20 V there,
+and the supply detector of bias_ok flips: supply_low falls through the inverter's threshold, and
+the hysteresis branch (XMV5 through its switch XMV6) then pulls it down regeneratively within a few
+nanoseconds. With the default largest step of 10 ns ngspice reached that edge with a step too long
+for Newton to follow, cut the step and never converged again. Raising itl4 to 50 or 100 and maxord
+= 2 did not help.
 
 The stall is a property of the step sequence, not of the circuit. On a deck of that case alone
 (fast mode, fast corner), a largest step of 8, 5, 4, 3 or 2 ns ran the whole 50 us, and
