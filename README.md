@@ -200,7 +200,8 @@ in the kit's own DRC deck. Every locked row is met.
 Every target that simulates draws the core first (`make layout`), so each one runs on a clean
 clone. `make typ` runs all seven benches, and while the idle bench's project rows iq_cm_fast,
 iq_cm_slow and idd_cm_fast are missed (they stand in signoff/pending) it ends with an error after
-printing them; on a fresh clone of commit 01a9346 with an empty HOME it did so after 2 min 38 s. `make test` builds its own Python environment under build/venv from requirements.txt, runs the
+printing them; on a fresh clone of commit 8544634 with an empty HOME it did so after 1 min 55 s.
+`make test` builds its own Python environment under build/venv from requirements.txt, runs the
 pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
 configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
 (VALUES=, by default that of the last `make test`).
@@ -212,10 +213,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run`
 `make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The `.ci/run` of the results
 above ran alone on the machine (8 cores) in 23 min 20 s: the amplifier's rows took 959 s and its
 planted faults 405 s. The faults run after the rows, two cores each, so the startup bench of
-startup_cut runs its six corners in three rounds. A second clean-clone run, on commit 8f7f868
-(documents, the pending list and its print in `.ci/run` changed), took 23 min 59 s and gave the
-same tables. Three cuts took the run from 34 min 56 s (commit 403797a) to these figures, each
-with the same corners, samples and checks:
+startup_cut runs its six corners in three rounds. Two more clean-clone runs gave the same
+tables: commit 8f7f868 (documents, the pending list and its print in `.ci/run` changed) in
+23 min 59 s, and commit 8544634 (the trim bench's sources and line parsing built once, with a
+check that each analysis made its own plot, and comments) in 23 min 58 s. Three cuts took the
+run from 34 min 56 s (commit 403797a) to these figures, each with the same corners, samples and
+checks:
 
 - The startup bench's 10 us ramp runs with a largest step of 5 ns and its held start with the
   default 10 ns, in place of 2 ns for both (note startup_ramp_timestep).

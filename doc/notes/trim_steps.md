@@ -79,7 +79,9 @@ Every point is held to the state check of the single step (bias line above 0.5 V
 30 mV of the input), and every session prints the mismatch listing, which must match the
 sample's first. A point that a session did not print or whose state fails, and every point of a
 session in which ngspice reported any failure, runs as the single step with its further starting
-points, and the bench prints a note.
+points, and the bench prints a note. An analysis that made no plot of its own would leave the
+previous plot's points in its place, so a plot that comes back after another one, or that prints
+one supply twice, fails the bench.
 
 The runs below compare commit bc0f466 (single steps) with commit 41701e9 (sessions), from
 `signoff sim signoff/hebrailamp.toml trim --corner C --samples N -j 2`. CPU time is the user
