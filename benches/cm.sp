@@ -30,12 +30,17 @@ save v(vdd) v(fast) v(inp) v(out) v(inn) v(xdut.xin.ptail) v(xdut.xin.rsw) v(xdu
 set curplot = const
 let measured = 0
 let supply = 0
-let points = 11
+let cm_top = 0
+let base_points = 11
+let points = 18
 let modes = 2
 let offset_span = vector(modes)
 let ugb_spread = vector(modes)
 let ugb_min = vector(modes)
 let ugb_max = vector(modes)
+let pm_min = vector(modes)
+let pm_min_cm = vector(modes)
+let ugb_min_cm = vector(modes)
 let vsd_min = vector(modes)
 let current_min = vector(modes)
 let share_min = vector(modes)
@@ -43,6 +48,8 @@ let handover = vector(modes)
 let replica_drop = vector(modes)
 let mid_current = vector(modes)
 let ugb_values = vector(points)
+let pm_values = vector(points)
+let cm_levels = vector(points)
 let gm_values = vector(points)
 let gm_spread = vector(modes)
 let rest_spread = vector(modes)
@@ -105,10 +112,29 @@ while mode < modes
     echo "error: the $mode_name mode sweep stopped short, found no handover or missed its mode"
   end
 
+* COMMON-MODE LEVELS
+* The least phase margin lies in the narrow handover, so seven levels follow the handover that this
+* mode's sweep found, besides the eleven even ones.
+  let point = 0
+  while point < base_points
+    let cm_levels[point] = 0.2 + point * (supply - 0.4) / (base_points - 1)
+    let point = point + 1
+  end
+  while point < points
+    let cm_levels[point] = handover[mode] + (point - base_points - 3) * 0.05
+    if cm_levels[point] < 0.2
+      let cm_levels[point] = 0.2
+    end
+    if cm_levels[point] > cm_top
+      let cm_levels[point] = cm_top
+    end
+    let point = point + 1
+  end
+
 * LOOP GAIN AND TAIL AT EACH COMMON MODE
   let point = 0
   while point < points
-    let cm_value = 0.2 + point * (supply - 0.4) / (points - 1)
+    let cm_value = cm_levels[point]
     set cm_string = "$&cm_value"
     alter vcm dc = $cm_string
 * A failed op leaves these at the values of the last point, so they start out failing.
@@ -136,8 +162,11 @@ while mode < modes
     end
     let loop_gain = -v(out) / v(inn)
     let loop_db = db(loop_gain)
+    let loop_phase = 180 * cph(loop_gain) / pi
     let unity_hz = -1
+    let unity_phase = -1e6
     meas ac unity_hz when loop_db=0 fall=last
+    meas ac unity_phase find loop_phase at=unity_hz
     if cm_error > 1e-4
       echo "error: the input did not reach common mode $cm_string V in $mode_name mode"
     else
@@ -147,16 +176,19 @@ while mode < modes
         if op_error > 1e-3
           echo "error: the AC analysis found another operating point at common mode $cm_string V in $mode_name mode"
         else
-          if unity_hz > 0
+          if unity_hz > 0 & unity_phase > -1e5
             let ugb_values[point] = unity_hz / 1e6
+            let pm_values[point] = 180 + unity_phase
+            let pm_point = pm_values[point]
             let gm_values[point] = gm_point * 1e6
             let ugb_per_gm = ugb_values[point] / gm_values[point] * 1000
             let gm_value = gm_values[point]
             let ugb_point = ugb_values[point]
             let vsd_point = vsd_values[point]
             let current_point = current_values[point] * 1e6
-            echo "cm_v_$&point = $cm_string"
+            echo "cm_v_{$mode_name}_$&point = $cm_string"
             echo "ugb_mhz_{$mode_name}_$&point = $&ugb_point"
+            echo "pm_deg_{$mode_name}_$&point = $&pm_point"
             echo "gm_in_us_{$mode_name}_$&point = $&gm_value"
             echo "ugb_per_gm_{$mode_name}_$&point = $&ugb_per_gm"
             echo "tail_vsd_v_{$mode_name}_$&point = $&vsd_point"
@@ -174,6 +206,17 @@ while mode < modes
   let ugb_min[mode] = vecmin(ugb_values)
   let ugb_max[mode] = vecmax(ugb_values)
   let ugb_spread[mode] = (ugb_max[mode] - ugb_min[mode]) / ugb_min[mode] * 100
+  let pm_min[mode] = vecmin(pm_values)
+  let point = 0
+  while point < points
+    if ugb_values[point] = ugb_min[mode]
+      let ugb_min_cm[mode] = cm_levels[point]
+    end
+    if pm_values[point] = pm_min[mode]
+      let pm_min_cm[mode] = cm_levels[point]
+    end
+    let point = point + 1
+  end
 
 * UGB SPLIT
 * The UGB is the input stage's gm times a factor set by the Miller capacitors and the poles beyond
@@ -202,8 +245,14 @@ if $?complete
   let ugb_spread_pct = ugb_spread[0]
   let ugb_min_mhz = ugb_min[0]
   let ugb_max_mhz = ugb_max[0]
+  let pm_min_deg = pm_min[0]
+  let ugb_min_v = ugb_min_cm[0]
+  let pm_min_v = pm_min_cm[0]
   echo "offset_span_mv = $&offset_span_mv"
   echo "ugb_min_mhz = $&ugb_min_mhz"
+  echo "ugb_min_cm_v = $&ugb_min_v"
+  echo "pm_min_deg = $&pm_min_deg"
+  echo "pm_min_cm_v = $&pm_min_v"
   echo "ugb_max_mhz = $&ugb_max_mhz"
   echo "ugb_spread_pct = $&ugb_spread_pct"
   let gm_spread_pct = gm_spread[0]
@@ -233,8 +282,14 @@ if $?complete
   let offset_span_mv_slow = offset_span[1] * 1000
   let ugb_min_mhz_slow = ugb_min[1]
   let ugb_spread_pct_slow = ugb_spread[1]
+  let pm_min_deg_slow = pm_min[1]
+  let ugb_min_v_slow = ugb_min_cm[1]
+  let pm_min_v_slow = pm_min_cm[1]
   echo "offset_span_mv_slow = $&offset_span_mv_slow"
   echo "ugb_min_mhz_slow = $&ugb_min_mhz_slow"
+  echo "ugb_min_cm_v_slow = $&ugb_min_v_slow"
+  echo "pm_min_deg_slow = $&pm_min_deg_slow"
+  echo "pm_min_cm_v_slow = $&pm_min_v_slow"
   echo "ugb_spread_pct_slow = $&ugb_spread_pct_slow"
   let gm_spread_pct_slow = gm_spread[1]
   let pole_spread_pct_slow = rest_spread[1]

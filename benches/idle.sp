@@ -82,6 +82,7 @@ let iq_spread_fast = max(abs($iq_fast_low - iq_fast), abs($iq_fast_high - iq_fas
 let iq_spread_slow = max(abs($iq_slow_low - iq_slow), abs($iq_slow_high - iq_slow))/iq_slow*100
 let iq_spread = max(iq_spread_fast, iq_spread_slow)
 let idd_spread = max(abs($idd_fast_low - idd_fast), abs($idd_fast_high - idd_fast))/idd_fast*100
+let idd_fast_max = max(max($idd_fast_low, $idd_fast_high), idd_fast)
 
 * RETURN TO FAST MODE
 * After slow mode the amplifier must draw the same current and hold the same offset as before.
@@ -96,6 +97,7 @@ echo "offset_slow_mv = $offset_slow_mid"
 echo "idd_fast_low_ma = $idd_fast_low"
 echo "idd_fast_high_ma = $idd_fast_high"
 echo "idd_spread_pct = $&idd_spread"
+echo "idd_fast_max_ma = $&idd_fast_max"
 echo "iq_fast_ua = $iq_fast_mid"
 echo "iq_fast_low_ua = $iq_fast_low"
 echo "iq_fast_high_ua = $iq_fast_high"

@@ -12,6 +12,15 @@ XMSW nmir vsw ptail ptail sg13_hv_pmos w=45u l=1u ng=5      ; nine replicas wide
 XMNM1 nmir nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; diode for the switched tail
 XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair has no gm to spare when hot
 
+* TAIL RETURN
+* The NMOS pair draws its tail from the top folding nodes, so the same current is sourced back into
+* them; the summing branches, and with them the class-AB pair, then carry the same current at
+* every common mode.
+XMNR nret nmir vss vss sg13_hv_nmos w=5u l=2u ng=1          ; a quarter of the switched tail
+XMPR nret nret vdd vdd sg13_hv_pmos w=30u l=1u ng=3         ; return diode
+XMPR1 nfold_l nret vdd vdd sg13_hv_pmos w=60u l=1u ng=6     ; half the NMOS tail each
+XMPR2 nfold_r nret vdd vdd sg13_hv_pmos w=60u l=1u ng=6
+
 * SWITCH REPLICA
 * The gate sits one switch V_SG at tail density, less the drop of the XRSW string, below VDD. The
 * drop keeps the tail source out of triode while the switch takes its current, and it is kept
@@ -38,6 +47,7 @@ C3 nmir vss 2f
 C4 vsw vss 2f
 C5 rsw vss 2f
 C9 bpt vss 2f
+C10 nret vss 2f
 C6 rsw2 vss 2f
 C7 rsw3 vss 2f
 C8 rsw4 vss 2f
