@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "plots/hebrailamp_plots.toml"
 SETTLE_CORNERS = ("typ", "slow_cold")
-CURVE_LINE = re.compile(r"curve (\S+) (\S+)")
+CURVE_LINE = re.compile(r"curve (\w+) (\w+) (\S+) (\S+)")
 
 
 class PlotError(Exception):
@@ -48,12 +48,16 @@ def read_columns(path):
     return columns
 
 
-def read_curve(log):
-    """Pairs printed as 'curve X Y' in a run log."""
-    points = [(float(x), float(y)) for x, y in CURVE_LINE.findall(log.read_text())]
-    if not points:
-        raise PlotError(f"no curve lines in {log}")
-    return points
+def read_curves(log, quantities):
+    """Points printed as 'curve QUANTITY MODE X Y' in a run log, by quantity and mode."""
+    curves = {}
+    for quantity, mode, x, y in CURVE_LINE.findall(log.read_text()):
+        curves.setdefault((quantity, mode), []).append((float(x), float(y)))
+    for quantity in quantities:
+        for mode in ("fast", "slow"):
+            if (quantity, mode) not in curves:
+                raise PlotError(f"no {quantity} curve in {mode} mode in {log}")
+    return curves
 
 
 def read_values(path):
@@ -120,18 +124,35 @@ def swing_plot(folder, png):
     plt.close(figure)
 
 
-def ugb_plot(folder, png):
-    points = read_curve(folder / "run.log")
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=3)
-    axis.axhline(20, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("input common mode (V)")
-    axis.set_ylabel("unity-gain bandwidth (MHz)")
-    axis.set_ylim(bottom=0)
-    axis.grid(True, alpha=0.3)
+def common_mode_plot(curves, panels, png):
+    """One panel a quantity over the input common mode, both modes, with its limit dashed."""
+    figure, axes = plt.subplots(1, len(panels), figsize=(8, 3.2))
+    for axis, (quantity, label, limits) in zip(axes, panels):
+        for mode in ("fast", "slow"):
+            points = curves[(quantity, mode)]
+            axis.plot([p[0] for p in points], [p[1] for p in points], label=f"{mode} mode")
+        for limit in limits:
+            axis.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
+        axis.set_xlabel("input common mode (V)")
+        axis.set_ylabel(label)
+        axis.set_ylim(bottom=0)
+        axis.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
     plt.close(figure)
+
+
+def ugb_plot(folder, png):
+    curves = read_curves(folder / "run.log", ("ugb", "pm"))
+    common_mode_plot(curves, (("ugb", "unity-gain bandwidth (MHz)", (20, 4)),
+                              ("pm", "phase margin (deg)", (55,))), png)
+
+
+def iq_plot(folder, png):
+    curves = read_curves(folder / "run.log", ("iq", "idd"))
+    common_mode_plot(curves, (("iq", "quiescent current (uA)", ()),
+                              ("idd", "supply current (mA)", (1.2,))), png)
 
 
 def noise_plot(folder, png):
@@ -188,6 +209,7 @@ def main(argv=None):
     loop_plot(simulate("loop_gain", "typ", work / "loop"), images / "loop_gain.png")
     swing_plot(simulate("swing_curve", "typ", work / "swing"), images / "swing_error.png")
     ugb_plot(simulate("ugb_cm", "typ", work / "ugb"), images / "ugb_common_mode.png")
+    iq_plot(simulate("iq_cm", "typ", work / "iq"), images / "iq_common_mode.png")
     noise_plot(simulate("noise_density", "typ", work / "noise"), images / "noise_density.png")
     return 0
 

@@ -1,4 +1,4 @@
-hebrailamp unity-gain bandwidth over input common mode, fast mode
+hebrailamp unity-gain bandwidth and phase margin over input common mode, both modes
 .include ../ip/hebrailamp.sp
 
 * MODE AND INPUT
@@ -20,24 +20,44 @@ save v(vdd) v(out) v(inn)
 set curplot = const
 let supply = 0
 let top = 0
+let mode = 0
 let cm_value = 0.2
 let count = 0
 let unity_hz = -1
+let unity_phase = -1e6
 let ugb_mhz = 0
+let pm_deg = 0
 op
 let supply = v(vdd)
 let top = supply - 0.2
-while cm_value < top + 1e-3
-  set cm_string = "$&cm_value"
-  alter vcm dc = $cm_string
-  ac dec 20 100k 1g
-  let loop_db = db(-v(out) / v(inn))
-  let unity_hz = -1
-  meas ac unity_hz when loop_db=0 fall=last
-  let ugb_mhz = unity_hz / 1e6
-  echo "curve $cm_string $&ugb_mhz"
-  let count = count + 1
-  let cm_value = cm_value + 0.1
+let mode = 0
+while mode < 2
+  if mode = 0
+    set mode_name = fast
+  else
+    set mode_name = slow
+    alter vfast dc = 0
+  end
+  let cm_value = 0.2
+  while cm_value < top + 1e-3
+    set cm_string = "$&cm_value"
+    alter vcm dc = $cm_string
+    ac dec 20 100k 1g
+    let loop_gain = -v(out) / v(inn)
+    let loop_db = db(loop_gain)
+    let loop_phase = 180 * cph(loop_gain) / pi
+    let unity_hz = -1
+    let unity_phase = -1e6
+    meas ac unity_hz when loop_db=0 fall=last
+    meas ac unity_phase find loop_phase at=unity_hz
+    let ugb_mhz = unity_hz / 1e6
+    let pm_deg = 180 + unity_phase
+    echo "curve ugb $mode_name $cm_string $&ugb_mhz"
+    echo "curve pm $mode_name $cm_string $&pm_deg"
+    let count = count + 1
+    let cm_value = cm_value + 0.05
+  end
+  let mode = mode + 1
 end
 echo "points = $&count"
 quit 0
