@@ -30,4 +30,13 @@ XMDN1F dn1f dn1f vss vss sg13_hv_nmos w=7u l=2u ng=1       ; XNB1 density at 10 
 XMDN2F dn2f dn2f dn1f vss sg13_hv_nmos w=4u l=0.5u ng=1    ; MFN / 5
 XMDNSF dn2f bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1        ; 10 uA
 
+* N-STACK CORRECTION
+* MON's drain-induced barrier lowering raises Iq by a fifth at VDD - 0.3 V and its low V_DS cuts it
+* at 0.3 V. Out steers an eighth of the stack current: taken from dn2 once out is high, added once
+* it is low, so the loop lowers MON's gate where MON is strong and raises it where it is weak.
+XMCN dn2 out cns vss sg13_hv_nmos w=3u l=1u ng=1           ; off below about 0.7 V
+XMCNS cns bn vss vss sg13_hv_nmos w=4.8u l=4u ng=1         ; 2.4 uA
+XMCP dn2 out cps vdd sg13_hv_pmos w=3u l=1u ng=1           ; off above about VDD - 0.8 V
+XMCPS cps bp vdd vdd sg13_hv_pmos w=3.6u l=4u ng=1         ; 1.8 uA
+
 .ends

@@ -19,6 +19,10 @@ SIZES = {
     'MDN1F': (7, 2, 1),
     'MDN2F': (4, 0.5, 1),
     'MDNSF': (10, 2, 1),
+    'MCN': (3, 1, 1),
+    'MCNS': (4.8, 4, 1),
+    'MCP': (3, 1, 1),
+    'MCPS': (3.6, 4, 1),
 }
 
 # Net widths of the metal that carries the output current
@@ -254,10 +258,12 @@ row_n1 = output_halves('MON', 'n', 'out', 'gn', 'vsso', None,
                        [device('MDN1', 'n', 'dn1', 'dn1', 'vss')])
 row_n2 = (pair_islands('MABN', 'MFN', 'n', ('gp', 'dn2', 'gn'), ('flp', 'dn2f', 'fln')) +
           [device('MDN2', 'n', 'dn2', 'dn2', 'dn1'), device('MDPS', 'n', 'dp2', 'bn', 'vss'),
-           device('MDN1F', 'n', 'dn1f', 'dn1f', 'vss'), device('MDN2F', 'n', 'dn2f', 'dn2f', 'dn1f')])
+           device('MDN1F', 'n', 'dn1f', 'dn1f', 'vss'), device('MDN2F', 'n', 'dn2f', 'dn2f', 'dn1f'),
+           device('MCN', 'n', 'dn2', 'out', 'cns'), device('MCNS', 'n', 'cns', 'bn', 'vss')])
 row_p2 = ([device('MDP2', 'p', 'dp2', 'dp2', 'dp1', 'dp1')] +
           pair_islands('MABP', 'MFP', 'p', ('gn', 'dp2', 'gp'), ('fln', 'dp2', 'flp'), ('gp', 'flp')) +
-          [device('MDNS', 'p', 'dn2', 'bp', 'vdd', 'vdd'), device('MDNSF', 'p', 'dn2f', 'bp', 'vdd', 'vdd')])
+          [device('MDNS', 'p', 'dn2', 'bp', 'vdd', 'vdd'), device('MDNSF', 'p', 'dn2f', 'bp', 'vdd', 'vdd'),
+           device('MCP', 'p', 'dn2', 'out', 'cps', 'vdd'), device('MCPS', 'p', 'cps', 'bp', 'vdd', 'vdd')])
 row_p1 = output_halves('MOP', 'p', 'out', 'gp', 'vddo', 'vddo',
                        [device('MDP1', 'p', 'dp1', 'dp1', 'vdd', 'vdd')])
 
@@ -298,8 +304,14 @@ fixed_lines, fixed_drops = [], []
 
 # The output crosses the middle rows on Metal5: one strip on each side joins a MOP half to the
 # MON half below it, and a bar joins the two strips.
-mon_left, mon_right, mop_left, mop_right = nets.pop('out')
-all_pieces = [(net, box) for net, box, _ in pieces]
+# The correction devices' gates join the output on a Metal4 line of their own, which reaches
+# across to the nearer strip.
+out_pieces = nets.pop('out')
+outer_rows = (row_spans[0], row_spans[-1])
+outer = [box for box in out_pieces if any(low <= box.bottom <= high for low, high in outer_rows)]
+mon_left, mon_right, mop_left, mop_right = outer
+nets['out_gate'] = [box for box in out_pieces if box not in outer]
+all_pieces = [('out_gate' if net == 'out' and box in nets['out_gate'] else net, box) for net, box, _ in pieces]
 
 
 def crossings(net, yc):
@@ -341,6 +353,8 @@ def route_net(net, line_boxes, drops):
     """Line and drops of one net, or None where no channel height lets every drop through."""
     boxes = nets[net]
     x0, x1 = min(b.left for b in boxes), max(b.right for b in boxes)
+    if net == 'out_gate':
+        x0, x1 = min(x0, strip_of_gate.left), max(x1, strip_of_gate.right)
     half = width(net) / 2
     for yc in heights[net]:
         line = kdb.DBox(x0, yc - half, x1, yc + half)
@@ -367,9 +381,14 @@ def route_net(net, line_boxes, drops):
             right = max(box.right for box, _ in placed)
             if right - left < 2.0:
                 left, right = (left + right) / 2 - 1.0, (left + right) / 2 + 1.0
+            if net == 'out_gate':
+                left, right = min(left, strip_of_gate.left), max(right, strip_of_gate.right)
             return kdb.DBox(left, line.bottom, right, line.top), placed
     return None
 
+
+gate_x = sum(b.center().x for b in nets['out_gate']) / len(nets['out_gate'])
+strip_of_gate = min(strips, key=lambda strip: abs(strip.center().x - gate_x))
 
 heights = {}
 for net, boxes in nets.items():
@@ -402,6 +421,9 @@ for net, (line, placed) in routes.items():
         rect('m3', box.left, box.bottom, box.right, box.top)
         via_array('v2', box.left, piece.bottom, box.right, piece.top)
         via_array('v3', box.left, line.bottom, box.right, line.top)
+    if net == 'out_gate':
+        via_array('v4', max(line.left, strip_of_gate.left), line.bottom,
+                  min(line.right, strip_of_gate.right), line.top)
     if net in PORTS:
         rect('m4pin', line.left, line.bottom, line.right, line.top)
         top.shapes(layer['m4text']).insert(kdb.DText(net, kdb.DTrans(line.center().x, line.center().y)))
