@@ -4,13 +4,13 @@ import klayout.db as kdb
 # SIZES
 # Device: (total width um, length um, fingers), as in the schematic.
 SIZES = {
-    'MOP': (400, 0.5, 40),
-    'MON': (150, 0.5, 15),
+    'MOP': (424, 0.4, 53),
+    'MON': (200, 0.5, 20),
     'MABP': (60, 0.5, 6),
     'MABN': (20, 0.5, 2),
     'MFP': (60, 0.5, 6),
     'MFN': (20, 0.5, 2),
-    'MDP1': (10, 0.5, 1),
+    'MDP1': (8, 0.4, 1),
     'MDP2': (12, 0.5, 1),
     'MDPS': (10, 2, 1),
     'MDN1': (3.75, 0.5, 1),
@@ -20,9 +20,9 @@ SIZES = {
     'MDN2F': (4, 0.5, 1),
     'MDNSF': (10, 2, 1),
     'MCN': (3, 1, 1),
-    'MCNS': (4.8, 4, 1),
+    'MCNS': (3.4, 4, 1),
     'MCP': (3, 1, 1),
-    'MCPS': (3.6, 4, 1),
+    'MCPS': (3.4, 4, 1),
 }
 
 # Net widths of the metal that carries the output current
