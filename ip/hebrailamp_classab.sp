@@ -1,8 +1,8 @@
 .subckt hebrailamp_classab vdd vss vddo vsso bp bn flp fln gp gn out
 
 * OUTPUT PAIR
-XMOP out gp vddo vddo sg13_hv_pmos w=424u l=0.4u ng=53     ; Iq near 570 uA at the old density, shortest length
-XMON out gn vsso vss sg13_hv_nmos w=200u l=0.5u ng=20       ; old density, 0.5u for less barrier lowering
+XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.4u ng=50     ; Iq near 570 uA at the old density, shortest length
+XMON out gn vsso vss sg13_hv_nmos w=190u l=0.5u ng=19       ; old density, 0.5u for less barrier lowering
 
 * CLASS-AB PAIR
 XMABP gn dp2 gp gp sg13_hv_pmos w=60u l=0.5u ng=6          ; half the branch current each, even fingers for the centroid
@@ -13,13 +13,13 @@ XMFP fln dp2 flp flp sg13_hv_pmos w=60u l=0.5u ng=6        ; copy of MABP
 XMFN flp dn2f fln vss sg13_hv_nmos w=20u l=0.5u ng=2       ; copy of MABN, gate from its own stack
 
 * PMOS STACK
-* V_SG(MOP) + V_SG(MABP) = V_SG(MDP1) + V_SG(MDP2) sets Iq at 53 times the stack current.
-XMDP1 dp1 dp1 vdd vdd sg13_hv_pmos w=8u l=0.4u ng=1        ; MOP / 53
+* V_SG(MOP) + V_SG(MABP) = V_SG(MDP1) + V_SG(MDP2) sets Iq at 50 times the stack current.
+XMDP1 dp1 dp1 vdd vdd sg13_hv_pmos w=8u l=0.4u ng=1        ; MOP / 50
 XMDP2 dp2 dp2 dp1 dp1 sg13_hv_pmos w=12u l=0.5u ng=1       ; MABP / 5
 XMDPS dp2 bn vss vss sg13_hv_nmos w=10u l=2u ng=1          ; 10 uA
 
 * NMOS STACK
-XMDN1 dn1 dn1 vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1     ; MON / 53
+XMDN1 dn1 dn1 vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1     ; MON / 51
 XMDN2 dn2 dn2 dn1 vss sg13_hv_nmos w=4u l=0.5u ng=1        ; MABN / 5
 XMDNS dn2 bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1          ; 10 uA
 
@@ -31,10 +31,10 @@ XMDN2F dn2f dn2f dn1f vss sg13_hv_nmos w=4u l=0.5u ng=1    ; MFN / 5
 XMDNSF dn2f bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1        ; 10 uA
 
 * N-STACK CORRECTION
-* MON's drain-induced barrier lowering raises Iq by up to a quarter at VDD - 0.3 V and its low V_DS cuts it
-* at 0.3 V. Out steers a sixth of the stack current: taken from dn2 once out is high, added once
-* it is low, so the loop lowers MON's gate where MON is strong and raises it where it is weak.
-* Both parts are on at mid-supply and cancel there.
+* MON's drain-induced barrier lowering raises Iq by up to a quarter at VDD - 0.3 V, and its low
+* V_DS cuts Iq at 0.3 V. Out steers a sixth of the stack current: taken from dn2 once out is high,
+* added once it is low, so the loop lowers MON's gate where MON is strong and raises it where it
+* is weak. Both parts are on at mid-supply and cancel there.
 XMCN dn2 out cns vss sg13_hv_nmos w=3u l=1u ng=1           ; off below about 0.7 V
 XMCNS cns bn vss vss sg13_hv_nmos w=3.4u l=4u ng=1         ; 1.7 uA
 XMCP dn2 out cps vdd sg13_hv_pmos w=3u l=1u ng=1           ; off above about VDD - 0.8 V

@@ -4,8 +4,8 @@ import klayout.db as kdb
 # SIZES
 # Device: (total width um, length um, fingers), as in the schematic.
 SIZES = {
-    'MOP': (424, 0.4, 53),
-    'MON': (200, 0.5, 20),
+    'MOP': (400, 0.4, 50),
+    'MON': (190, 0.5, 19),
     'MABP': (60, 0.5, 6),
     'MABN': (20, 0.5, 2),
     'MFP': (60, 0.5, 6),
