@@ -1,8 +1,8 @@
 .subckt hebrailamp_classab vdd vss vddo vsso bp bn flp fln gp gn out
 
 * OUTPUT PAIR
-XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.4u ng=50     ; Iq near 570 uA at the old density, shortest length
-XMON out gn vsso vss sg13_hv_nmos w=190u l=0.5u ng=19       ; old density, 0.5u for less barrier lowering
+XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.4u ng=50     ; Iq near 570 uA, old density, shortest L
+XMON out gn vsso vss sg13_hv_nmos w=190u l=0.5u ng=19       ; old density, 0.5u for less DIBL
 
 * CLASS-AB PAIR
 XMABP gn dp2 gp gp sg13_hv_pmos w=60u l=0.5u ng=6          ; half the branch current each, even fingers for the centroid

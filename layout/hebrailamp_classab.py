@@ -311,7 +311,8 @@ outer_rows = (row_spans[0], row_spans[-1])
 outer = [box for box in out_pieces if any(low <= box.bottom <= high for low, high in outer_rows)]
 mon_left, mon_right, mop_left, mop_right = outer
 nets['out_gate'] = [box for box in out_pieces if box not in outer]
-all_pieces = [('out_gate' if net == 'out' and box in nets['out_gate'] else net, box) for net, box, _ in pieces]
+all_pieces = [('out_gate' if net == 'out' and box in nets['out_gate'] else net, box)
+              for net, box, _ in pieces]
 
 
 def crossings(net, yc):
