@@ -29,7 +29,7 @@ A single hv device at the quiescent current (typ, W/L of MON, gate voltage held)
 
 ## Attempts
 
-Every run is `signoff sim signoff/hebrailamp.toml BENCH --corner CORNER --out /work/runs/classab/FOLDER`, with the class-AB core extracted from the layout of that attempt. The figures of the cm bench are the least phase margin over its levels, fast mode and slow mode.
+Every run is `signoff sim signoff/hebrailamp.toml BENCH --corner CORNER --out /work/runs/classab/FOLDER`, from a copy of the tree with the sizes of that attempt and the class-AB core extracted from its own layout. The figures of the cm bench are the least phase margin over its levels, fast mode and slow mode.
 
 Base, main at 39b4395:
 
@@ -46,7 +46,7 @@ Runs force_base_fast, force_base_fast_wcs_cold, idle_base_typ, base_idle_fast_wc
 1. The Miller zero resistor alone (XRZ1 and XRZ2 at 1.6, 3.0 and 3.8 kOhm, base core). The fast-mode margin at the fast corner fell from 53.5 to 50.5, 48.7 and 35.2 degrees, while the slow-mode margin rose with the resistor (56.9, 65.6 and 69.6). The 2.2 kOhm of the base is the best for fast mode (runs rz_v3_cm_fast, rz_v1_cm_fast, rz_v2_cm_fast). Not kept.
 2. Iq times 1.26 at 0.5u (MOP 500u, MON 190u). 55.9 / 62.4 degrees at fast and 58.1 / 58.1 at skew_hot, but the largest supply current at typ became 1.189 mA, because Iq still rose at VDD - 0.3 V (runs e_v1_cm_fast, e_v1_cm_skew_hot, e_v1_idle_typ). Not kept.
 3. MON at a longer length for less barrier lowering. At 1u (300u, XMDN1 7.5u/1u) the spreads at typ were 5.7% and 7.4% for Iq and 14.6% for the supply, but the fast-mode margin at the fast corner fell to 43.2 degrees, because MON's gate capacitance rose fourfold. A zero resistor of 1.1 kOhm or 0.65 kOhm on the gn side made it worse (42.2 and 39.9). At 0.7u (210u) it was 49.9 degrees, with spreads of 8.6%, 12.0% and 16.5% (runs e_v2_idle_typ, e_v2_cm_fast, e_v2a_cm_fast, e_v2b_cm_fast, e_v4_idle_typ, e_v4_cm_fast). Not kept.
-4. A wider MDP2 and a narrower MABN share in the stacks (MDP2 10u, MDN2 4.4u), so that MABP carries more of the branch at rest. ratio_high_slow rose to 0.313 at fast and 0.298 at fast_wcs_cold, but the slow-mode Iq spread at typ stayed at 20.7% (runs e_v5_force_fast, e_v5_force_fast_wcs_cold, e_v5_idle_typ). Not kept, since the correction below mends both.
+4. A narrower XMDP2 and a wider XMDN2 (10u and 4.4u, from 12u and 4u), so that MABP carries more of the branch at rest. ratio_high_slow rose to 0.313 at fast and 0.298 at fast_wcs_cold, but the slow-mode Iq spread at typ stayed at 20.7% (runs e_v5_force_fast, e_v5_force_fast_wcs_cold, e_v5_idle_typ). Not kept, since the correction below mends both.
 5. The n-stack correction at an eighth of the stack current (1.3 uA each way). At typ the spreads fell to 3.8%, 10.0% and 12.4%, and ratio_high_slow rose to 0.298 at fast and 0.284 at fast_wcs_cold. At fast_wcs_cold the slow-mode Iq spread was still 18.3% and the supply spread 16.2% (runs c1_idle_typ, c1_force_fast_wcs_cold, c1b_force_fast, c1b_idle_fast_wcs_cold, c1b_cm_fast). The margin at the fast corner stayed at 53.4 degrees.
 6. The correction at 2.4 uA taken and 1.8 uA added. The spreads were 5.8%, 1.1% and 10.7% at typ and 0.8%, 10.6% and 13.5% at fast_wcs_cold, ratio_high_slow 0.339 at fast and 0.325 at fast_wcs_cold (runs c2_idle_typ, c2_idle_fast_wcs_cold, c2_force_fast, c2_force_fast_wcs_cold). With Iq raised on top of it, the margin at the fast corner was 54.2 degrees at Iq times 1.2 and 55.2 at Iq times 1.33 (57.2 at skew_hot), and a zero resistor split 1.8 / 2.6 kOhm either way gave 53.9 and 53.5 (runs w2_cm_fast, w6_cm_fast, w6_cm_skew_hot, w4_cm_fast, w5_cm_fast).
 7. MOP at 0.4u and MON at 0.45u, Iq times 1.33. The margin rose to 59.6 / 64.4 degrees at fast and 60.3 / 59.3 at skew_hot (runs w7_cm_fast, w7_cm_skew_hot), because the output devices' gates carry less capacitance for their gm. MON at 0.45u has more barrier lowering, so the slow-mode Iq spread at fast_wcs_cold was 14.8%. A correction of 2.4 uA each way (runs f1_*) brought it to 9.7% but over-corrected in fast mode at 2.7 V and 125 C (14.5% at skew_hot, 14.3% at slow), and 2.1 uA each way (runs g1_idle_*) left 13.4% at fast_wcs_cold and 12.2% at skew_hot.
@@ -72,10 +72,14 @@ Commit e3fa30d, runs i_BENCH_CORNER in /work/runs/classab, class-AB core extract
 | fast | 58.9 / 64.3 | 40.1 / 13.1 | 59.4 / 44.1 | 64.3 / 14.0 |
 | skew_hot | 59.3 / 59.5 | 28.0 / 10.2 | 60.4 / 32.8 | 60.9 / 10.6 |
 
-Settling at slow_cold is 84.2 ns (settle_fast), the model's settling error at skew_hot 1.00% (model_settling), and the swing errors 0.33 mV and 0.59 mV at typ and 0.22 mV and 0.50 mV at slow_cold (swing_high, swing_low). The fast-mode supply current at typ is at most 1.090 mA over the three levels, and idd_fast at skew_hot is 1.376 mA against 1.235 mA before. The largest supply current at skew_hot, 1.429 mA, is printed by the idle bench at every corner, but the row idd_cm_max_fast holds it at typ only.
+Settling at slow_cold is 84.2 ns (settle_fast), the model's settling error at skew_hot 1.00% (model_settling), and the swing errors 0.33 mV and 0.59 mV at typ and 0.22 mV and 0.50 mV at slow_cold (swing_high, swing_low). The fast-mode supply current at typ is at most 1.090 mA over the three levels, and idd_fast at skew_hot is 1.376 mA against 1.223 mA for the base (run base_idle_skew_hot). The largest supply current at skew_hot, 1.429 mA (1.391 mA for the base), is printed by the idle bench at every corner, but the row idd_cm_max_fast holds it at typ only.
 
 With the same bench moved to a common mode of 0.3 V (a copy of the force deck with the second level at 0.3 V, not a project bench), MON with 3 mA sourced keeps 0.392 of Iq in fast mode and 0.416 in slow mode at the fast corner, and 0.394 and 0.419 at fast_wcs_cold. The base gave 0.312, 0.354, 0.316 and 0.360 there (runs lowrail_final_force_* and lowrail_base_force_*).
 
 The planted fault miller_half still fails pm_fast, at 38.7 degrees at fast and 43.3 at skew_hot (runs fault_miller_ac_fast_fast and fault_miller_ac_fast_skew_hot, on a copy of the tree with the patch applied).
 
-The margins at the handover were read on the base input stage. A flatter input gm through the handover lowers the crossover there and adds margin. The correction gives Iq within about 11% over the corners, so it leaves room for a spread that mismatch adds, which was not run.
+The cm bench at the other corners gives 66.8 / 67.8 degrees at typ, 71.6 / 68.9 at slow, 68.6 / 68.9 at slow_cold and 70.8 / 73.8 at fast_wcs_cold, and the least fast-mode UGB at the slow corner is 20.5 MHz, against 19.99 MHz for the base (runs x_cm_CORNER). Start-up takes 0.65 us at typ and 0.77 us at slow_cold, and the function error at typ is 0.58 mV (runs x_startup_typ, x_startup_slow_cold, x_func_typ).
+
+On 8 mismatch samples at typ (runs mc_idle_typ and mc_force_typ), the Iq spreads stay within 4.7% to 5.6% in fast mode and 2.2% to 5.4% in slow mode, and the supply spread within 7.8% to 9.1%. Iq itself moves with a sigma of 37 uA, so the largest fast-mode supply current spans 0.99 mA to 1.15 mA. ratio_high_slow spans 0.299 to 0.396 against 0.358 without mismatch.
+
+The margins at the handover were read on the base input stage. A flatter input gm through the handover lowers the crossover there and adds margin.
