@@ -80,6 +80,19 @@ The planted fault miller_half still fails pm_fast, at 38.7 degrees at fast and 4
 
 The cm bench at the other corners gives 66.8 / 67.8 degrees at typ, 71.6 / 68.9 at slow, 68.6 / 68.9 at slow_cold and 70.8 / 73.8 at fast_wcs_cold, and the least fast-mode UGB at the slow corner is 20.5 MHz, against 19.99 MHz for the base (runs x_cm_CORNER). Start-up takes 0.65 us at typ and 0.77 us at slow_cold, and the function error at typ is 0.58 mV (runs x_startup_typ, x_startup_slow_cold, x_func_typ).
 
+The other corners of the locked loop rows (runs y_BENCH_CORNER):
+
+| Corner | pm_fast / ugb_fast (deg, MHz) | pm_slow / ugb_slow (deg, MHz) | settle_fast (ns) | model_settling (%) |
+|---|---|---|---|---|
+| typ | 67.8 / 32.4 | 68.7 / 9.88 | 63.8 | 4.17 |
+| slow | 73.0 / 23.6 | 70.6 / 6.78 | 71.0 | 4.28 |
+| slow_cold | 69.2 / 27.5 | 68.9 / 8.14 | 84.2 | 4.03 |
+| fast | 59.4 / 44.1 | 64.3 / 14.0 | 50.4 | 3.69 |
+| skew_hot | 60.4 / 32.8 | 60.9 / 10.6 | 45.4 | 1.00 |
+| fast_wcs_cold | 70.8 / 35.1 | 73.8 / 10.4 | 76.4 | 5.99 |
+
+The fast and skew_hot rows and settle at slow_cold repeat the runs i_BENCH_CORNER above. The swing errors at fast and skew_hot are 0.27 / 0.37 mV and 0.46 / 0.86 mV. The input noise at 100 kHz is 27.21 nV/rtHz at typ and 36.60 at slow, as for the base (runs y_noise_typ, y_noise_slow, base_noise_typ, base_noise_slow).
+
 On 8 mismatch samples at typ (runs mc_idle_typ and mc_force_typ), the Iq spreads stay within 4.7% to 5.6% in fast mode and 2.2% to 5.4% in slow mode, and the supply spread within 7.8% to 9.1%. Iq itself moves with a sigma of 37 uA, so the largest fast-mode supply current spans 0.99 mA to 1.15 mA. ratio_high_slow spans 0.299 to 0.396 against 0.358 without mismatch.
 
 The margins at the handover were read on the base input stage. A flatter input gm through the handover lowers the crossover there and adds margin.
