@@ -15,11 +15,13 @@ XMNM2 ntail nmir vss vss sg13_hv_nmos w=20u l=2u ng=2       ; 1:1, the NMOS pair
 * TAIL RETURN
 * The NMOS pair draws its tail from the top folding nodes, so the same current is sourced back into
 * them; the summing branches, and with them the class-AB pair, then carry the same current at
-* every common mode.
-XMNR nret nmir vss vss sg13_hv_nmos w=5u l=2u ng=1          ; a quarter of the switched tail
-XMPR nret nret vdd vdd sg13_hv_pmos w=30u l=1u ng=3         ; return diode
-XMPR1 nfold_l nret vdd vdd sg13_hv_pmos w=60u l=1u ng=6     ; half the NMOS tail each
-XMPR2 nfold_r nret vdd vdd sg13_hv_pmos w=60u l=1u ng=6
+* every common mode. The mirror is short so that its gates charge within the rising step that
+* crosses the handover. At L=1u the return lagged the NMOS tail by 10 ns to 15 ns and the step
+* rang at skew_hot.
+XMNR nret nmir vss vss sg13_hv_nmos w=5u l=2u ng=1          ; a quarter of the NMOS tail
+XMPR nret nret vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4       ; return diode
+XMPR1 nfold_l nret vdd vdd sg13_hv_pmos w=40u l=0.5u ng=8   ; half the NMOS tail each
+XMPR2 nfold_r nret vdd vdd sg13_hv_pmos w=40u l=0.5u ng=8
 
 * SWITCH REPLICA
 * The gate sits one switch V_SG at tail density, less the drop of the XRSW string, below VDD. The
