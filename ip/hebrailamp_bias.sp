@@ -36,7 +36,12 @@ XMV2 drop_n drop_n vss vss sg13_hv_nmos w=20u l=1u         ; low density
 XMV3 supply_low drop_n vss vss sg13_hv_nmos w=20u l=1u     ; 1:1 against the core leg
 XMV4 supply_low pcore vdd vdd sg13_hv_pmos w=2u l=2u       ; core leg, a fifth of XMB4
 XMV5 hysteresis drop_n vss vss sg13_hv_nmos w=2.5u l=1u    ; an eighth more once good, 0.10 V to 0.16 V
-XMV6 supply_low supply_good hysteresis vss sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch
+XMV6 supply_low supply_good hysteresis_stack vss sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch
+* The branch opens while cal is high. A supply that sags during the search then drops bias_ok at
+* the rising threshold, and the search restarts instead of running down into the input handover.
+XMV11 hysteresis_stack cal_b hysteresis vss sg13_hv_nmos w=0.5u l=0.5u ; series switch, as XMV6
+XMV12 cal_b cal vdd vdd sg13_hv_pmos w=0.5u l=0.5u         ; minimum inverter, one gate load on cal
+XMV13 cal_b cal vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMV7 supply_good supply_low vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; two inverters square the slow edge
 XMV8 supply_good supply_low vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMV9 supply_bad supply_good vdd vdd sg13_hv_pmos w=0.5u l=0.5u
@@ -94,4 +99,6 @@ C15 hysteresis vss 2f
 C16 supply_good vss 2f
 C17 supply_bad vss 2f
 C18 nor_stack vss 2f
+C19 hysteresis_stack vss 2f
+C20 cal_b vss 2f
 .ends
