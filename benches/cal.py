@@ -31,11 +31,17 @@ RAMP = 1e-3                  # the slow supply ramp of the power-up runs
 ON_RAMP = 5e-6               # both supplies together, in the run of the row
 CODE_IN = 0b01010            # held on code_in, unlike any code the search should end on
 
-# SUPPLY HELD AT THE DETECTOR'S THRESHOLD
+# SUPPLY SAGGING TO THE DETECTOR'S THRESHOLD
 LOW_START = 1.85             # V, below the lowest rising threshold of bias_ok over corners and samples
 LOW_START_RAMP = 5e-6
 LOW_CLIMB = 25e3             # V/s, slow enough that VDD moves a few mV while bias_ok rises
 LOW_CLIMB_LIMIT = 2.65       # V, the climb stops here even without bias_ok
+LOW_SAG = 5e3                # V/s, from the rise of bias_ok until it falls
+LOW_SAG_FLOOR = LOW_START    # V, the sag stops here even if bias_ok stays high
+LOW_MARGIN = 5e-3            # V, the step back up once bias_ok falls
+LOW_HOLD_TOLERANCE = 1e-3    # V, of the held supply against the threshold plus the margin
+LOW_LATCH_RISE = 1e8         # V/s of the latch that stops the climb
+LOW_LATCH_FALL = 1e7         # V/s of the latch that stops the sag, which sets the step's edge
 LOW_READ_SUPPLY = 2.7        # V, the lowest supply of the specification
 LOW_RAISE = 2e-6             # from the held supply to the read supply after cal_done
 LOW_BIAS_BUDGET = (LOW_CLIMB_LIMIT - LOW_START) / LOW_CLIMB + 2e-6
@@ -102,7 +108,7 @@ ctimer timer 0 1p
 
 .control
 set num_threads=1
-save v(out) v(inp) v(vdd) v(vdd_core) v(cal) v(bias_ok) v(done_core) v(timer) v(code4_core) v(code3_core) v(code2_core) v(code1_core) v(code0_core)
+save v(out) v(inp) v(vdd) v(vdd_core) v(cal) v(bias_ok) v(done_core) v(timer) v(code4_core) v(code3_core) v(code2_core) v(code1_core) v(code0_core){saves}
 {stop_rule}
 tran 10n {stop:g}
 set curplot = const
@@ -132,6 +138,7 @@ meas tran core find v(vdd_core) at=$&read_to
 echo "vdd_end = $&supply"
 echo "vdd_core_end = $&core"
 {code_reads}
+{low_reads}
 quit 0
 .endc
 .end
@@ -157,6 +164,7 @@ class Case:
     after_done: bool
     cal_threshold: float
     cal_rise: str = "1"         # the pin's rise that starts the search
+    sag: bool = False           # VDD sags after bias_ok rises, see low_supplies
 
 
 def compile_logic(directory):
@@ -184,18 +192,59 @@ def fixed_supplies(source, vdd):
 
 
 def low_supplies(threshold):
-    # VDD climbs slowly from below every threshold, stops where bias_ok rises, and holds there until
-    # cal_done. It then rises to the read supply in LOW_RAISE.
+    # VDD climbs slowly from below every threshold until bias_ok rises, then sags slowly until bias_ok
+    # falls, and steps back up by LOW_MARGIN, where it holds until cal_done. It then rises to the read
+    # supply in LOW_RAISE. Two latches (risen, fallen) end the climb and the sag.
     raise_us = LOW_RAISE * 1e6
+    started = f"(time > {LOW_START_RAMP:.9g})"
     return "\n".join([
         f"vbase base 0 PWL(0 0 {LOW_START_RAMP:.9g} {LOW_START:g})",
-        f"bclimb 0 climb I = 1p * {LOW_CLIMB:g} * (time > {LOW_START_RAMP:.9g}) * (v(bias_ok) < {threshold:g})"
-        f" * (v(base) + v(climb) < {LOW_CLIMB_LIMIT:g})",
+        f"bclimb 0 climb I = 1p * {LOW_CLIMB:g} * {started} * (v(risen) < 0.5) * (v(base) + v(climb) < {LOW_CLIMB_LIMIT:g})",
         "cclimb climb 0 1p",
-        "bhold hold 0 V = v(base) + v(climb)",
+        f"brisen 0 risen I = 1p * {LOW_LATCH_RISE:g} * {started} * (v(bias_ok) > {threshold:g}) * (v(risen) < 1)",
+        "crisen risen 0 1p",
+        f"bsag 0 sag I = 1p * {LOW_SAG:g} * (v(risen) > 0.5) * (v(fallen) < 0.5) * (v(floor) > {LOW_SAG_FLOOR:g})",
+        "csag sag 0 1p",
+        "bfloor floor 0 V = v(base) + v(climb) - v(sag)",
+        f"bfallen 0 fallen I = 1p * {LOW_LATCH_FALL:g} * (v(risen) > 0.5) * (v(bias_ok) < {threshold:g}) * (v(fallen) < 1)",
+        "cfallen fallen 0 1p",
+        f"bhold hold 0 V = v(floor) + {LOW_MARGIN:g} * min(v(fallen), 1)",
         f"bvdd vdd 0 V = v(hold) + ({LOW_READ_SUPPLY:g} - v(hold)) * min(max(v(timer) / {raise_us:g}, 0), 1)",
         "bvddo vddo 0 V = v(vdd)",
         "bmid mid 0 V = v(vdd) / 2",
+    ])
+
+
+def low_reads(threshold):
+    """Where bias_ok fell on the sag, the supply of the last search, and the number of searches."""
+    return "\n".join([
+        "let fallen_end = -1",
+        "let floor_end = -1",
+        "meas tran fallen_end find v(fallen) at=$&read_to",
+        "meas tran floor_end find v(floor) at=$&read_to",
+        'echo "fallen_level = $&fallen_end"',
+        'echo "vdd_threshold_seen = $&floor_end"',
+        "if fallen_end > 0.5",
+        "  let fall_seen = -1",
+        "  let cal_at_fall = -1",
+        "  meas tran fall_seen when v(fallen)=0.5 rise=1",
+        "  meas tran cal_at_fall find v(cal_core) at=$&fall_seen",
+        '  echo "fall_seen_s = $&fall_seen"',
+        '  echo "cal_core_at_fall = $&cal_at_fall"',
+        "end",
+        "let search_min = 1e30",
+        "let search_max = -1e30",
+        "meas tran search_min min v(vdd) from=$&cal_rise to=$&done_rise",
+        "meas tran search_max max v(vdd) from=$&cal_rise to=$&done_rise",
+        'echo "vdd_search_min = $&search_min"',
+        'echo "vdd_search_max = $&search_max"',
+        # Each rise of the logic's own cal starts a search.
+        f"let searching = v(cal_core) gt {threshold:g}",
+        "let last_point = length(searching) - 1",
+        "let before_last = length(searching) - 2",
+        "let change = searching[1,$&last_point] - searching[0,$&before_last]",
+        "let searches = mean(change gt 0.5) * length(change)",
+        'echo "searches = $&searches"',
     ])
 
 
@@ -210,12 +259,15 @@ def case(power_up, vdd, core):
                     step(reset_time, core), pulse(start_time, core), start_time + SEARCH_BUDGET,
                     vdd, SETTLE_AFTER_DONE, True, vdd / 2)
     if power_up == "low":
-        # The logic supply is up and the calibration started before VDD arrives, as in core_first,
-        # but VDD holds where bias_ok rises for the whole search (design review, finding S1).
-        stop = LOW_START_RAMP + LOW_BIAS_BUDGET + SEARCH_BUDGET + LOW_RAISE + SETTLE_AFTER_DONE + AVERAGE_WINDOW
+        # The logic supply is up and the calibration started before VDD arrives, as in core_first.
+        # VDD then sags from where bias_ok rises to where it falls with cal high, and the search that
+        # ends in cal_done runs just above that (design review, findings S1 and S8). The budget holds
+        # the search that the sag breaks off and the one that follows it.
+        stop = (LOW_START_RAMP + LOW_BIAS_BUDGET + 2 * SEARCH_BUDGET + LOW_RAISE + SETTLE_AFTER_DONE
+                + AVERAGE_WINDOW)
         # The cal pin can follow VDD while VDD is below about 1 V, so it may rise once before the search.
         return Case(low_supplies(core / 2), f"{core:.9g}", step(RESET_RELEASE, core), pulse(START_PULSE, core),
-                    stop, LOW_READ_SUPPLY, LOW_RAISE + SETTLE_AFTER_DONE, True, 0.8, "last")
+                    stop, LOW_READ_SUPPLY, LOW_RAISE + SETTLE_AFTER_DONE, True, 0.8, "last", True)
     if power_up == "core_first":
         # The logic supply is up, reset released and the calibration started while VDD ramps.
         ramp_start = 2e-6
@@ -325,13 +377,39 @@ def judge(figures, run, core):
     return offset, code
 
 
-def judge_low(figures):
-    """The search must have run on a supply held where bias_ok rose."""
+def judge_low(figures, core):
+    """The search that ended in cal_done must have run on a supply held just above where bias_ok fell."""
+    needed = ["fallen_level", "vdd_threshold_seen", "vdd_search_min", "vdd_search_max", "searches"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise CalError("missing figures: " + ", ".join(missing))
     start, end = figures["vdd_at_cal_rise"], figures["vdd_at_done_rise"]
     if not (LOW_START < start < LOW_CLIMB_LIMIT - 0.01):
         raise CalError(f"the search started at {start} V, not on the held supply")
     if abs(end - start) > 2e-3:
         raise CalError(f"VDD moved from {start} V to {end} V during the search")
+
+    # The sag must have reached the threshold, and bias_ok must have fallen with cal high.
+    if figures["fallen_level"] < 0.5:
+        raise CalError(f"bias_ok never fell on the sag, which ended at {figures['vdd_threshold_seen']} V")
+    for name in ("fall_seen_s", "cal_core_at_fall"):
+        if name not in figures:
+            raise CalError(f"missing figure: {name}")
+    threshold = figures["vdd_threshold_seen"]
+    if not LOW_SAG_FLOOR + 1e-3 < threshold < LOW_CLIMB_LIMIT:
+        raise CalError(f"the sag reached its floor ({threshold} V) before bias_ok fell")
+    if figures["cal_core_at_fall"] < core / 2:
+        raise CalError(f"bias_ok fell at {threshold} V while cal was low, so not on the threshold with cal high")
+
+    # The last search must start after the fall, on the supply stepped back up.
+    if figures["cal_rise_s"] <= figures["fall_seen_s"]:
+        raise CalError("the search that ended in cal_done started before bias_ok fell")
+    if figures["searches"] < 2:
+        raise CalError(f"the logic made {figures['searches']:g} searches, so it did not restart after bias_ok fell")
+    low, high = figures["vdd_search_min"], figures["vdd_search_max"]
+    if not (threshold < low and high < threshold + LOW_MARGIN + LOW_HOLD_TOLERANCE):
+        raise CalError(f"the last search ran from {low} V to {high} V, not within {LOW_MARGIN * 1e3:g} mV "
+                       f"above the threshold of {threshold} V")
 
 
 # d_cosim hands Icarus each analog time point as it is tried. When ngspice then rejects the step,
@@ -405,10 +483,12 @@ def main(argv=None):
             reset_source=run.reset_source, start_source=run.start_source, core=core, threshold=core / 2,
             cal_threshold=run.cal_threshold, fast_level=vdd if args.fast_pin == "high" else 0,
             cal_rise=run.cal_rise, code_in_sources=code_in_sources(core), vvp=vvp, shifter=SHIFTER, stop=run.stop,
-            stop_rule=stop_rule(run), reads=reads(run), code_reads=code_reads()))
+            stop_rule=stop_rule(run), reads=reads(run), code_reads=code_reads(),
+            saves=" v(cal_core) v(floor) v(fallen)" if run.sag else "",
+            low_reads=low_reads(core / 2) if run.sag else ""))
         results[power_up] = (figures, judge(figures, run, core))
-        if power_up == "low":
-            judge_low(figures)
+        if run.sag:
+            judge_low(figures, core)
 
     for power_up in orders:
         figures, (offset, code) = results[power_up]
@@ -417,6 +497,10 @@ def main(argv=None):
         print(f"search{suffix}_us = {(figures['done_rise_s'] - figures['cal_rise_s']) * 1e6:.3f}")
         if power_up in ("low", "core_first"):
             print(f"vdd_search{suffix}_v = {figures['vdd_at_cal_rise']:.4f}")
+        if power_up == "low":
+            print(f"vdd_threshold{suffix}_v = {figures['vdd_threshold_seen']:.4f}")
+            print(f"vdd_hold_margin{suffix}_mv = {(figures['vdd_search_min'] - figures['vdd_threshold_seen']) * 1e3:.2f}")
+            print(f"restarts{suffix} = {figures['searches'] - 1:g}")
         print(f"offset{suffix}_signed_mv = {offset:.4f}")
         print(f"offset{suffix}_mv = {abs(offset):.4f}")
     return 0
