@@ -1,5 +1,5 @@
 CONFIG := signoff/hebrailamp.toml
-CORNERS := typ slow slow_cold fast skew_hot
+CORNERS := typ slow slow_cold fast skew_hot fast_wcs_cold
 MODE ?= fast
 MC ?= 8
 
@@ -19,39 +19,62 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/hebrailamp_classab.gds
 
+SHELL := /bin/bash
+
 .PHONY: typ corners trim mismatch blocks layout pex plots model logic flow calibration test
 
+# BENCH LOOPS
+# A missed row must not stop the loop, so sim notes the bench, the corner and the rows that were
+# not met, and MISSES lists them after the last bench and fails the target once.
+SIM = misses=; \
+	sim() { \
+		label=$$1; shift; \
+		echo "== $$label"; \
+		log=$$(mktemp); \
+		signoff sim $(CONFIG) "$$@" 2>&1 | tee $$log; \
+		if [ $${PIPESTATUS[0]} -ne 0 ]; then \
+			rows=$$(sed -n '/^row [^,]*, met/d; s/^row \([^,]*\),.*/\1/p' $$log | paste -sd ' ' -); \
+			misses="$$misses  $$label: $${rows:-no row listed, the run failed}\n"; \
+		fi; \
+		rm -f $$log; \
+	}
+MISSES = if [ -n "$$misses" ]; then printf '== misses\n%b' "$$misses"; exit 1; fi
+
 typ: layout
-	@for bench in $(TYP_BENCHES); do \
-		echo "== $$bench at typ"; \
-		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
-	done
+	@$(SIM); \
+	for bench in $(TYP_BENCHES); do \
+		sim "$$bench at typ" $$bench --corner typ; \
+	done; \
+	$(MISSES)
 
 corners: layout
-	@for corner in $(CORNERS); do \
+	@$(SIM); \
+	for corner in $(CORNERS); do \
 		for bench in $(MODE_BENCHES); do \
-			echo "== $$bench at $$corner"; \
-			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+			sim "$$bench at $$corner" $$bench --corner $$corner; \
 		done; \
-	done
+	done; \
+	$(MISSES)
 
 trim: layout
 	signoff sim $(CONFIG) trim --corner typ --samples $(MC)
 
 # Fixed seeds: sample N is the same draw in every run.
 mismatch: layout
-	@for bench in force idle; do \
-		echo "== $$bench at typ, 8 samples"; \
-		signoff sim $(CONFIG) $$bench --corner typ --samples 8 --out build/mismatch/$$bench || exit 1; \
-	done
+	@$(SIM); \
+	for bench in force idle; do \
+		sim "$$bench at typ, 8 samples" $$bench --corner typ --samples 8 --out build/mismatch/$$bench; \
+	done; \
+	$(MISSES)
 
 # The calibration blocks at typ, then the comparator's offset over mismatch.
 blocks: layout
-	@for bench in $(BLOCK_BENCHES); do \
-		echo "== $$bench at typ"; \
-		signoff sim $(CONFIG) $$bench --corner typ --out build/blocks/$$bench || exit 1; \
-	done
-	signoff sim $(CONFIG) comparator --corner typ --samples $(MC) -j 2 --out build/blocks/comparator_mismatch
+	@$(SIM); \
+	for bench in $(BLOCK_BENCHES); do \
+		sim "$$bench at typ" $$bench --corner typ --out build/blocks/$$bench; \
+	done; \
+	sim "comparator at typ, $(MC) samples" comparator --corner typ --samples $(MC) -j 2 --out build/blocks/comparator_mismatch; \
+	$(MISSES)
 
 layout:
 	mkdir -p build/layout
