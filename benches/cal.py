@@ -238,13 +238,17 @@ def low_reads(threshold):
         "meas tran search_max max v(vdd) from=$&cal_rise to=$&done_rise",
         'echo "vdd_search_min = $&search_min"',
         'echo "vdd_search_max = $&search_max"',
-        # Each rise of the logic's own cal starts a search.
+        # Each rise of the logic's own cal starts a search. Those that start before VDD reaches
+        # LOW_START are counted apart, because bias_ok can be high for a moment on the start ramp.
         f"let searching = v(cal_core) gt {threshold:g}",
         "let last_point = length(searching) - 1",
         "let before_last = length(searching) - 2",
         "let change = searching[1,$&last_point] - searching[0,$&before_last]",
-        "let searches = mean(change gt 0.5) * length(change)",
+        f"let ramped = time[1,$&last_point] gt {LOW_START_RAMP:.9g}",
+        "let searches = mean((change gt 0.5) * ramped) * length(change)",
+        "let early_searches = mean((change gt 0.5) * (1 - ramped)) * length(change)",
         'echo "searches = $&searches"',
+        'echo "early_searches = $&early_searches"',
     ])
 
 
@@ -379,7 +383,7 @@ def judge(figures, run, core):
 
 def judge_low(figures, core):
     """The search that ended in cal_done must have run on a supply held just above where bias_ok fell."""
-    needed = ["fallen_level", "vdd_threshold_seen", "vdd_search_min", "vdd_search_max", "searches"]
+    needed = ["fallen_level", "vdd_threshold_seen", "vdd_search_min", "vdd_search_max", "searches", "early_searches"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise CalError("missing figures: " + ", ".join(missing))
@@ -501,6 +505,7 @@ def main(argv=None):
             print(f"vdd_threshold{suffix}_v = {figures['vdd_threshold_seen']:.4f}")
             print(f"vdd_hold_margin{suffix}_mv = {(figures['vdd_search_min'] - figures['vdd_threshold_seen']) * 1e3:.2f}")
             print(f"restarts{suffix} = {figures['searches'] - 1:g}")
+            print(f"searches_on_ramp{suffix} = {figures['early_searches']:g}")
         print(f"offset{suffix}_signed_mv = {offset:.4f}")
         print(f"offset{suffix}_mv = {abs(offset):.4f}")
     return 0
