@@ -34,7 +34,7 @@ CODE_IN = 0b01010            # held on code_in, unlike any code the search shoul
 # SUPPLY SAGGING TO THE DETECTOR'S THRESHOLD
 LOW_START = 1.85             # V, below the lowest rising threshold of bias_ok over corners and samples
 LOW_START_RAMP = 5e-6
-LOW_CLIMB = 25e3             # V/s, slow enough that VDD moves a few mV while bias_ok rises
+LOW_CLIMB = 50e3             # V/s, the sag takes back what VDD overshoots while bias_ok rises
 LOW_CLIMB_LIMIT = 2.65       # V, the climb stops here even without bias_ok
 LOW_SAG = 5e3                # V/s, from the rise of bias_ok until it falls
 LOW_SAG_FLOOR = LOW_START    # V, the sag stops here even if bias_ok stays high
