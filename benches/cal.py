@@ -194,19 +194,21 @@ def fixed_supplies(source, vdd):
 def low_supplies(threshold):
     # VDD climbs slowly from below every threshold until bias_ok rises, then sags slowly until bias_ok
     # falls, and steps back up by LOW_MARGIN, where it holds until cal_done. It then rises to the read
-    # supply in LOW_RAISE. Two latches (risen, fallen) end the climb and the sag.
+    # supply in LOW_RAISE. Two latches (risen, fallen) end the climb and the sag. Each runs on to 1 V
+    # once past half way, because bias_ok rises again during the step and would stop it short.
     raise_us = LOW_RAISE * 1e6
     started = f"(time > {LOW_START_RAMP:.9g})"
     return "\n".join([
         f"vbase base 0 PWL(0 0 {LOW_START_RAMP:.9g} {LOW_START:g})",
         f"bclimb 0 climb I = 1p * {LOW_CLIMB:g} * {started} * (v(risen) < 0.5) * (v(base) + v(climb) < {LOW_CLIMB_LIMIT:g})",
         "cclimb climb 0 1p",
-        f"brisen 0 risen I = 1p * {LOW_LATCH_RISE:g} * {started} * (v(bias_ok) > {threshold:g}) * (v(risen) < 1)",
+        f"brisen 0 risen I = 1p * {LOW_LATCH_RISE:g} * {started} * max(v(bias_ok) > {threshold:g}, v(risen) > 0.5) * (v(risen) < 1)",
         "crisen risen 0 1p",
         f"bsag 0 sag I = 1p * {LOW_SAG:g} * (v(risen) > 0.5) * (v(fallen) < 0.5) * (v(floor) > {LOW_SAG_FLOOR:g})",
         "csag sag 0 1p",
         "bfloor floor 0 V = v(base) + v(climb) - v(sag)",
-        f"bfallen 0 fallen I = 1p * {LOW_LATCH_FALL:g} * (v(risen) > 0.5) * (v(bias_ok) < {threshold:g}) * (v(fallen) < 1)",
+        f"bfallen 0 fallen I = 1p * {LOW_LATCH_FALL:g} * (v(risen) > 0.5) * max(v(bias_ok) < {threshold:g}, v(fallen) > 0.5)"
+        " * (v(fallen) < 1)",
         "cfallen fallen 0 1p",
         f"bhold hold 0 V = v(floor) + {LOW_MARGIN:g} * min(v(fallen), 1)",
         f"bvdd vdd 0 V = v(hold) + ({LOW_READ_SUPPLY:g} - v(hold)) * min(max(v(timer) / {raise_us:g}, 0), 1)",
@@ -411,7 +413,7 @@ def judge_low(figures, core):
     if figures["searches"] < 2:
         raise CalError(f"the logic made {figures['searches']:g} searches, so it did not restart after bias_ok fell")
     low, high = figures["vdd_search_min"], figures["vdd_search_max"]
-    if not (threshold < low and high < threshold + LOW_MARGIN + LOW_HOLD_TOLERANCE):
+    if not (threshold + LOW_MARGIN - LOW_HOLD_TOLERANCE < low and high < threshold + LOW_MARGIN + LOW_HOLD_TOLERANCE):
         raise CalError(f"the last search ran from {low} V to {high} V, not within {LOW_MARGIN * 1e3:g} mV "
                        f"above the threshold of {threshold} V")
 
