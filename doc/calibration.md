@@ -9,10 +9,12 @@ above the reference. While cal is high the amplifier is held in fast mode and a 
 lowers the offset by half a code step, so the code that the search keeps leaves at most half a
 step either way in normal operation.
 
-The reference lies below the input handover at every supply where bias_ok can be high, so the
-search always nulls the PMOS pair alone, also when it runs at the supply threshold on a slow ramp
-(note calibration_low_supply). The code is then used at the pins' common mode, which moves the
-offset by about 0.06 mV between a quarter of VDD and mid-supply.
+bias_ok has no hysteresis while cal is high, so a supply that sags during the search drops bias_ok
+and the search restarts once it is back. The reference lies below the input handover at every
+supply where a search can run, so the search always nulls the PMOS pair alone, also when it runs at
+the supply threshold on a slow ramp (notes calibration_low_supply and calibration_supply_sag). The
+code is then used at the pins' common mode, which moves the offset by about 0.06 mV between a
+quarter of VDD and mid-supply.
 
 ## Blocks
 
@@ -22,7 +24,7 @@ offset by about 0.06 mV between a quarter of VDD and mid-supply.
 | hebrailamp_comparator | ip/hebrailamp_comparator.sp | StrongARM latch with PMOS inputs of out against the reference, with a NAND latch that holds the decision |
 | hebrailamp_shiftdown | ip/hebrailamp_shiftdown.sp | decision and bias_ok down to vdd_core |
 | hebrailamp_shift | ip/hebrailamp_shift.sp | code, cal, integrate and strobe up from vdd_core; rests low without vdd_core |
-| hebrailamp_bias | ip/hebrailamp_bias.sp | bias_ok, once the core runs and vdd has passed 2.04 V to 2.49 V; fast mode forced while cal is high |
+| hebrailamp_bias | ip/hebrailamp_bias.sp | bias_ok, once the core runs and vdd has passed 2.04 V to 2.49 V, with its hysteresis open while cal is high; fast mode forced while cal is high |
 | hebrailamp_trim | ip/hebrailamp_trim.sp | the half-step unit cell, to nfold_l while cal is high and to vdd otherwise |
 | hebrailamp_calibration | rtl/hebrailamp_calibration.sv | the search, on sg13g2_stdcell at vdd_core |
 
@@ -42,12 +44,14 @@ calibration_low. In both the fast pin is high and code_in is held at 01010.
 | Case | Supplies and start | Offset read | Figures |
 |---|---|---|---|
 | power-up of the locked row | both supplies rise from 0 V in 5 us, reset is released 0.5 us later and cal_start follows 0.5 us after that | at the corner's VDD | code, search_us, offset_signed_mv, offset_mv |
-| search at the supply threshold | vdd_core up, reset released and cal_start given with VDD at 0 V; VDD rises to 1.85 V in 5 us, climbs at 25 mV/us until bias_ok rises and holds there until cal_done, then rises to 2.7 V in 2 us | at 2.7 V | code, search_us, vdd_search_v, offset_signed_mv, offset_mv (bench cal_low) |
+| search at the supply threshold | vdd_core up, reset released and cal_start given with VDD at 0 V; VDD rises to 1.85 V in 5 us, climbs at 50 mV/us until bias_ok rises, sags at 5 mV/us until bias_ok falls, steps up by 5 mV and holds there until cal_done, then rises to 2.7 V in 2 us | at 2.7 V | code, search_us, vdd_search_v, vdd_threshold_v, vdd_hold_margin_mv, restarts, searches_on_ramp, offset_signed_mv, offset_mv (bench cal_low) |
 
 The bench checks that cal rose, that cal_done rose and that cal fell with it, and reads the offset
 as the mean of out less inp from 3 us to 4 us after cal_done, with the buffer in unity gain at
 mid-supply. Each transient stops once that read is over. In the second case it also checks that
-the search started on the held supply and that VDD moved by less than 2 mV during it.
+bias_ok fell on the sag while cal was high, that the logic restarted after that, and that the
+search that ended in cal_done ran 5 mV (within 1 mV) above the supply where bias_ok fell, with VDD
+moving by less than 2 mV during it.
 
 ## Runs outside CI
 
@@ -86,7 +90,9 @@ run, at the corner's VDD.
 
 All four samples at both corners were run on the released circuit (commit bc0f466, with -j 2 in
 place of -j 4). The last column is the case held at the supply threshold on the same samples, from
-the bench cal_low in the CI run of commit 61d7432, read at 2.7 V.
+the bench cal_low in the CI run of commit 61d7432, read at 2.7 V. The hysteresis switch of note
+calibration_supply_sag came later and changes the mismatch draws, so its runs give other codes
+for the same sample numbers.
 
 | Corner | Sample | VDD when cal rose and at cal_done | Code | Offset after calibration | cal_low: VDD of the search, code, offset |
 |---|---|---|---|---|---|

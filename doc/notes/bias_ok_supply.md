@@ -29,7 +29,8 @@ against a 1 uA leg of the core (XMV4), so supply_low falls once
 with I_core the leg current. Both diodes run at low current density, so their voltages fall with
 temperature, and the core leg's PTAT part offsets most of that fall. Two inverters square the
 slow edge of supply_low into supply_good and supply_bad. Once supply_good is high, XMV5 (an eighth
-of XMV3) joins the mirror through XMV6, which lowers the falling threshold by 0.10 V to 0.16 V.
+of XMV3) joins the mirror through XMV6, which lowers the falling threshold by 0.10 V to 0.16 V. The
+series switch XMV11 opens that branch while cal is high (note calibration_supply_sag).
 
 The spread that remains follows the core current, which moves with process and with the rppd
 corner because the core runs in moderate inversion. It is widest between ff with wcs passives at

@@ -52,8 +52,11 @@ two ratios, from the same scratch deck:
 | fast_wcs_cold, 1.9 V | 0.05% | 4.9% |
 | fast_wcs_cold, 2.0 V | 0.00% | 0.01% |
 
-bias_ok falls again at 2.17 V at slow_cold and at 1.94 V at fast_wcs_cold, so a quarter of VDD
-keeps the PMOS pair alone at every supply where bias_ok can be high, including the hysteresis.
+Without mismatch bias_ok falls again at 2.17 V at slow_cold and at 1.94 V at fast_wcs_cold. With
+mismatch its hysteresis could hold it high down to about 1.82 V at fast_wcs_cold, where a quarter
+of VDD lies inside the handover (design review, Review of the repairs, finding S8). The hysteresis
+is therefore open while cal is high, so a search runs only above the rising threshold (note
+calibration_supply_sag).
 
 At a quarter of VDD (0.48 V to 0.9 V) an NMOS-input comparator has no headroom in the cold, so
 hebrailamp_comparator became a StrongARM latch with PMOS inputs. It resets to vss while strobe is
@@ -85,10 +88,14 @@ difference is part of what they hold.
 
 The cal bench gained a second case, first printed as offset_low_mv and now the bench cal_low
 (the same script with `--power-up low`, row calibration_low at slow_cold and fast_wcs_cold). The logic supply is up, reset is
-released and cal_start given while VDD is at 0 V. VDD rises to 1.85 V in 5 us, then climbs at
-25 mV/us until bias_ok rises, and holds there for the whole search. After cal_done it rises to
-2.7 V in 2 us, and the offset is read over 1 us, 3 us later, at mid-supply. The bench fails the
-run unless cal rose on the held supply and VDD moved by less than 2 mV during the search.
+released and cal_start given while VDD is at 0 V. VDD rose to 1.85 V in 5 us, then climbed at
+25 mV/us until bias_ok rose, and held there for the whole search. After cal_done it rises to
+2.7 V in 2 us, and the offset is read over 1 us, 3 us later, at mid-supply. The bench failed the
+run unless cal rose on the held supply and VDD moved by less than 2 mV during the search. The
+tables below come from that held case. The bench now lets VDD sag after bias_ok rises until bias_ok
+falls, and holds the search that restarts there 5 mV above that supply (note
+calibration_supply_sag). The switch that this needed in hebrailamp_bias changes the mismatch
+draws, so later runs give other codes for the same sample numbers.
 
 On the design before this fix the case fails (`signoff sim signoff/hebrailamp.toml cal --corner
 slow_cold --samples 4 -j 1`, on a copy of the tree with the previous calibration blocks and a
