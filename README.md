@@ -198,9 +198,14 @@ in the kit's own DRC deck. Every locked row is met.
     make test                      # the test command that CI runs
 
 Every target that simulates draws the core first (`make layout`), so each one runs on a clean
-clone. `make typ` runs all seven benches, and while the idle bench's project rows iq_cm_fast,
-iq_cm_slow and idd_cm_fast are missed (they stand in signoff/pending) it ends with an error after
-printing them; on a fresh clone of commit 8544634 with an empty HOME it did so after 1 min 55 s.
+clone. `make typ`, `make corners`, `make mismatch` and `make blocks` run every bench at every
+corner even when a run misses a row. They then list each missed run by bench and corner, with the
+rows that were not met, and exit with an error once. While the idle bench's project rows
+iq_cm_fast, iq_cm_slow and idd_cm_fast are missed (they stand in signoff/pending), `make typ` ends
+with that list. In a working tree of commit a47da10 (not a fresh clone) it ran all seven benches
+and did so after 1 min 55 s. In the same tree at commit 24b1a85, whose netlists and Makefile have
+not changed since, `make corners MODE=slow` ran its 30 runs (five benches at six corners) in
+22 min 9 s with nothing missed.
 `make test` builds its own Python environment under build/venv from requirements.txt, runs the
 pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
 configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
