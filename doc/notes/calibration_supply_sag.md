@@ -39,7 +39,9 @@ On the way up XMV6 starts to conduct before supply_good has finished rising, so 
 rising threshold a few mV below the trip point of the open branch. With cal high bias_ok therefore
 falls 2 mV to 4 mV above the supply where it rose. A supply that rests inside that window should
 make the logic restart again and again without cal_done, which locks in no code. That case was not
-simulated.
+simulated. The window lies at the rising threshold, 2.04 V to 2.49 V over the
+corners, below the 2.7 V at which the amplifier's rows begin, so a supply that rests there is
+outside the operating range and the search completes once VDD moves on.
 
 ## Thresholds
 
