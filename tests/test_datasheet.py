@@ -88,4 +88,18 @@ def test_missing_wrdata_fails(tmp_path):
 
 def test_curve_without_lines_fails(tmp_path):
     with pytest.raises(plots.PlotError):
-        plots.read_curve(write(tmp_path, "run.log", "points = 0\n"))
+        plots.read_curves(write(tmp_path, "run.log", "points = 0\n"), ("ugb",))
+
+
+def test_curve_missing_a_mode_fails(tmp_path):
+    log = write(tmp_path, "run.log", "curve ugb fast 0.2 30.1\ncurve ugb fast 0.25 30.4\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_curves(log, ("ugb",))
+
+
+def test_curves_by_quantity_and_mode(tmp_path):
+    log = write(tmp_path, "run.log", "curve ugb fast 0.2 30.1\ncurve ugb slow 0.2 9.5\n"
+                "curve pm fast 0.2 88.0\ncurve pm slow 0.2 93.1\n")
+    curves = plots.read_curves(log, ("ugb", "pm"))
+    assert curves[("ugb", "slow")] == [(0.2, 9.5)]
+    assert curves[("pm", "fast")] == [(0.2, 88.0)]
