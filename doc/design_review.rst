@@ -422,3 +422,80 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
      - The clean-clone .ci/run of commit 61d7432, alone on 8 cores: 23 min 20 s (rows 959 s,
        faults 405 s, 119.8 CPU-minutes of benches), against 34 min 56 s for commit 403797a. The
        README gives each bench's CPU minutes.
+
+Review of the repairs
+---------------------
+
+The landing of commit bc0f466 (the calibration reference at a quarter of VDD, the project's rows
+over the common mode, the mode return and the fresh-clone targets) was read as netlists, benches
+and notes, with runs of ``signoff sim`` and a clean-clone ``.ci/run`` and ``make typ``. Five
+findings came back (S8 to S12). "CI run" below is the clean-clone ``.ci/run`` of commit c53697a,
+which ended in SIGNOFF PASS for both configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S8
+     - fast_wcs_cold, a supply that sags after bias_ok rises: bias_ok's hysteresis of about
+       100 mV could hold it high down to about 1.82 V on a sample with a low threshold, where a
+       quarter of VDD lies inside the input handover. A margin, not a failure seen.
+     - Medium
+     - A switch (XMV11, driven from cal through XMV12 and XMV13) opens the supply detector's
+       hysteresis branch while cal is high, so bias_ok falls where it rose and the logic restarts
+       the search (note calibration_supply_sag). With cal high it falls 2 mV to 4 mV above the
+       rising threshold, which lies below 2.7 V at every corner.
+     - The bench cal_low climbs until bias_ok rises, sags at 5 mV/us until it falls and holds
+       5 mV above that threshold for the search that restarts there, then reads the offset at
+       2.7 V. In the CI run every sample of both corners restarted once, searched at 1.921 V to
+       2.054 V (fast_wcs_cold) and 2.149 V to 2.279 V (slow_cold), and met calibration_low
+       (worst 0.360 mV, slow_cold sample 4), in 18.9 CPU-minutes against 18.1 for the held case.
+       The supply_good bench falls with cal high in a second pass (2.2214 V against a rise at
+       2.2195 V at typ).
+   * - S9
+     - Clean clone, ``make corners MODE=fast``: idle's missed rows stop the loop after three of
+       45 runs, and ``make typ`` ends in "Error 1".
+     - High
+     - Each loop runs every bench at every corner, keeps the bench, corner and missed rows of
+       each failed run, lists them at the end and exits non-zero once. fast_wcs_cold joins
+       CORNERS.
+     - ``make typ`` and ``make corners MODE=fast`` on clean clones of commit c53697a (README).
+   * - S10
+     - Fast mode at the slow corner: 19.75 MHz at VDD - 0.2 V. skew_hot: 57.8 degrees in the
+       handover. No row held the loop away from mid-supply, and holding the class-AB branch took
+       the handover to 53.5 degrees at the fast corner.
+     - High
+     - The cm bench adds seven levels at its own handover and 0.05 V steps to 0.15 V either
+       side, and prints the UGB and phase margin at all 18 levels in both modes. Project rows
+       ugb_cm_fast, ugb_cm_slow, pm_cm_fast and pm_cm_slow hold the least of them at the locked
+       limits. The margin came back from the class-AB core (Iq a quarter higher at the output
+       devices' old density, MOP at 0.4u, note classab_high_rail) and a faster tail return
+       mirror (note input_gm_handover).
+     - CI run: ugb_cm_fast 20.50 MHz (slow, at 0.2 V), ugb_cm_slow 6.33 MHz (slow),
+       pm_cm_fast 59.58 degrees (fast, in the handover), pm_cm_slow 59.87 degrees (skew_hot).
+       Settling at slow_cold 82.5 ns rising and 81.8 ns falling. The aims of 25 MHz and
+       60 degrees are not reached at the slow and fast corners (note input_gm_handover).
+   * - S11
+     - With the branch held, 3 mA sunk at VDD - 0.3 V in slow mode: MOP at 0.234 to 0.247 of Iq
+       at fast and fast_wcs_cold.
+     - High
+     - The cause was Iq rising at the high level through MON's drain-induced barrier lowering,
+       not MOP itself. The output level steers a sixth of the NMOS stack current (XMCN, XMCP),
+       so the NMOS loop holds Iq over the output range (note classab_high_rail).
+     - CI run: offdevice_high_slow at least 0.298 (fast_wcs_cold) and offdevice_high_fast at
+       least 0.326 (slow_cold), with the branch held.
+   * - S12
+     - typ, branch held: the supply gains 17.6% at VDD - 0.3 V, and slow-mode Iq moves 18.8% to
+       26.7% through MON's channel-length modulation and barrier lowering.
+     - Medium
+     - The same steering of the NMOS stack. Above the handover the supply still gains the
+       returned NMOS tail, 8.7% at typ. iq_cm_slow and idd_cm_fast are met, so neither stands
+       out of reach (attempts in note classab_high_rail).
+     - CI run: iq_cm_fast at most 9.8% (skew_hot), iq_cm_slow 12.3% (fast_wcs_cold),
+       idd_cm_fast 11.7% (fast_wcs_cold), idd_cm_max_fast 1.093 mA at typ. The rows stand off
+       the pending list.

@@ -33,9 +33,9 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 | File | Contents |
 |---|---|
 | ip/hebrailamp.sp | top cell, wiring only |
-| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror |
+| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror, a PMOS mirror that returns the NMOS tail to the top folding nodes |
 | ip/hebrailamp_summing.sp | top sources on their own line, cascodes, bottom mirror, triode-referenced cascode biases, Miller capacitors with Rz |
-| ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks and the floating source's own stack (drawn) |
+| ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks, the floating source's own stack and the output level's steering of the NMOS stack (drawn) |
 | ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line |
 | ip/hebrailamp_trim.sp | code buffers, five finger-built current cells, steering pairs |
 | ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and to out; the reference divider at a quarter of VDD |
@@ -54,7 +54,7 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 Estimated wire loads follow one rule in the blocks that are not drawn: 2 fF on every net inside a
 block (in the WIRE LOADS section at the end of each block), 10 fF on every net between blocks,
 50 fF on gp and gn and 100 fF on out (in hebrailamp_wires). The drawn core has no estimate, since
-its extraction carries 330 fF of wiring capacitance (CI run below).
+its extraction carries 373 fF of wiring capacitance (CI run below).
 
 ## Ports
 
@@ -74,59 +74,62 @@ its extraction carries 330 fF of wiring capacitance (CI run below).
 
 ![hebrailamp_classab layout](doc/images/hebrailamp_classab_layout.png)
 
-The class-AB core is drawn by layout/hebrailamp_classab.py from the kit's PCells, 46.4 um by
-80.0 um (3710 um2). MON sits at the bottom and MOP at the top, each in two halves with its loop
-device (MDN1, MDP1) between them, so that the 40:1 loops match. MABN with MFN and MABP with MFP
+The class-AB core is drawn by layout/hebrailamp_classab.py from the kit's PCells, 55.2 um by
+76.9 um (4246 um2). MON sits at the bottom and MOP at the top, each in two halves with its loop
+device (MDN1, MDP1) between them, so that the 50:1 loops match. The four devices that steer the
+NMOS stack by the output level sit in the two middle rows, their gates joined to the output's
+Metal5 strip by a Metal4 line. MABN with MFN and MABP with MFP
 are ABBA islands with dummy fingers at the row ends; they cannot share a diffusion, because the
 two devices of each pair have no source or drain net in common (note classab_centroid_wells).
 Substrate ties run as strips between the rows. In the CI run below the kit's KLayout deck finds
-no error, LVS matches 15 devices and 11 ports, and our own rules script gives a worst LU.b
+no error, LVS matches 19 devices and 11 ports, and our own rules script gives a worst LU.b
 distance of 11.4 um (limit 20 um) and no wide-metal spacing below its rule (least 0.30 um on
 Metal3 and Metal4 beside a wide line, against 0.24 um). The planted fault layout_open_centroid
 (an open drain in one MABN island) fails LVS. The core's own configuration,
 signoff/hebrailamp_classab.toml, judges the extracted core alone at typ, slow, slow_cold,
-skew_hot and fast: at rest it draws 430 uA at typ (324 uA at slow_cold to 450 uA at fast), and the
-off-device ratio is at least 0.274, at slow_cold (core_offdevice, limit 0.25; 0.407 to 0.418 at the
-other corners).
+skew_hot and fast: at rest it draws 542 uA at typ (408 uA at slow_cold to 572 uA at fast, stretch
+row core_iq at most 600 uA), and the off-device ratio is at least 0.276, at slow_cold
+(core_offdevice, limit 0.25; 0.403 to 0.420 at the other corners).
 
 ## Results
 
 All figures come from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit 61d7432 with an empty HOME. It ended in SIGNOFF OPEN, because three of the
-project's own rows are missed and stand in signoff/pending, and the core's own configuration
-ended in SIGNOFF PASS. Every locked row is met. Every amplifier bench simulates the class-AB core
-from its extraction and the other blocks from their schematics; signoff marks such rows "on the
-schematic" because not every block is drawn. "Typ" is the typical corner (the worst typical
-sample for rows with samples), "worst" the worst of typ, slow, slow_cold, fast, skew_hot and
-fast_wcs_cold (ff, 3.6 V, -40 C with wcs passives, a crossing that CI holds). The trim rows hold
-on 16 mismatch samples at typ, slow, fast and skew_hot, the calibration row on 4 samples at every
-locked corner. The tables were generated by `python3 -m hebrailamp.datasheet` from that run's
-values.csv (with `--limits signoff/hebrailamp.toml` for the project's rows), and the datasheet
-(doc/datasheet.md) holds the locked table with its curves.
+clean clone of commit c53697a with an empty HOME. It ended in SIGNOFF PASS, and so did the core's
+own configuration. Every locked row and every row of the project's own is met. The stretch rows
+noise and ugb_cm_flat are missed, printed and listed in signoff/pending. Every amplifier bench
+simulates the class-AB core from its extraction and the other blocks from their schematics;
+signoff marks such rows "on the schematic" because not every block is drawn. "Typ" is the typical
+corner (the worst typical sample for rows with samples), "worst" the worst of typ, slow,
+slow_cold, fast, skew_hot and fast_wcs_cold (ff, 3.6 V, -40 C with wcs passives, a crossing that
+CI holds). The trim rows hold on 16 mismatch samples at typ, slow, fast and skew_hot, the
+calibration row on 4 samples at every locked corner. The tables were generated by
+`python3 -m hebrailamp.datasheet` from that run's values.csv (with `--limits
+signoff/hebrailamp.toml` for the project's rows), and the datasheet (doc/datasheet.md) holds the
+locked table with its curves.
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| function_typ | <= 10 mV | 0.6066 | 0.6066 | typ | transistors, extracted core |
-| function | <= 10 mV | 0.6066 | 0.9741 | slow | transistors, extracted core |
-| ugb_fast | >= 20 MHz | 29.92 | 22.44 | slow | transistors, extracted core |
-| pm_fast | >= 55 deg | 70.49 | 62.28 | skew_hot | transistors, extracted core |
-| ugb_slow | >= 4 MHz | 9.449 | 6.444 | slow | transistors, extracted core |
-| pm_slow | >= 55 deg | 69.57 | 61.19 | skew_hot | transistors, extracted core |
-| settle_fast | <= 150 ns | 61.09 | 83.32 | slow_cold | transistors, extracted core |
-| swing_high | <= 10 mV | 0.4325 | 0.5847 | skew_hot | transistors, extracted core |
-| swing_low | <= 10 mV | 0.626 | 1.015 | slow | transistors, extracted core |
-| offset_trimmed | <= 1 mV | 0.4952 | 0.5384 | slow sample 3 | transistors, extracted core |
-| offset_trimmed_temp | <= 2.5 mV | 1.265 | 1.337 | slow sample 3 | transistors, extracted core |
-| offset_untrimmed (stretch) | <= 12 mV | 2.81 | 2.81 | typ sample 1 | transistors, extracted core |
-| offset_cm (stretch) | <= 12 mV | 0.156 | 0.1991 | slow | transistors, extracted core |
-| offdevice_fast | >= 0.25 | 0.4426 | 0.3122 | slow_cold | transistors, extracted core |
-| offdevice_slow | >= 0.25 | 0.4134 | 0.3651 | slow_cold | transistors, extracted core |
-| idd_fast | <= 1.6 mA | 0.881 | 0.881 | typ | transistors, extracted core |
-| startup | <= 20 us | 0.5956 | 0.7746 | slow_cold | transistors, extracted core |
-| model_settling | <= 15 % | 4.173 | 10.25 | skew_hot | model and extracted core |
-| noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.59 | slow | transistors, extracted core |
-| ugb_cm_flat (stretch) | <= 20 % | 30.47 | 58.35 | fast_wcs_cold | transistors, extracted core |
-| calibration | <= 1 mV | 0.3409 | 0.4684 | skew_hot sample 1 | transistors, extracted core |
+| function_typ | <= 10 mV | 0.5751 | 0.5751 | typ | transistors, extracted core |
+| function | <= 10 mV | 0.5751 | 0.9209 | slow | transistors, extracted core |
+| ugb_fast | >= 20 MHz | 31.66 | 23.62 | slow | transistors, extracted core |
+| pm_fast | >= 55 deg | 68.42 | 59.77 | fast | transistors, extracted core |
+| ugb_slow | >= 4 MHz | 9.751 | 6.782 | slow | transistors, extracted core |
+| pm_slow | >= 55 deg | 69.25 | 61.48 | skew_hot | transistors, extracted core |
+| settle_fast | <= 150 ns | 63.81 | 82.5 | slow_cold | transistors, extracted core |
+| swing_high | <= 10 mV | 0.3539 | 0.4775 | skew_hot | transistors, extracted core |
+| swing_low | <= 10 mV | 0.5912 | 0.9546 | slow | transistors, extracted core |
+| offset_trimmed | <= 1 mV | 0.642 | 0.7874 | skew_hot sample 16 | transistors, extracted core |
+| offset_trimmed_temp | <= 2.5 mV | 1.138 | 1.682 | slow sample 6 | transistors, extracted core |
+| offset_untrimmed (stretch) | <= 12 mV | 3.93 | 3.949 | slow sample 13 | transistors, extracted core |
+| offset_cm (stretch) | <= 12 mV | 0.1703 | 0.221 | slow | transistors, extracted core |
+| offdevice_fast | >= 0.25 | 0.4491 | 0.3148 | slow_cold | transistors, extracted core |
+| offdevice_slow | >= 0.25 | 0.4309 | 0.3626 | slow_cold | transistors, extracted core |
+| idd_fast | <= 1.6 mA | 1.005 | 1.005 | typ | transistors, extracted core |
+| startup | <= 20 us | 0.6458 | 0.7709 | slow_cold | transistors, extracted core |
+| model_settling | <= 15 % | 4.175 | 11.96 | skew_hot | model and extracted core |
+| noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.6 | slow | transistors, extracted core |
+| ugb_cm_flat (stretch) | <= 20 % | 52.08 | 91.64 | fast_wcs_cold | transistors, extracted core |
+| calibration | <= 1 mV | 0.3844 | 0.8641 | skew_hot sample 3 | transistors, extracted core |
 | logic_bench | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 78.15 | 78.15 | typ | routed logic |
@@ -137,49 +140,91 @@ The project's own rows, beyond the specification, from the same run:
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| iq_cm_fast | <= 15 % | 67.53 | 75.87 | fast_wcs_cold | transistors, extracted core |
-| iq_cm_slow | <= 15 % | 87.49 | 102.2 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_fast | <= 15 % | 34.91 | 40.37 | fast_wcs_cold | transistors, extracted core |
-| offdevice_high_fast | >= 0.25 | 0.5256 | 0.4934 | fast_wcs_cold | transistors, extracted core |
-| offdevice_high_slow | >= 0.25 | 0.4262 | 0.364 | fast_wcs_cold | transistors, extracted core |
-| calibration_low | <= 1 mV |  | 0.3442 | slow_cold sample 1 | transistors, extracted core |
-| mode_return | >= 0.98 <= 1.02 | 1 | 1 | slow | transistors, extracted core |
+| iq_cm_fast | <= 15 % | 4.622 | 9.785 | skew_hot | transistors, extracted core |
+| iq_cm_slow | <= 15 % | 3.213 | 12.28 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_fast | <= 15 % | 8.746 | 11.71 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_max_fast | <= 1.2 mA | 1.093 | 1.093 | typ | transistors, extracted core |
+| ugb_cm_fast | >= 20 MHz | 28.54 | 20.5 | slow | transistors, extracted core |
+| ugb_cm_slow | >= 4 MHz | 9.092 | 6.332 | slow | transistors, extracted core |
+| pm_cm_fast | >= 55 deg | 67.66 | 59.58 | fast | transistors, extracted core |
+| pm_cm_slow | >= 55 deg | 68.29 | 59.87 | skew_hot | transistors, extracted core |
+| offdevice_high_fast | >= 0.25 | 0.4231 | 0.3261 | slow_cold | transistors, extracted core |
+| offdevice_high_slow | >= 0.25 | 0.3616 | 0.2976 | fast_wcs_cold | transistors, extracted core |
+| calibration_low | <= 1 mV |  | 0.3603 | slow_cold sample 4 | transistors, extracted core |
+| mode_return | >= 0.98 <= 1.02 | 1 | 1 | fast_wcs_cold | transistors, extracted core |
 
-The calibration itself, its power-up orders, the fast pin held low and a null beside a code
-boundary are in doc/calibration.md. The four planted faults are caught: startup_cut by the
-startup row, miller_half (one Miller capacitor halved, which moves the model's settling time) by
-pm_fast, code_in_on_done (the manual code loaded when a calibration ends) by logic_bench, all in
-that run, and layout_open_centroid by LVS in the core's configuration.
+The loop rows take the least UGB and phase margin over the cm bench's 18 levels: eleven from
+0.2 V to VDD - 0.2 V and seven at the handover that its own sweep finds, in 0.05 V steps to 0.15 V
+either side. The least fast-mode UGB lies at 0.2 V from a rail at the slow corner, and the least
+phase margin in the handover at the fast corner. The idle rows compare Iq and the supply current
+at 0.3 V and VDD - 0.3 V with mid-supply, with the load returned to the input level. The class-AB
+branch is held at every common mode by a mirror that returns the NMOS tail to the top folding
+nodes, and the output level steers a sixth of the NMOS stack current so that MON's barrier
+lowering does not move Iq (notes classab_branch_common_mode, classab_high_rail and
+input_gm_handover).
+
+| Corner | Least UGB, fast / slow mode (MHz) | Least phase margin, fast / slow mode (deg) | Iq fast mode at 0.3 V, mid-supply, VDD - 0.3 V (uA) | Iq slow mode (uA) |
+|---|---|---|---|---|
+| typ | 28.5 / 9.09 | 67.7 / 68.3 | 581, 574, 548 | 172, 178, 183 |
+| slow | 20.5 / 6.33 | 72.3 / 68.8 | 592, 559, 508 | 167, 161, 152 |
+| slow_cold | 27.5 / 8.14 | 69.3 / 69.4 | 336, 329, 315 | 94, 95, 97 |
+| fast | 37.0 / 12.9 | 59.6 / 64.9 | 606, 618, 611 | 189, 206, 227 |
+| skew_hot | 28.0 / 9.49 | 60.1 / 59.9 | 791, 744, 671 | 223, 213, 200 |
+| fast_wcs_cold | 27.5 / 9.66 | 71.2 / 74.3 | 513, 527, 528 | 161, 178, 200 |
+
+The plan's aims beyond the limits are not all reached. The least fast-mode UGB is 20.5 MHz at the
+slow corner against an aim of 25 MHz, and the least phase margin 59.6 degrees at the fast corner
+against 60 (note input_gm_handover gives why input gm cannot buy both). The slow-mode aim of
+6 MHz is reached at every corner. model_settling is 12.0% at skew_hot against an aim of 5%, and
+within 6% at the other corners.
+
+The calibration row's worst sample, skew_hot sample 3, ends 0.864 mV from zero on code 14, and
+the worst trimmed offset is 0.787 mV (skew_hot sample 16). Both are larger than in the run of
+commit 61d7432 (0.468 mV and 0.538 mV). The devices added since then change the order of the
+mismatch draws, so these are other samples. The trim step at skew_hot is 0.99 mV (model bench of
+the same run), so half a step accounts for 0.49 mV. Where the remaining 0.37 mV of sample 3 comes
+from was not analysed.
+
+The calibration itself, its power-up orders, the fast pin held low, a supply that sags during the
+search and a null beside a code boundary are in doc/calibration.md. The four planted faults are
+caught: startup_cut by the startup row, miller_half (one Miller capacitor halved, which moves the
+model's settling time) by pm_fast, code_in_on_done (the manual code loaded when a calibration
+ends) by logic_bench, all in that run, and layout_open_centroid by LVS in the core's
+configuration.
 
 The output device that should turn off, at 150 mV from each rail (swing bench of the same run),
-in uA, fast mode and slow mode. At the low rail MOP falls as the loop intends. At the high rail
-MON stays above its quiescent current, because the NMOS pair takes its tail from the top folding
-nodes and the class-AB branch falls (note high_rail_off_device); the idle bench shows the same
-rise of Iq without load (rows iq_cm_fast and iq_cm_slow).
+in uA, fast mode and slow mode. With the branch held, MON at the high rail falls below its
+quiescent current in both modes, as MOP does at the low rail (note high_rail_off_device for the
+circuit before).
 
 | Corner | MON at the high rail, fast / slow | MOP at the low rail, fast / slow |
 |---|---|---|
-| typ | 565 / 213 | 223 / 65 |
-| slow | 507 / 162 | 227 / 62 |
-| slow_cold | 286 / 99 | 145 / 42 |
-| fast | 641 / 275 | 242 / 72 |
-| skew_hot | 669 / 209 | 316 / 83 |
-| fast_wcs_cold | 563 / 246 | 202 / 61 |
+| typ | 326 / 120 | 329 / 91 |
+| slow | 297 / 86 | 333 / 84 |
+| slow_cold | 147 / 50 | 205 / 58 |
+| fast | 374 / 165 | 362 / 107 |
+| skew_hot | 411 / 111 | 475 / 112 |
+| fast_wcs_cold | 324 / 149 | 298 / 91 |
 
-Mismatch beyond the trim, 8 fixed-seed samples at typ (`make mismatch`, commit dc823ed): the
-off-device ratio stays within 0.415 to 0.445 in fast mode and 0.376 to 0.468 in slow mode, and
-the supply current within 0.814 to 0.954 mA in fast mode and 0.238 to 0.298 mA in slow mode, so
-no row needs samples for it.
+Mismatch beyond the trim, 8 fixed-seed samples at typ (`signoff sim signoff/hebrailamp.toml
+force` and `idle --corner typ --samples 8`, the draws of `make mismatch`, on commit c53697a): the
+off-device ratio stays within 0.402 to 0.456 in fast mode and 0.374 to 0.467 in slow mode at
+mid-supply, and within 0.378 to 0.448 and 0.303 to 0.426 at VDD - 0.3 V. The Iq spreads over the
+common mode stay within 3.3% to 6.9% in fast mode and 1.5% to 5.8% in slow mode, and the supply
+spread within 7.9% to 9.0%. Iq itself moves with a sigma of 43 uA, so the fast-mode supply
+current at mid-supply spans 0.905 mA to 1.11 mA and its largest value over the common mode
+0.977 mA to 1.202 mA. Sample 1 thus ends 0.002 mA over the 1.2 mA that idd_cm_max_fast holds
+without mismatch, so the room that this row keeps for the shutdown and current-limit circuits
+is smaller on some dies. The slow-mode supply current spans 0.266 mA to 0.342 mA.
 
 The crossings of the specification's ranges (ff at 125 C and 2.7 V, ff at -40 C and 3.6 V with
 wcs passives, ss at -40 C and 3.6 V, fs and sf at 2.7 V at both temperature ends) were run once
-outside CI and are recorded in doc/crossings.md. Every locked row is met there. One of them
-showed a ringing bias core, which was mended and is now a corner of the CI run.
+outside CI, on an earlier circuit, and are recorded in doc/crossings.md. Every locked row was met
+there. One of them showed a ringing bias core, which was mended and is now a corner of the CI run.
 
-signoff/pending lists what stays open: the project's rows for Iq and supply current across the
-common mode (finding S2 of the review, four attempts in note classab_branch_common_mode), the
-missed stretch rows ugb_cm_flat and noise (slow mode runs at a quarter of the current), and a find
-in the kit's own DRC deck. Every locked row is met.
+signoff/pending lists what stays open: the missed stretch rows ugb_cm_flat (the output stage moves
+the loop's crossing with the output level, besides the handover's gm peak) and noise (slow mode
+runs at a quarter of the current), and a find in the kit's own DRC deck.
 
 ## Use
 
@@ -200,12 +245,11 @@ in the kit's own DRC deck. Every locked row is met.
 Every target that simulates draws the core first (`make layout`), so each one runs on a clean
 clone. `make typ`, `make corners`, `make mismatch` and `make blocks` run every bench at every
 corner even when a run misses a row. They then list each missed run by bench and corner, with the
-rows that were not met, and exit with an error once. While the idle bench's project rows
-iq_cm_fast, iq_cm_slow and idd_cm_fast are missed (they stand in signoff/pending), `make typ` ends
-with that list. In a working tree of commit a47da10 (not a fresh clone) it ran all seven benches
-and did so after 1 min 55 s. In the same tree at commit 24b1a85, whose netlists and Makefile have
-not changed since, `make corners MODE=slow` ran its 30 runs (five benches at six corners) in
-22 min 9 s with nothing missed.
+rows that were not met, and exit with an error once. `signoff sim` judges every row of a bench at
+the corner that it is given, so `make corners MODE=fast` lists idd_cm_max_fast at skew_hot
+(1.43 mA), although the configuration holds that row at typ only. On a fresh clone of commit
+c53697a with an empty HOME, `make typ` ran its seven benches in 1 min 59 s with nothing missed.
+MAKE_CORNERS_SENTENCE
 `make test` builds its own Python environment under build/venv from requirements.txt, runs the
 pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
 configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
@@ -215,15 +259,12 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 (with its d_cosim code model for Icarus), Icarus Verilog, KLayout, the IHP SG13G2 kit under
 PDK_ROOT, and OpenROAD-flow-scripts at FLOW_HOME with Yosys and OpenROAD. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
-`make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The `.ci/run` of the results
-above ran alone on the machine (8 cores) in 23 min 20 s: the amplifier's rows took 959 s and its
-planted faults 405 s. The faults run after the rows, two cores each, so the startup bench of
-startup_cut runs its six corners in three rounds. Two more clean-clone runs gave the same
-tables: commit 8f7f868 (documents, the pending list and its print in `.ci/run` changed) in
-23 min 59 s, and commit 8544634 (the trim bench's sources and line parsing built once, with a
-check that each analysis made its own plot, and comments) in 23 min 58 s. Three cuts took the
-run from 34 min 56 s (commit 403797a) to these figures, each with the same corners, samples and
-checks:
+`make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The
+`.ci/run` of the results above ran alone on the machine (8 cores) in 24 min 23 s: the amplifier's
+rows took 981 s and its planted faults 446 s. The faults run after the rows, two cores each, so the
+startup bench of startup_cut runs its six corners in three rounds. The cm bench's seven levels at
+the handover added 2.2 CPU-minutes to the 23 min 20 s of commit 61d7432, which came from three
+cuts, each with the same corners, samples and checks:
 
 - The startup bench's 10 us ramp runs with a largest step of 5 ns and its held start with the
   default 10 ns, in place of 2 ns for both (note startup_ramp_timestep).
@@ -234,8 +275,8 @@ checks:
 - The trim bench solves the points of one temperature in one ngspice session, by a dc sweep over
   the supply in each mode, and falls back to a session for each point where a sweep fails (note
   trim_steps). On the samples compared (16 at typ, 4 at slow, 2 at fast and at skew_hot) its
-  codes and figures are those of the single steps to within 0.001 mV, and the trim rows of this
-  run equal those of the run of 403797a.
+  codes and figures are those of the single steps to within 0.001 mV, and the trim rows of the
+  run of 61d7432 equal those of the run of 403797a.
 
 The CPU minutes of each bench below come from the same run, as the sum over its runs of the time
 from the first to the last file written in each run folder (each run is one single-threaded
@@ -244,20 +285,20 @@ build/signoff/hebrailamp/spec`. The planted faults ran after the rows and are no
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | 20 | 38.6 |
-| trim | 64 | 23.7 |
-| cal_low | 8 | 18.1 |
-| startup | 6 | 16.0 |
-| cm | 6 | 5.3 |
+| cal | 20 | 40.8 |
+| trim | 64 | 22.0 |
+| cal_low | 8 | 18.9 |
+| startup | 6 | 16.9 |
+| cm | 6 | 7.5 |
 | model | 6 | 4.0 |
-| flow | 1 | 2.5 |
-| settle | 6 | 2.5 |
-| func | 6 | 1.9 |
-| force | 6 | 1.7 |
-| ac_slow | 6 | 1.3 |
+| settle | 6 | 2.7 |
+| flow | 1 | 2.3 |
+| func | 6 | 2.1 |
+| force | 6 | 1.8 |
+| ac_slow | 6 | 1.4 |
 | idle | 6 | 1.1 |
-| swing | 6 | 1.0 |
+| swing | 6 | 1.1 |
 | ac_fast | 6 | 1.0 |
-| noise | 6 | 0.9 |
+| noise | 6 | 0.8 |
 | logic | 1 | 0.1 |
-| all | 160 | 119.8 |
+| all | 160 | 124.7 |

@@ -113,6 +113,13 @@ below those of the held case, whose climb overshoots the rising threshold. The t
 change the mismatch draws of every later device, so these sample numbers are not the draws of
 earlier runs. Their codes spread from 13 to 20, against 15 and 16 before.
 
+The CI run of commit c53697a, where the input stage and the class-AB core of the loop over the
+input range change the draws again, met the same thresholds on every sample. Every sample
+restarted once and searched 5 mV above its threshold. The codes were 14, 13, 14 and 11 at
+fast_wcs_cold and 14, 13, 14 and 12 at slow_cold, and the offsets at 2.7 V -0.183, -0.139, -0.207,
+-0.183, -0.243, -0.168, -0.274 and +0.360 mV (row calibration_low, worst 0.360 mV). The bench took
+18.9 CPU-minutes there, against 18.1 for the held case in the CI run of commit 61d7432.
+
 On sample 1 at fast_wcs_cold bias_ok was high for 0.3 us on the 5 us ramp, with VDD near 0.8 V, and
 the logic started a search there and dropped it. No other sample of the eight did so. The bias block
 alone on that ramp (scratch deck, fast_wcs_cold without mismatch) takes its own bias_ok up to 0.81 V

@@ -1,5 +1,7 @@
 # The class-AB branch current follows the input pair
 
+The branch is now held. The NMOS tail is returned to the folding nodes by a PMOS mirror (attempt 2 below, with its devices at L = 0.5u as in note input_gm_handover), and the class-AB core was changed to keep the margin that the held branch cost and to hold Iq against MON's drain-induced barrier lowering (note classab_high_rail). The rows iq_cm_fast, iq_cm_slow and idd_cm_fast, which stood pending after the four attempts below, are met at every corner with that design, whose attempts are recorded in note classab_high_rail. The sections below describe the circuit before that change.
+
 The NMOS pair draws its tail from the top folding nodes nfold_l and nfold_r, so each summing branch carries the top source's current less half the NMOS tail. In fast mode at typ that is 100 uA with the PMOS pair alone and 55 uA with the NMOS pair alone. The class-AB pair sits in the right branch, and with less branch current both translinear loops raise Iq. The idle bench now reads Iq (the mean of the MOP and MON currents) and the fast-mode supply current at a common mode of 0.3 V, mid-supply and VDD - 0.3 V, with the load returned to the input level so that the output pair carries no load current. The spread is the largest deviation from the mid-supply value.
 
 ## Figures as built

@@ -1,5 +1,7 @@
 # The off device is not turned down at the high rail
 
+This note describes the circuit before the class-AB branch was held. The NMOS tail is now returned to the folding nodes and the class-AB core follows the output level (notes classab_branch_common_mode and classab_high_rail), so Iq stays within 15% of its mid-supply value from 0.3 V to VDD - 0.3 V at every corner, and the README gives the swing bench's off-device currents of the present circuit.
+
 The swing bench at typ (output at VDD - 0.15 V, 0.75 mA into the load) shows MON at 565 uA in
 fast mode against its quiescent 452 uA, and 213 uA in slow mode against 140 uA. At the low rail
 MOP falls to 0.49 and 0.46 of its quiescent current, as the loops intend.
