@@ -36,7 +36,7 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 | ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror, a PMOS mirror that returns the NMOS tail to the top folding nodes |
 | ip/hebrailamp_summing.sp | top sources on their own line, cascodes, bottom mirror, triode-referenced cascode biases, Miller capacitors with Rz |
 | ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks, the floating source's own stack and the output level's steering of the NMOS stack (drawn) |
-| ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line |
+| ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line, supply detector whose hysteresis opens while cal is high |
 | ip/hebrailamp_trim.sp | code buffers, five finger-built current cells, steering pairs |
 | ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and to out; the reference divider at a quarter of VDD |
 | ip/hebrailamp_comparator.sp | clocked StrongARM comparator with PMOS inputs of out against the reference, with its hold latch |
@@ -178,12 +178,17 @@ against 60 (note input_gm_handover gives why input gm cannot buy both). The slow
 6 MHz is reached at every corner. model_settling is 12.0% at skew_hot against an aim of 5%, and
 within 6% at the other corners.
 
-The calibration row's worst sample, skew_hot sample 3, ends 0.864 mV from zero on code 14, and
-the worst trimmed offset is 0.787 mV (skew_hot sample 16). Both are larger than in the run of
-commit 61d7432 (0.468 mV and 0.538 mV). The devices added since then change the order of the
-mismatch draws, so these are other samples. The trim step at skew_hot is 0.99 mV (model bench of
-the same run), so half a step accounts for 0.49 mV. Where the remaining 0.37 mV of sample 3 comes
-from was not analysed.
+The calibration row's worst sample, skew_hot sample 3, ends 0.864 mV from zero on code 14, and the
+worst trimmed offset is 0.787 mV (skew_hot sample 16). Both are larger than in the run of commit
+61d7432 (0.468 mV and 0.538 mV). The devices added since then change the order of the mismatch
+draws, so these are other samples. The trim step at skew_hot is 0.99 mV (model bench of the same
+run), so half a step accounts for 0.49 mV. Where the remaining 0.37 mV of sample 3 comes from was
+not found. One candidate is the output level's steering of the NMOS stack, which is in another
+state at the reference (a quarter of VDD, where XMCN turns off) than at mid-supply, where the
+offset is read. Without mismatch the offset at skew_hot is 0.555 mV at a quarter of VDD and 0.431
+mV at mid-supply (the cm deck of that run with two reads added, run once outside the benches), so
+the systematic part of that difference is 0.12 mV. The part that mismatch adds on sample 3 was not
+measured.
 
 The calibration itself, its power-up orders, the fast pin held low, a supply that sags during the
 search and a null beside a code boundary are in doc/calibration.md. The four planted faults are
