@@ -464,7 +464,11 @@ which ended in SIGNOFF PASS for both configurations.
      - Each loop runs every bench at every corner, keeps the bench, corner and missed rows of
        each failed run, lists them at the end and exits non-zero once. fast_wcs_cold joins
        CORNERS.
-     - ``make typ`` and ``make corners MODE=fast`` on clean clones of commit c53697a (README).
+     - On clean clones with an empty HOME, ``make typ`` (commit c53697a) ran its seven benches in
+       1 min 59 s with nothing missed, and ``make corners MODE=fast`` (commit 0a022be, the same
+       circuit and benches) ran all 54 runs in 38 min 25 s and listed one miss, idd_cm_max_fast
+       at skew_hot, which ``signoff sim`` judges at the corner that it is given although the row
+       holds at typ only.
    * - S10
      - Fast mode at the slow corner: 19.75 MHz at VDD - 0.2 V. skew_hot: 57.8 degrees in the
        handover. No row held the loop away from mid-supply, and holding the class-AB branch took

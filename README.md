@@ -254,7 +254,9 @@ rows that were not met, and exit with an error once. `signoff sim` judges every 
 the corner that it is given, so `make corners MODE=fast` lists idd_cm_max_fast at skew_hot
 (1.43 mA), although the configuration holds that row at typ only. On a fresh clone of commit
 c53697a with an empty HOME, `make typ` ran its seven benches in 1 min 59 s with nothing missed.
-MAKE_CORNERS_SENTENCE
+On a fresh clone of commit 0a022be (the circuit and benches of c53697a) with an empty HOME,
+`make corners MODE=fast` ran all 54 of its runs (nine benches at six corners) in 38 min 25 s,
+listed `idle at skew_hot: idd_cm_max_fast` as its one miss and exited with an error once.
 `make test` builds its own Python environment under build/venv from requirements.txt, runs the
 pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
 configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
