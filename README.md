@@ -269,7 +269,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run`
 `make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The
 `.ci/run` of the results above ran alone on the machine (8 cores) in 24 min 23 s: the amplifier's
 rows took 981 s and its planted faults 446 s. The faults run after the rows, two cores each, so the
-startup bench of startup_cut runs its six corners in three rounds. The cm bench's seven levels at
+startup bench of startup_cut runs its six corners in three rounds. A second clean-clone run, of
+commit 1cbaf35 (documents and the pending list's reasons changed), gave the same values.csv to
+the last digit and SIGNOFF PASS for both configurations in 24 min 53 s. The cm bench's seven levels at
 the handover added 2.2 CPU-minutes to the 23 min 20 s of commit 61d7432, which came from three
 cuts, each with the same corners, samples and checks:
 
