@@ -421,7 +421,7 @@ def judge_low(figures, core):
 # d_cosim hands Icarus each analog time point as it is tried. When ngspice then rejects the step,
 # the logic has already run to the rejected time and cannot go back, and the shim says so.
 # hebrailamp_calibration samples bias_ok and decision through its two-stage synchronisers on the
-# 10 MHz clock, so a lead under 1 ns moves the edge at which it sees them by less than 1% of a
+# 10 MHz clock, so an advance under 1 ns moves the edge at which it sees them by less than 1% of a
 # clock period. The calibration rows still judge each run's offset.
 REVERSAL = re.compile(r"Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!")
 REVERSAL_LIMIT = 1e-9

@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by reviewers who had only the specification and
-the plan. Ten findings came back, and every one was taken into the design. The table keeps each
+The plan was reviewed before any design work, from the specification and the plan
+alone. Ten findings came back, and every one was taken into the design. The table keeps each
 failing case, its severity, the fix, and the bench and corner that show it closed. Figures in
 the last column come from the whole sign-off run that the README names, on the extracted core,
 unless they say otherwise. A second

@@ -5,7 +5,7 @@ and they take the passives to the same side as the transistors. The specificatio
 over any mix of process, -40 C to 125 C, 2.7 V to 3.6 V and the passives' own spread, so we run each
 block's shortest bench once at the crossings that the locked corners leave out. They look for
 headroom and bias faults that no locked corner shows, such as the summing stage's cascodes at fast
-transistors, 125 C and 2.7 V. The runs are made by hand and are not part of CI.
+transistors, 125 C and 2.7 V. The runs are made outside CI and are not part of it.
 
 | Case | Process | Temperature | Supply | Passives (res, cap, hbt) | How it is run |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The core is simulated from its extraction (build/layout/hebrailamp_classab.gds f
 and the undrawn blocks from their schematics, so signoff reports every row "on the schematic". Each
 bench ran once, without mismatch. The trim bench sets its own supplies and temperatures, so it ran
 once for each new process with `--samples 0`. Its rows name other corners and samples, so signoff
-printed no verdict for them and the figures were compared with the locked limits by hand. The
+printed no verdict for them and the figures were compared with the locked limits from the logs. The
 circuit and bench files were those of commit 4ece0bc.
 
 The configuration also holds core_split (benches/core_split.sp), the core's block bench with device
@@ -59,7 +59,7 @@ the high rail (MON) and at the low rail (MOP).
 | 2: ff, -40 C, 3.6 V, wcs | swing | high 0.36 mV, low 0.39 mV; off device high 563/246 uA, low 202/61.4 uA (fast/slow) | swing_high and swing_low met | `signoff sim crossings/hebrailamp_crossings.toml swing --corner fast_wcs_cold --out /tmp/cross_p2_ffwcs_swing` |
 | 2: ff, -40 C, 3.6 V, wcs | force | ratio 0.44 fast, 0.39 slow | offdevice_fast and offdevice_slow met | `signoff sim crossings/hebrailamp_crossings.toml force --corner fast_wcs_cold --out /tmp/cross_p2_ffwcs_force` |
 | 2: ff, -40 C, 3.6 V, wcs | startup | 0.990 us | startup met | `signoff sim crossings/hebrailamp_crossings.toml startup --corner fast_wcs_cold --out /tmp/cross_p2_ffwcs_startup` |
-| 2: ff, wcs (all supplies and temperatures) | trim | after trim 0.35 mV at 27 C, 0.52 mV over temperature; before 0.066 mV | offset_trimmed and offset_trimmed_temp met, read by hand (no row printed) | `signoff sim crossings/hebrailamp_crossings.toml trim --corner fast_wcs_cold --samples 0 --out /tmp/cross_p2_ffwcs_trim` |
+| 2: ff, wcs (all supplies and temperatures) | trim | after trim 0.35 mV at 27 C, 0.52 mV over temperature; before 0.066 mV | offset_trimmed and offset_trimmed_temp met, read from the log (no row printed) | `signoff sim crossings/hebrailamp_crossings.toml trim --corner fast_wcs_cold --samples 0 --out /tmp/cross_p2_ffwcs_trim` |
 | 3: ss, -40 C, 3.6 V, wcs | func | error 0.531 mV (fast 0.36, slow 0.531) | function met | `signoff sim crossings/hebrailamp_crossings.toml func --corner slow_cold --at vdd=3.6 --out /tmp/cross_p2_ss36_func` |
 | 3: ss, -40 C, 3.6 V, wcs | cm | tail V_SD min 0.21 V fast, 0.22 V slow; tail current min 74.2 uA fast, 19.6 uA slow; offset span 0.16 mV; UGB spread 52.6 % | offset_cm met (stretch); ugb_cm_flat missed (stretch, listed) | `signoff sim crossings/hebrailamp_crossings.toml cm --corner slow_cold --at vdd=3.6 --out /tmp/cross_p2_ss36_cm` |
 | 3: ss, -40 C, 3.6 V, wcs | ac_fast | UGB 28.2 MHz, PM 76.5 deg | ugb_fast and pm_fast met | `signoff sim crossings/hebrailamp_crossings.toml ac_fast --corner slow_cold --at vdd=3.6 --out /tmp/cross_p2_ss36_ac_fast` |
@@ -84,7 +84,7 @@ the high rail (MON) and at the low rail (MOP).
 | 4: fs, 125 C, 2.7 V | swing | high 0.55 mV, low 0.86 mV; off device high 599/193 uA, low 265/71 uA (fast/slow) | swing_high and swing_low met | `signoff sim crossings/hebrailamp_crossings.toml swing --corner fs_hot --out /tmp/cross_p2_fshot_swing` |
 | 4: fs, 125 C, 2.7 V | force | ratio 0.45 fast, 0.44 slow | offdevice_fast and offdevice_slow met | `signoff sim crossings/hebrailamp_crossings.toml force --corner fs_hot --out /tmp/cross_p2_fshot_force` |
 | 4: fs, 125 C, 2.7 V | startup | 0.435 us | startup met | `signoff sim crossings/hebrailamp_crossings.toml startup --corner fs_hot --out /tmp/cross_p2_fshot_startup` |
-| 4: fs (all supplies and temperatures) | trim | after trim 0.36 mV at 27 C, 0.54 mV over temperature; before 0.12 mV | offset_trimmed and offset_trimmed_temp met, read by hand (no row printed) | `signoff sim crossings/hebrailamp_crossings.toml trim --corner fs_hot --samples 0 --out /tmp/cross_p2_fshot_trim` |
+| 4: fs (all supplies and temperatures) | trim | after trim 0.36 mV at 27 C, 0.54 mV over temperature; before 0.12 mV | offset_trimmed and offset_trimmed_temp met, read from the log (no row printed) | `signoff sim crossings/hebrailamp_crossings.toml trim --corner fs_hot --samples 0 --out /tmp/cross_p2_fshot_trim` |
 | 5: sf, -40 C, 2.7 V | func | error 0.452 mV (fast 0.335, slow 0.452) | function met | `signoff sim crossings/hebrailamp_crossings.toml func --corner sf_cold --out /tmp/cross_p2_sfcold_func` |
 | 5: sf, -40 C, 2.7 V | cm | tail V_SD min 0.21 V fast, 0.21 V slow; tail current min 78.8 uA fast, 20.6 uA slow; offset span 0.13 mV; UGB spread 31.8 % | offset_cm met (stretch); ugb_cm_flat missed (stretch, listed) | `signoff sim crossings/hebrailamp_crossings.toml cm --corner sf_cold --out /tmp/cross_p2_sfcold_cm` |
 | 5: sf, -40 C, 2.7 V | ac_fast | UGB 31.7 MHz, PM 60.9 deg | ugb_fast and pm_fast met | `signoff sim crossings/hebrailamp_crossings.toml ac_fast --corner sf_cold --out /tmp/cross_p2_sfcold_ac_fast` |
@@ -101,7 +101,7 @@ the high rail (MON) and at the low rail (MOP).
 | 5: sf, 125 C, 2.7 V | swing | high 0.56 mV, low 0.91 mV; off device high 600/190 uA, low 273/73.6 uA (fast/slow) | swing_high and swing_low met | `signoff sim crossings/hebrailamp_crossings.toml swing --corner sf_hot --out /tmp/cross_p2_sfhot_swing` |
 | 5: sf, 125 C, 2.7 V | force | ratio 0.46 fast, 0.45 slow | offdevice_fast and offdevice_slow met | `signoff sim crossings/hebrailamp_crossings.toml force --corner sf_hot --out /tmp/cross_p2_sfhot_force` |
 | 5: sf, 125 C, 2.7 V | startup | 0.430 us | startup met | `signoff sim crossings/hebrailamp_crossings.toml startup --corner sf_hot --out /tmp/cross_p2_sfhot_startup` |
-| 5: sf (all supplies and temperatures) | trim | after trim 0.37 mV at 27 C, 0.55 mV over temperature; before 0.088 mV | offset_trimmed and offset_trimmed_temp met, read by hand (no row printed) | `signoff sim crossings/hebrailamp_crossings.toml trim --corner sf_hot --samples 0 --out /tmp/cross_p2_sfhot_trim` |
+| 5: sf (all supplies and temperatures) | trim | after trim 0.37 mV at 27 C, 0.55 mV over temperature; before 0.088 mV | offset_trimmed and offset_trimmed_temp met, read from the log (no row printed) | `signoff sim crossings/hebrailamp_crossings.toml trim --corner sf_hot --samples 0 --out /tmp/cross_p2_sfhot_trim` |
 | typ (locked) | core_split | MABP 54.5 uA, MABN 48.0 uA, MFP 54.8 uA, MFN 47.8 uA; Iq 430 uA; ratio 0.42 | none in this configuration (schematic) | `signoff sim crossings/hebrailamp_crossings.toml core_split --corner typ --schematic --out /tmp/cross_p2_split_typ_core_split` |
 | slow (locked) | core_split | MABP 54.5 uA, MABN 48.1 uA, MFP 58.7 uA, MFN 43.8 uA; Iq 399 uA; ratio 0.42 | none in this configuration (schematic) | `signoff sim crossings/hebrailamp_crossings.toml core_split --corner slow --schematic --out /tmp/cross_p2_split_slow_core_split` |
 | slow_cold (locked) | core_split | MABP 63.9 uA, MABN 38.9 uA, MFP 70.1 uA, MFN 32.8 uA; Iq 323 uA; ratio 0.27 | none in this configuration (schematic) | `signoff sim crossings/hebrailamp_crossings.toml core_split --corner slow_cold --schematic --out /tmp/cross_p2_split_slow_cold_core_split` |
@@ -131,7 +131,7 @@ constant amplitude within about 1.5 us. It is 3.4 mV peak to peak on the bias co
 output as 0.16 mV peak to peak at 1.9 V and 1.02 mV at 0.9 V. Before the first step the nodes are
 still. The same deck with half the time step gives the same amplitude. With the fast corner's bcs
 passive libraries in its place, nothing oscillates and the steps settle in 49.4 ns and 46.0 ns.
-These three runs were made by hand with `ngspice -b` on a copy of the run folder
+These three runs were made with `ngspice -b` on a copy of the run folder
 /tmp/cross_p2_ffwcs_settle/spec/settle/fast_wcs_cold, and are not signoff runs.
 
 The loop that rang is the beta-multiplier's own. In copies of that deck, 10 pF on bn and bp, on

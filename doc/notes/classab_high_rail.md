@@ -41,7 +41,7 @@ Base, main at 39b4395:
 | Iq spread fast / slow mode, supply spread (%) | | 17.8 / 34.2 / 23.1 | 12.7 / 23.5 / 19.9 | |
 | largest fast-mode supply current (mA) | | | 1.056 | |
 
-Runs force_base_fast, force_base_fast_wcs_cold, idle_base_typ, base_idle_fast_wcs_cold, and the cm runs of the base in /work/runs/lead (cm_a2_fast, cm_b_skew_hot).
+Runs force_base_fast, force_base_fast_wcs_cold, idle_base_typ, base_idle_fast_wcs_cold, and the cm runs of the base in /work/runs/loop (cm_a2_fast, cm_b_skew_hot).
 
 1. The Miller zero resistor alone (XRZ1 and XRZ2 at 1.6, 3.0 and 3.8 kOhm, base core). The fast-mode margin at the fast corner fell from 53.5 to 50.5, 48.7 and 35.2 degrees, while the slow-mode margin rose with the resistor (56.9, 65.6 and 69.6). The 2.2 kOhm of the base is the best for fast mode (runs rz_v3_cm_fast, rz_v1_cm_fast, rz_v2_cm_fast). Not kept.
 2. Iq times 1.26 at 0.5u (MOP 500u, MON 190u). 55.9 / 62.4 degrees at fast and 58.1 / 58.1 at skew_hot, but the largest supply current at typ became 1.189 mA, because Iq still rose at VDD - 0.3 V (runs e_v1_cm_fast, e_v1_cm_skew_hot, e_v1_idle_typ). Not kept.

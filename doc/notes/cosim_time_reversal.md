@@ -19,8 +19,8 @@ runs before, and a square-wave clock from a B source made it appear on two of fo
 
 The cal bench now counts these messages, prints the count as a note, and fails the run when
 hebrailamp_calibration ran 1 ns or more ahead of the analog time. hebrailamp_calibration samples
-bias_ok and decision through its two-stage synchronisers on the 10 MHz clock, so a lead under 1 ns
-moves the edge at which it sees an input by less than 1% of a clock period. A step rejected across
+bias_ok and decision through its two-stage synchronisers on the 10 MHz clock, so an advance under
+1 ns moves the edge at which it sees an input by less than 1% of a clock period. A step rejected across
 a clock edge could still show it an extra clock edge; that case was not looked for in the logs.
 The calibration rows judge the offset of every run, and the bench checks that every code bit
 settles at a logic level, so a search that this way ended more than 1 mV off would fail them.

@@ -11,7 +11,7 @@ The circuit keeps only the fast return mirror (attempt 2 below). The bottom hold
 
 ## Kept at integration
 
-Both forms were run on the class-AB core of note classab_high_rail (main at dbc436b with the input stage of each form, runs v1_BENCH_CORNER and v2_BENCH_CORNER under /work/runs/lead/):
+Both forms were run on the class-AB core of note classab_high_rail (main at dbc436b with the input stage of each form, runs v1_BENCH_CORNER and v2_BENCH_CORNER under /work/runs/loop/):
 
 | Figure | Short return mirror only (kept) | With the bottom hold and the NMOS tail at 0.97 |
 |---|---|---|
@@ -21,7 +21,7 @@ Both forms were run on the class-AB core of note classab_high_rail (main at dbc4
 | idd_spread_pct at fast_wcs_cold | 11.71 | 17.77 (row idd_cm_fast, at most 15) |
 | t_rise_ns at skew_hot | 40.15 | not run |
 
-The rest of this note gives the work on the base class-AB core (main at 39b4395). Both pairs, the PMOS tail and the trim cells are unchanged. Every figure below is from `signoff sim signoff/hebrailamp.toml BENCH --corner CORNER --out DIR` on the schematic with the extracted core. Run folders are under /work/runs/input/, and those of the base circuit named "before" are base_BENCH_CORNER there, except the cm runs, which are cm_a2_fast, cm_b_skew_hot and cm_b_slow under /work/runs/lead/.
+The rest of this note gives the work on the base class-AB core (main at 39b4395). Both pairs, the PMOS tail and the trim cells are unchanged. Every figure below is from `signoff sim signoff/hebrailamp.toml BENCH --corner CORNER --out DIR` on the schematic with the extracted core. Run folders are under /work/runs/input/, and those of the base circuit named "before" are base_BENCH_CORNER there, except the cm runs, which are cm_a2_fast, cm_b_skew_hot and cm_b_slow under /work/runs/loop/.
 
 ## Design on the base core
 
@@ -67,7 +67,7 @@ cm bench, least over the bench's levels in fast mode and slow mode:
 | slow | ugb_min_mhz_slow | 6.16 | 6.44 |
 | slow | pm_min_deg | 66.98 | 69.38 |
 
-At the other three corners (before: cm_a2_typ, cm_b_slow_cold and cm_b_fast_wcs_cold under /work/runs/lead/, now: final2_cm_CORNER):
+At the other three corners (before: cm_a2_typ, cm_b_slow_cold and cm_b_fast_wcs_cold under /work/runs/loop/, now: final2_cm_CORNER):
 
 | Corner | pm_min_deg, before / now | pm_min_deg_slow, before / now | ugb_min_mhz, before / now | ugb_min_mhz_slow, before / now |
 |---|---|---|---|---|
