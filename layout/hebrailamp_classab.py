@@ -354,8 +354,8 @@ def route_net(net, line_boxes, drops):
     """Line and drops of one net, or None where no channel height lets every drop through."""
     boxes = nets[net]
     x0, x1 = min(b.left for b in boxes), max(b.right for b in boxes)
-    if net == 'out_gate':
-        x0, x1 = min(x0, strip_of_gate.left), max(x1, strip_of_gate.right)
+    if net in straps:
+        x0, x1 = min(x0, straps[net].left), max(x1, straps[net].right)
     half = width(net) / 2
     for yc in heights[net]:
         line = kdb.DBox(x0, yc - half, x1, yc + half)
@@ -382,14 +382,16 @@ def route_net(net, line_boxes, drops):
             right = max(box.right for box, _ in placed)
             if right - left < 2.0:
                 left, right = (left + right) / 2 - 1.0, (left + right) / 2 + 1.0
-            if net == 'out_gate':
-                left, right = min(left, strip_of_gate.left), max(right, strip_of_gate.right)
+            if net in straps:
+                left, right = min(left, straps[net].left), max(right, straps[net].right)
             return kdb.DBox(left, line.bottom, right, line.top), placed
     return None
 
 
+# STRAPS
+# A net whose line reaches across to a Metal5 strip of the output and meets it through Via4.
 gate_x = sum(b.center().x for b in nets['out_gate']) / len(nets['out_gate'])
-strip_of_gate = min(strips, key=lambda strip: abs(strip.center().x - gate_x))
+straps = {'out_gate': min(strips, key=lambda strip: abs(strip.center().x - gate_x))}
 
 heights = {}
 for net, boxes in nets.items():
@@ -422,9 +424,9 @@ for net, (line, placed) in routes.items():
         rect('m3', box.left, box.bottom, box.right, box.top)
         via_array('v2', box.left, piece.bottom, box.right, piece.top)
         via_array('v3', box.left, line.bottom, box.right, line.top)
-    if net == 'out_gate':
-        via_array('v4', max(line.left, strip_of_gate.left), line.bottom,
-                  min(line.right, strip_of_gate.right), line.top)
+    if net in straps:
+        via_array('v4', max(line.left, straps[net].left), line.bottom,
+                  min(line.right, straps[net].right), line.top)
     if net in PORTS:
         rect('m4pin', line.left, line.bottom, line.right, line.top)
         top.shapes(layer['m4text']).insert(kdb.DText(net, kdb.DTrans(line.center().x, line.center().y)))
