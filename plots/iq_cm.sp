@@ -16,12 +16,13 @@ Greturn mid load cm mid 0.5m
 
 .control
 set num_threads=1
-save vdd cm vdd#branch vddo#branch vsso#branch vload#branch
+save vdd cm out vdd#branch vddo#branch vsso#branch vload#branch
 
 set curplot = const
 let supply = 0
 let top = 0
 let mode = 0
+let count = 0
 op
 let supply = v(vdd)
 let top = supply - 0.2
@@ -34,6 +35,12 @@ while mode < 2
     alter vfast dc = 0
   end
   dc vcm 0.2 $&top 0.05
+* The output must follow the input, or the current is not the idle one.
+  let follower_mv = vecmax(abs(v(out) - v(cm))) * 1e3
+  if follower_mv > 50
+    echo "error: out is up to $&follower_mv mV from the input in $mode_name mode"
+    quit 1
+  end
   let iq_ua = (-i(vddo) + i(vsso)) / 2 * 1e6
   let sourced = i(vload) * (i(vload) gt 0)
   let idd_ma = (-i(vdd) - i(vddo) - sourced) * 1e3
@@ -46,8 +53,10 @@ while mode < 2
     echo "curve idd $mode_name $&cm_point $&idd_point"
     let index = index + 1
   end
+  let count = count + length(iq_ua)
   let mode = mode + 1
 end
+echo "points = $&count"
 quit 0
 .endc
 .end

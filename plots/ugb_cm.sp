@@ -50,6 +50,10 @@ while mode < 2
     let unity_phase = -1e6
     meas ac unity_hz when loop_db=0 fall=last
     meas ac unity_phase find loop_phase at=unity_hz
+    if unity_hz < 0 or unity_phase < -1e5
+      echo "error: no unity-gain crossing at common mode $cm_string V in $mode_name mode"
+      quit 1
+    end
     let ugb_mhz = unity_hz / 1e6
     let pm_deg = 180 + unity_phase
     echo "curve ugb $mode_name $cm_string $&ugb_mhz"
