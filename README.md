@@ -253,7 +253,8 @@ corner even when a run misses a row. They then list each missed run by bench and
 rows that were not met, and exit with an error once. `signoff sim` judges every row of a bench at
 the corner that it is given, so `make corners MODE=fast` lists idd_cm_max_fast at skew_hot
 (1.43 mA), although the configuration holds that row at typ only. On a fresh clone of commit
-c53697a with an empty HOME, `make typ` ran its seven benches in 1 min 59 s with nothing missed.
+c53697a with an empty HOME, `make typ` ran its seven benches in 1 min 59 s with nothing missed,
+and on one of commit 1918976 in 2 min 18 s, again with nothing missed.
 On a fresh clone of commit 0a022be (the circuit and benches of c53697a) with an empty HOME,
 `make corners MODE=fast` ran all 54 of its runs (nine benches at six corners) in 38 min 25 s,
 listed `idle at skew_hot: idd_cm_max_fast` as its one miss and exited with an error once.
@@ -271,7 +272,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run`
 rows took 981 s and its planted faults 446 s. The faults run after the rows, two cores each, so the
 startup bench of startup_cut runs its six corners in three rounds. A second clean-clone run, of
 commit 1cbaf35 (documents and the pending list's reasons changed), gave the same values.csv to
-the last digit and SIGNOFF PASS for both configurations in 24 min 53 s. The cm bench's seven levels at
+the last digit and SIGNOFF PASS for both configurations in 24 min 53 s, and so did a third, of
+commit 1918976 (wording of the documents, the layout script's straps with an unchanged GDS and
+checks in the plot decks), in 25 min 7 s. The cm bench's seven levels at
 the handover added 2.2 CPU-minutes to the 23 min 20 s of commit 61d7432, which came from three
 cuts, each with the same corners, samples and checks:
 
