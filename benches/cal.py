@@ -64,9 +64,11 @@ rload out load 2k
 vload load mid 0
 cload out 0 20p
 
-* MODE AND MANUAL CODE
+* MODE, ENABLE AND MANUAL CODE
 vfast fast_drive 0 {fast_level:g}
 rfast fast_drive fast 1k
+venable enable_drive vdd 0
+renable enable_drive enable 1k
 
 * CLOCK AND CONTROL FROM THE CHIP
 * A 10 MHz clock and the chip's reset and start, all at the logic supply with 1 ns edges.
@@ -99,7 +101,7 @@ xshiftint vdd vss vdd_core integrate_core integrate {shifter}
 xshiftstrobe vdd vss vdd_core strobe_core strobe {shifter}
 
 * AMPLIFIER
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 
 * TIME SINCE CAL_DONE
 * One volt a microsecond once cal_done is high; the run stops on it and the reads follow it.

@@ -31,7 +31,7 @@ Ifold vdd fln 46u
 XNB1 fln fln vss vss sg13_hv_nmos w=100u l=2u ng=10
 
 * CORE
-xdut vdd vss vddo vsso bp bn flp fln gp gn out hebrailamp_classab
+xdut vdd vss vddo vsso vdd vss blim bp bn flp fln gp gn out hebrailamp_classab
 
 * OUTPUT
 * Held at mid-supply, so that every point of the sweep is a steady output current.

@@ -6,7 +6,7 @@ Vfast fast_drive 0 {vdd}
 vcm cm 0 {vdd/2}
 rsource cm inp 50
 
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include fixture.inc
 
 .control

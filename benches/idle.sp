@@ -13,7 +13,7 @@ Vin in_drive 0 PWL(0 {vdd/2} 6u {vdd/2} 6.1u 0.3 9u 0.3 9.1u {vdd-0.3} 12u {vdd-
 Rin in_drive inp 50
 
 * AMPLIFIER
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include fixture.inc
 
 * LOAD RETURN

@@ -9,7 +9,7 @@ rsource cm inp 50
 * at the rail.
 vinject inn out dc 0 ac 1
 
-xdut vdd vss vddo vsso vdd_core inp inn out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp inn out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include fixture.inc
 
 .control

@@ -14,7 +14,7 @@ from hebrailamp.netlist import NetlistError, amplifier, environment  # noqa: E40
 from hebrailamp.model import ModelError  # noqa: E402
 
 # The one instance of the whole amplifier in every deck of this bench.
-AMPLIFIER = "xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp"
+AMPLIFIER = "xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp"
 
 # STEP OF THE ROW
 LOW_LEVEL = 0.9
@@ -144,7 +144,8 @@ def bias_block(mode):
 Vss vss 0 0
 Vfast fast 0 {fast_level(mode)}
 Vcal cal 0 0
-xbias vdd vss fast cal fastb bp bn bt bias_ok hebrailamp_bias
+Venable enable 0 {{vdd}}
+xbias vdd vss fast cal enable fastb enb bp bn bt blim bias_ok hebrailamp_bias
 {BIAS_GUESS}"""
 
 
@@ -230,9 +231,9 @@ def core_block(sim, mode, level, voltages):
     body = f"""{bias_block(mode)}
 Vddo vddo 0 {{vdd}}
 Vsso vsso 0 0
-xab vdd vss vddo vsso bp bn flp fln gp gn out hebrailamp_classab
+xab vdd vss vddo vsso enable enb blim bp bn flp fln gp gn out hebrailamp_classab
 * The wire estimates of nets outside the core go to ground.
-xwires vss fastb bp bn bt vss vss vss vss flp fln gp gn out vss vss vss vss vss vss vss vss {WIRE_BLOCK}
+xwires vss fastb enable enb blim bp bn bt vss vss vss vss flp fln gp gn out vss vss vss vss vss vss vss vss {WIRE_BLOCK}
 {held(voltages, ("flp", "fln", "gp", "gn"))}
 Vout out 0 {voltages['out']:.10g}
 Vmid mid 0 {{vdd/2}}

@@ -1,7 +1,10 @@
 * PINS
-* The deck drives fast_drive. The code is 16, half a step from zero. The pin resistors stand for
-* the chip's static drivers and make no noise.
+* The deck drives fast_drive. The code is 16, half a step from zero. enable rests at VDD, through
+* a source of its own that a deck may alter. The pin resistors stand for the chip's static drivers
+* and make no noise.
 Rfast fast_drive fast 1k noisy=0
+Venable enable_drive vdd 0
+Renable enable_drive enable 1k noisy=0
 Rtrim4 high_drive trim4 1k noisy=0
 Rtrim3 low_drive trim3 1k noisy=0
 Rtrim2 low_drive trim2 1k noisy=0

@@ -22,7 +22,7 @@ Vin in_drive 0 0.5
 Rin in_drive inp 50
 
 * AMPLIFIER
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include pins.inc
 
 * SHUNT

@@ -12,7 +12,7 @@ Vin in_drive 0 PWL(0 {vdd-0.15} 5u {vdd-0.15} 5.1u 0.15 20u 0.15 20.1u {vdd-0.15
 Rin in_drive inp 50
 
 * AMPLIFIER
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include fixture.inc
 
 .control

@@ -38,7 +38,7 @@ cbias_ok bias_ok 0 5f
 cdecision decision 0 5f
 
 * UNITY GAIN
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 
 * BIAS CORE GUESS
 * The beta-multiplier's zero-current state stalls Newton at some corners, so the op starts from
@@ -94,8 +94,9 @@ emid mid 0 supply 0 0.5
 """
 
 def control_pins(fast_source, trim_source):
-    """The fast pin and the trim pins, each through 1 kOhm from the source that its line names."""
-    lines = ["* CONTROL PINS", fast_source, "rfast fast_drive fast 1k"]
+    """The fast pin and the trim pins, each through 1 kOhm from the source that its line names, and
+    enable at VDD."""
+    lines = ["* CONTROL PINS", fast_source, "rfast fast_drive fast 1k", "venable enable_drive vdd 0", "renable enable_drive enable 1k"]
     for pin in range(4, -1, -1):
         lines += [trim_source(pin), f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
     return "\n".join(lines) + "\n"

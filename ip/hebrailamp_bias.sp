@@ -1,4 +1,4 @@
-.subckt hebrailamp_bias vdd vss fast cal fastb bp bn bt bias_ok
+.subckt hebrailamp_bias vdd vss fast cal enable fastb enb bp bn bt blim bias_ok
 
 * BETA MULTIPLIER
 * About 5 uA at typ. The core runs in moderate inversion, so 1/R sets gm of the signal path.

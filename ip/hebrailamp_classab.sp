@@ -1,4 +1,4 @@
-.subckt hebrailamp_classab vdd vss vddo vsso bp bn flp fln gp gn out
+.subckt hebrailamp_classab vdd vss vddo vsso enable enb blim bp bn flp fln gp gn out
 
 * OUTPUT PAIR
 XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.4u ng=50     ; Iq near 570 uA, old density, shortest L

@@ -7,7 +7,7 @@ Vfast fast_drive 0 {vdd}
 vcm cm 0 dc {vdd/2} ac 1
 rsource cm inp 50 noisy=0
 
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include ../benches/fixture.inc
 
 .control

@@ -9,7 +9,7 @@ Vin in_drive 0 PWL(0 0.9 0.5u 0.9 0.501u 1.9 2.5u 1.9 2.501u 0.9)
 Rin in_drive inp 50
 
 * AMPLIFIER
-xdut vdd vss vddo vsso vdd_core inp out out fast trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
+xdut vdd vss vddo vsso vdd_core inp out out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include ../benches/fixture.inc
 
 .control
