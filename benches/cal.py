@@ -46,6 +46,10 @@ LOW_READ_SUPPLY = 2.7        # V, the lowest supply of the specification
 LOW_RAISE = 2e-6             # from the held supply to the read supply after cal_done
 LOW_BIAS_BUDGET = (LOW_CLIMB_LIMIT - LOW_START) / LOW_CLIMB + 2e-6
 
+# ENABLE DROPPED DURING THE SEARCH
+ENABLE_DROP = 20e-6          # from cal_start, about half way through the search
+ENABLE_HOLD = 10e-6          # shutdown, long enough for every bias line to reach its rail
+
 DECK = """\
 * hebrailamp start-up calibration, whole circuit with the logic in Icarus
 .include {header}
@@ -67,7 +71,7 @@ cload out 0 20p
 * MODE, ENABLE AND MANUAL CODE
 vfast fast_drive 0 {fast_level:g}
 rfast fast_drive fast 1k
-venable enable_drive vdd 0
+venable enable_drive vdd {enable_source}
 renable enable_drive enable 1k
 
 * CLOCK AND CONTROL FROM THE CHIP
@@ -141,6 +145,7 @@ echo "vdd_end = $&supply"
 echo "vdd_core_end = $&core"
 {code_reads}
 {low_reads}
+{enable_reads}
 quit 0
 .endc
 .end
@@ -167,6 +172,8 @@ class Case:
     cal_threshold: float
     cal_rise: str = "1"         # the pin's rise that starts the search
     sag: bool = False           # VDD sags after bias_ok rises, see low_supplies
+    enable_source: str = "0"    # enable's drive below VDD
+    enable_drop: float = -1.0   # s, enable falls here and rises ENABLE_HOLD later; -1 for never
 
 
 def compile_logic(directory):
@@ -256,6 +263,41 @@ def low_reads(threshold):
     ])
 
 
+def enable_reads(run, threshold):
+    """cal at the drop, bias_ok just before the rise, and the number of searches."""
+    rise = run.enable_drop + ENABLE_HOLD
+    return "\n".join([
+        "let cal_at_drop = -1",
+        "let bias_ok_at_rise = -1",
+        f"meas tran cal_at_drop find v(cal_core) at={run.enable_drop:.9g}",
+        f"meas tran bias_ok_at_rise find v(bias_ok) at={rise - 0.1e-6:.9g}",
+        'echo "cal_core_at_drop = $&cal_at_drop"',
+        'echo "bias_ok_at_rise = $&bias_ok_at_rise"',
+        f"let searching = v(cal_core) gt {threshold:g}",
+        "let last_point = length(searching) - 1",
+        "let before_last = length(searching) - 2",
+        "let change = searching[1,$&last_point] - searching[0,$&before_last]",
+        "let searches = mean(change gt 0.5) * length(change)",
+        'echo "searches = $&searches"',
+    ])
+
+
+def judge_enable(figures, run, core):
+    """The shutdown must have cut a running search, and the search that ended in cal_done must start after it."""
+    needed = ["cal_core_at_drop", "bias_ok_at_rise", "searches"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise CalError("missing figures: " + ", ".join(missing))
+    if figures["cal_core_at_drop"] < core / 2:
+        raise CalError("no search was running when enable fell")
+    if not 0 <= figures["bias_ok_at_rise"] < core / 2:
+        raise CalError(f"bias_ok was {figures['bias_ok_at_rise']} V in shutdown")
+    if figures["searches"] < 2:
+        raise CalError(f"the logic made {figures['searches']:g} searches, so it did not restart after the shutdown")
+    if figures["cal_rise_s"] <= run.enable_drop + ENABLE_HOLD:
+        raise CalError("the search that ended in cal_done started before enable rose")
+
+
 def case(power_up, vdd, core):
     """Sources and reads for one power-up order."""
     if power_up == "on":
@@ -266,6 +308,19 @@ def case(power_up, vdd, core):
         return Case(fixed_supplies(f"PWL(0 0 {ON_RAMP:.9g} {vdd:.9g})", vdd), f"PWL(0 0 {ON_RAMP:.9g} {core:.9g})",
                     step(reset_time, core), pulse(start_time, core), start_time + SEARCH_BUDGET,
                     vdd, SETTLE_AFTER_DONE, True, vdd / 2)
+    if power_up == "enable":
+        # As the run of the row, with enable low for ENABLE_HOLD in the middle of the search. The
+        # search must start again once bias_ok is back.
+        reset_time = ON_RAMP + RESET_RELEASE
+        start_time = ON_RAMP + START_PULSE
+        drop = start_time + ENABLE_DROP
+        rise = drop + ENABLE_HOLD
+        enable_source = (f"PWL(0 0 {drop:.9g} 0 {drop + EDGE:.9g} {-vdd:.9g} {rise:.9g} {-vdd:.9g} "
+                         f"{rise + EDGE:.9g} 0)")
+        return Case(fixed_supplies(f"PWL(0 0 {ON_RAMP:.9g} {vdd:.9g})", vdd), f"PWL(0 0 {ON_RAMP:.9g} {core:.9g})",
+                    step(reset_time, core), pulse(start_time, core), rise + SEARCH_BUDGET,
+                    vdd, SETTLE_AFTER_DONE, True, vdd / 2, "last", enable_source=enable_source,
+                    enable_drop=drop)
     if power_up == "low":
         # The logic supply is up and the calibration started before VDD arrives, as in core_first.
         # VDD then sags from where bias_ok rises to where it falls with cal high, and the search that
@@ -465,10 +520,11 @@ def simulate(directory, name, deck_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="whole-circuit calibration run at one corner and sample")
-    # The bench cal runs the power-up of the locked row and cal_low the search held at the supply
-    # threshold. "both" runs the two in turn, and the slow power-up orders are runs outside CI.
+    # The bench cal runs the power-up of the locked row, cal_low the search held at the supply
+    # threshold and cal_enable the search cut by a shutdown. "both" runs the first two in turn,
+    # and the slow power-up orders are runs outside CI.
     parser.add_argument("--power-up", default=os.environ.get("CAL_POWER_UP", "on"),
-                        choices=("both", "on", "low", "core_first", "vdd_first"))
+                        choices=("both", "on", "low", "enable", "core_first", "vdd_first"))
     parser.add_argument("--fast-pin", default=os.environ.get("CAL_FAST_PIN", "high"), choices=("high", "low"))
     args = parser.parse_args(argv)
 
@@ -492,11 +548,14 @@ def main(argv=None):
             cal_threshold=run.cal_threshold, fast_level=vdd if args.fast_pin == "high" else 0,
             cal_rise=run.cal_rise, code_in_sources=code_in_sources(core), vvp=vvp, shifter=SHIFTER, stop=run.stop,
             stop_rule=stop_rule(run), reads=reads(run), code_reads=code_reads(),
-            saves=" v(cal_core) v(floor) v(fallen)" if run.sag else "",
-            low_reads=low_reads(core / 2) if run.sag else ""))
+            saves=" v(cal_core) v(floor) v(fallen)" if run.sag else " v(cal_core)" if run.enable_drop >= 0 else "",
+            low_reads=low_reads(core / 2) if run.sag else "", enable_source=run.enable_source,
+            enable_reads=enable_reads(run, core / 2) if run.enable_drop >= 0 else ""))
         results[power_up] = (figures, judge(figures, run, core))
         if run.sag:
             judge_low(figures, core)
+        if run.enable_drop >= 0:
+            judge_enable(figures, run, core)
 
     for power_up in orders:
         figures, (offset, code) = results[power_up]
@@ -510,6 +569,8 @@ def main(argv=None):
             print(f"vdd_hold_margin{suffix}_mv = {(figures['vdd_search_min'] - figures['vdd_threshold_seen']) * 1e3:.2f}")
             print(f"restarts{suffix} = {figures['searches'] - 1:g}")
             print(f"searches_on_ramp{suffix} = {figures['early_searches']:g}")
+        if power_up == "enable":
+            print(f"restarts = {figures['searches'] - 1:g}")
         print(f"offset{suffix}_signed_mv = {offset:.4f}")
         print(f"offset{suffix}_mv = {abs(offset):.4f}")
     return 0

@@ -153,7 +153,7 @@ def input_block(sim, mode, level, voltages, start=None):
     """gm1 at the level, and the signal current with the inputs a whole step apart (inp at the
     level, inn at the start), which is the tail current steered to one side."""
     body = f"""{bias_block(mode)}
-xin vdd vss inp inn bp bn fastb nfold_l nfold_r pfold_l pfold_r hebrailamp_input
+xin vdd vss inp inn bp bn fastb enable nfold_l nfold_r pfold_l pfold_r hebrailamp_input
 {held(voltages, ("nfold_l", "nfold_r", "pfold_l", "pfold_r"))}
 Vinp inp 0 dc {level:.10g} ac 0.5
 Vinn inn 0 dc {level:.10g} ac 0.5 180"""
@@ -183,7 +183,7 @@ def summing_block(sim, mode, level, voltages):
     the gate node's own capacitance from the current that does not."""
     ports = HELD_NODES[2:] + ("out",)
     body = f"""{bias_block(mode)}
-xsum vdd vss bp bn nfold_l nfold_r pfold_l pfold_r flp fln gp gn out hebrailamp_summing
+xsum vdd vss bp bn enable nfold_l nfold_r pfold_l pfold_r flp fln gp gn out hebrailamp_summing
 {held(voltages, ports)}"""
     frequency = f"{BRANCH_FREQUENCY:g}"
     control = [

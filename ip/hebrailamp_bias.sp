@@ -15,7 +15,10 @@ XCB pcore vdd cap_cmim w=25.8u l=25.8u                     ; 1 pF
 * The detector sees the core gate, not the supply edge, so a core held at zero current restarts too.
 XMS1 sense ncore vss vss sg13_hv_nmos w=2u l=1u            ; pulls sense low once the core runs
 XMS2 sense vss vdd vdd sg13_hv_pmos w=0.5u l=20u           ; weak pull-up, about 2 uA at 3.3 V
-XMS3 pcore sense vss vss sg13_hv_nmos w=1u l=1u            ; injects only while sense is high
+XMS3 pcore sense start_gate vss sg13_hv_nmos w=1u l=1u     ; injects only while sense is high
+* sense is high in shutdown, so the injection is opened by enable; otherwise it would fight the
+* pcore clamp and restart the core.
+XMS4 start_gate enable vss vss sg13_hv_nmos w=1u l=0.5u    ; series switch
 
 * MODE GATE
 * fastb = NOR(fast, cal): the calibration always runs in fast mode.
@@ -31,7 +34,11 @@ XMI4 fastb cal vss vss sg13_hv_nmos w=0.5u l=0.5u
 * which moves with process and with the rppd corner. A supply below this level must not start
 * the calibration, because its search would lock in a code for the wrong supply.
 XMV1 drop_p drop_p vdd vdd sg13_hv_pmos w=10u l=2u         ; low density, V_SG near 0.73 V at 1 uA
-XRV drop_p drop_n vss rppd w=0.5u l=2000u                  ; about 1.0 MOhm
+* The stack is opened at its top, so the resistor rests at vss in shutdown and the stack comes
+* back after the core; with the switch below the resistor, its charge drove drop_n up on waking
+* and bias_ok pulsed high for a few ns before the core leg had settled.
+XMV14 drop_p enb drop_switch vdd sg13_hv_pmos w=10u l=0.5u  ; a few kOhm, a few mV on the threshold
+XRV drop_switch drop_n vss rppd w=0.5u l=2000u             ; about 1.0 MOhm
 XMV2 drop_n drop_n vss vss sg13_hv_nmos w=20u l=1u         ; low density
 XMV3 supply_low drop_n vss vss sg13_hv_nmos w=20u l=1u     ; 1:1 against the core leg
 XMV4 supply_low pcore vdd vdd sg13_hv_pmos w=2u l=2u       ; core leg, a fifth of XMB4
@@ -46,6 +53,19 @@ XMV7 supply_good supply_low vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; two inverters s
 XMV8 supply_good supply_low vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMV9 supply_bad supply_good vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 XMV10 supply_bad supply_good vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* SHUTDOWN
+* supply_low is pulled high while the stack is open, so supply_bad and with it bias_ok hold their
+* bad levels. The core and every line go to a rail rather than decay, because a line left floating
+* keeps the stacks alive for tens of microseconds.
+XME1 enb enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XME2 enb enable vss vss sg13_hv_nmos w=0.5u l=0.5u
+XME3 supply_low enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XME4 ncore enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XME5 pcore enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XME6 bn enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XME7 bt enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XME8 bp enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 
 * BIAS GOOD
 * bias_ok = NOR(sense, supply_bad): the core runs and VDD has passed the supply threshold.
@@ -101,4 +121,6 @@ C17 supply_bad vss 2f
 C18 nor_stack vss 2f
 C19 hysteresis_stack vss 2f
 C20 cal_b vss 2f
+C21 start_gate vss 2f
+C22 drop_switch vss 2f
 .ends

@@ -40,4 +40,13 @@ XMCNS cns bn vss vss sg13_hv_nmos w=3.4u l=4u ng=1         ; 1.7 uA
 XMCP dn2 out cps vdd sg13_hv_pmos w=3u l=1u ng=1           ; off above about VDD - 0.8 V
 XMCPS cps bp vdd vdd sg13_hv_pmos w=3.4u l=4u ng=1         ; 1.7 uA
 
+* SHUTDOWN
+* Both output gates go to their rails, and so do the stacks' gates: otherwise each translinear
+* loop puts both stack voltages across MABP or MABN alone, which then short vddo to vsso.
+XMSGP gp enable vddo vddo sg13_hv_pmos w=0.5u l=0.5u
+XMSGN gn enb vsso vss sg13_hv_nmos w=0.5u l=0.5u
+XMSDP dp2 enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMSDN dn2 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMSDF dn2f enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
 .ends

@@ -19,6 +19,7 @@ module hebrailamp_calibration_tb;
   localparam real COMPARATOR_DELAY = 150.0;  // longer than a clock, so a decision read too early is the last bit's
   localparam real MID_CODE = 15.5;
   localparam real BOUNDARY_MARGIN = 0.06;  // mV, beside a code boundary
+  localparam real WAKE_TIME = 1000.0;      // ns, from enable high to the amplifier and bias_ok back
 
   logic       clk = 1'b0;
   logic       reset_n = 1'b0;
@@ -194,6 +195,18 @@ module hebrailamp_calibration_tb;
   // STIMULUS
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
+  endtask
+
+  // SHUTDOWN
+  // enable low stops the amplifier and drops bias_ok at once; both come back together after
+  // WAKE_TIME, as the supply detector's re-check ends with the output settled.
+  task automatic shutdown(input real hold);
+    alive = 1'b0;
+    bias_ok = 1'b0;
+    #(hold);
+    #(WAKE_TIME);
+    alive = 1'b1;
+    bias_ok = 1'b1;
   endtask
 
   task automatic pulse_start();
@@ -387,6 +400,35 @@ module hebrailamp_calibration_tb;
     wait_done(finished);
     if (finished) check_code(1'b1);
     cycles(5);
+
+    // SHUTDOWN DURING A SEARCH
+    case_name = "shutdown during a search";
+    cases++;
+    raw_offset_mv = 4.6;
+    pulse_start();
+    #(22000.0 + 17.0);
+    check(cal === 1'b1, "no search running before the shutdown");
+    fork
+      shutdown(30000.0);
+      begin
+        cycles(4);
+        check(cal === 1'b0 && integrate === 1'b0 && strobe === 1'b0, "search went on in shutdown");
+      end
+    join
+    check(cal_done === 1'b0, "cal_done after a search cut by a shutdown");
+    wait_done(finished);
+    if (finished) check_code(1'b1);
+    cycles(5);
+
+    // SHUTDOWN AFTER CAL_DONE
+    calibrate("shutdown after cal_done", -6.2, 0.92, -20.0, 24.0e6, 0.0, 1'b1);
+    case_name = "shutdown after cal_done";
+    calibrated = code;
+    strobes = 0;
+    shutdown(200000.0);
+    cycles(600);
+    check(code === calibrated, $sformatf("code %0d after a shutdown, expected %0d", code, calibrated));
+    check(cal_done === 1'b1 && cal === 1'b0 && strobes == 0, "a search ran or cal_done fell after a shutdown");
 
     $display("note: %0d checks in %0d cases", checks, cases);
     $display("failures = %0d", failures);

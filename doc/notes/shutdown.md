@@ -1,0 +1,98 @@
+# Shutdown
+
+The enable pin (VDD level, high for operation) turns the whole amplifier off. We clamp every node
+that could keep a stack alive to its rail instead of letting it decay.
+
+## Circuit
+
+| Block | Devices | In shutdown |
+|---|---|---|
+| hebrailamp_bias | XME1, XME2 | enb = NOT enable |
+| hebrailamp_bias | XME4, XME5 | ncore to vss, pcore to vdd |
+| hebrailamp_bias | XMS4 | opens the start-up injection (XMS3), whose sense node is high while the core is off |
+| hebrailamp_bias | XMV14 | opens the supply detector's stack at its top |
+| hebrailamp_bias | XME3 | supply_low to vdd, so supply_bad and bias_ok hold their bad levels |
+| hebrailamp_bias | XME6, XME7, XME8 | bn and bt to vss, bp to vdd |
+| hebrailamp_input, hebrailamp_summing | XMTE | bpt to vdd (new port enable) |
+| hebrailamp_classab | XMSGP, XMSGN | gp to vddo, gn to vsso |
+| hebrailamp_classab | XMSDP, XMSDN, XMSDF | dp2 to vdd, dn2 and dn2f to vss |
+
+Every switch is 0.5u/0.5u except XMS4 (1u/0.5u) and XMV14 (10u/0.5u, a few kOhm in series with
+the 1 MOhm of XRV). The class-AB switches add about a femtofarad each to gp and gn.
+
+With enable high the amplifier is as before. At typ the supply_good bench gives a rising
+threshold of 2.2215 V and a falling one of 2.0976 V, against 2.2195 V and 2.0970 V before (runs
+reg_supply_good and base_supply_good); the 2 mV rise is XMV14's drop. The block's static
+current stays at 22.68 uA. Start-up from held lines takes 0.187 us in slow mode against
+0.161 us before (runs reg_startup and base_startup), because XMS4 weakens the injection. func,
+idle, ac_fast and settle at typ read the same as before to the printed digits, or within 0.01 deg
+and 0.001 ns (runs reg_* and base_*).
+
+## Bench
+
+The shutdown bench runs both modes in one transient each, at unity gain at mid-supply into 2 kOhm
+and 20 pF. enable falls at 2 us and rises 1.065 ms later. In between, the load's return steps to
+0.2 V and to VDD - 0.2 V, so the load forces out there and the current in Vload is the
+amplifier's own. The deck drives its own pins because enable must move and no pin source may
+hang on VDD, whose current is read.
+
+The wake-up figure is the later of two times from enable rising: out staying within 1 mV of its
+final value, and bias_ok rising for good (the supply detector's re-check).
+
+## Results
+
+Run sd6 (schematic, every corner; typ shown):
+
+| Figure | Fast mode | Slow mode | Goal |
+|---|---|---|---|
+| supply current 20 us after the edge | 4.07 nA | 3.55 nA | 1 uA at typ |
+| supply current 1 ms after the edge | 1.88 nA | 1.90 nA | 1 uA at typ |
+| out leakage at 0.2 V, VDD - 0.2 V | 0.25 nA, -1.85 nA | 0.25 nA, -1.85 nA | 1 uA |
+| out within 1 mV | 0.20 us | 0.38 us | 5 us, 20 us |
+| bias_ok high again | 0.15 us | 0.15 us | within the wake-up |
+| largest excursion of out on waking | 246 mV | 101 mV | 100 mV |
+| largest current in MABP or MABN after the edge | 64 uA | 18 uA | reported |
+| largest current in a class-AB gate switch | 101 uA | 104 uA | reported |
+
+Over the six corners (run sd6) the shutdown current is at most 17.4 nA (slow and skew_hot, at
+125 C), the leakage at most 9.3 nA, the wake-up at most 0.34 us in fast mode and 0.52 us in slow
+mode, and the excursion at most 420 mV (fast_wcs_cold, fast mode). 20 us after the edge the pair
+carries under 1 nA at every corner, against 145 uA with only gp and gn clamped.
+
+The pair's largest current is its own quiescent share at the edge, and the gate switches carry
+the branch current for a few nanoseconds while the summing sources turn off.
+
+## Calibration
+
+A search cut by a shutdown starts again from the top once bias_ok is back, and a finished code is
+held through a shutdown: the logic does both as it stands. The logic bench has both sequences
+in its amplifier model, and they pass (run reg_logic). In the cal_enable bench enable falls
+20 us into the search and rises 10 us later. At typ the second search starts 0.35 us after enable
+rises and ends with an offset of 0.33 mV (run ce1_typ).
+
+## Failures and fixes
+
+- **bias_ok pulsed high on waking.** The stack switch first sat between XRV and drop_n as an NMOS.
+  In shutdown the resistor charged up to drop_p, and on waking its charge drove drop_n up, so
+  the detector read good before the core leg had settled. bias_ok rose for about 4 ns 17 ns after
+  enable, fell, and rose again 130 ns later (run dbg1, typ, fast mode). A calibration logic that
+  sampled the pulse would start a search and drop it again. Fix: the switch moved to the top of
+  the resistor as a PMOS driven by enb. The resistor now rests at vss, the stack comes back after
+  the core, and bias_ok rises once (runs sd6).
+- **Timestep too small on waking at the fast corner.** The transient stopped on node inp 100 ns
+  after enable rose (run sd2_fast). A tighter truncation-error factor (trtol = 1, as in the
+  start-up bench) lets it through (run dbg_fa). A 1 kOhm source resistance also did (run dbg_fb),
+  but it would leave the source of the other benches.
+- **bias_ok low at the start of some runs.** The operating point at typ sometimes lands with
+  bias_ok low (runs sd2_typ and sd3_typ), so the bench checks bias_ok just before enable falls
+  and counts its rises after the edge, not from zero.
+
+## Open
+
+- The wake-up excursion misses its 100 mV goal in fast mode: 246 mV at typ. On waking, the gate
+  clamps let go at once while the stacks and the summing sources take about 100 ns to come back.
+  MABP joins gp and gn while dp2 falls, gn reaches 1.25 V with gp still near 2.1 V, and both
+  output devices pull until the loop recovers. Holding the output gate clamps until the bias
+  lines are back (from the start-up detector's sense node, or a delayed enb) should remove most
+  of it. It needs a line between the bias block and the core, so it waits for the core's redraw.
+- blim is left to the current-limit work and is not clamped here.
