@@ -68,7 +68,8 @@ A search cut by a shutdown starts again from the top once bias_ok is back, and a
 held through a shutdown: the logic does both as it stands. The logic bench has both sequences
 in its amplifier model, and they pass (run reg_logic). In the cal_enable bench enable falls
 20 us into the search and rises 10 us later. At typ the second search starts 0.35 us after enable
-rises and ends with an offset of 0.33 mV (run ce1_typ).
+rises and ends with an offset of 0.33 mV (run ce1_typ). The row's two mismatch samples at typ
+end at 0.078 mV and 0.154 mV (run ce2_typ).
 
 ## Failures and fixes
 
