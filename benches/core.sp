@@ -7,7 +7,8 @@ set num_threads=1
 dc Idrive -60u 60u 0.05u
 
 * OUTPUT DEVICE CURRENTS
-* MOP draws only from vddo and MON returns only into vsso, whatever the netlist calls them.
+* MOP draws only from vddo and MON returns only into vsso, whatever the netlist calls them. Their
+* sense copies add about 1/800 and 1/380 of it, and the limit clamps draw nothing while they are off.
 let imop = -i(vddo)
 let imon = i(vsso)
 let iout = imon - imop

@@ -11,6 +11,8 @@ Ibp bp 0 10u
 XDBP bp bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 Ibn vdd bn 10u
 XDBN bn bn vss vss sg13_hv_nmos w=10u l=2u ng=1
+* The limit reference of the bias block, without which the current limit would clamp at rest.
+Iblim vdd blim 2.5u
 
 * RIGHT BRANCH
 * The folded cascode's 100 uA, with 300 kOhm standing in for its output resistance. Idrive

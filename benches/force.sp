@@ -37,7 +37,8 @@ save out mid in_drive vddo#branch vsso#branch
 tran 10n 54u
 
 * OUTPUT DEVICE CURRENTS
-* MOP draws from vddo and MON returns into vsso; nothing else connects to them.
+* MOP draws from vddo and MON returns into vsso. Their sense copies add about 1/800 and 1/380
+* of it, and the limit clamps draw nothing while they are off.
 let mop_current = -i(vddo)
 let mon_current = i(vsso)
 

@@ -21,7 +21,8 @@ save inp out xdut.gp xdut.gn vddo#branch vsso#branch
 tran 10n 30u
 
 * OUTPUT DEVICE CURRENTS
-* MOP draws from vddo and MON returns into vsso; nothing else connects to them.
+* MOP draws from vddo and MON returns into vsso. Their sense copies add about 1/800 and 1/380
+* of it, and the limit clamps draw nothing while they are off.
 let mop_current = -i(vddo)
 let mon_current = i(vsso)
 let deviation = v(out) - v(inp)

@@ -124,6 +124,23 @@ def swing_plot(folder, png):
     plt.close(figure)
 
 
+def limit_plot(folder, png):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for mode in ("fast", "slow"):
+        source = read_columns(folder / f"limit_source_{mode}.txt")
+        sink = read_columns(folder / f"limit_sink_{mode}.txt")
+        axis.plot(source["v(out)"], source["source_ma"], label=f"sourced, input high, {mode} mode")
+        axis.plot(sink["v(out)"], sink["sink_ma"], label=f"sunk, input low, {mode} mode")
+    axis.set_xlabel("forced output (V)")
+    axis.set_ylabel("output current (mA)")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=7)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
 def common_mode_plot(curves, panels, png):
     """One panel a quantity over the input common mode, both modes, with its limit dashed."""
     figure, axes = plt.subplots(1, len(panels), figsize=(8, 3.2))
@@ -208,6 +225,7 @@ def main(argv=None):
     settle_plot(settle, images / "settling.png")
     loop_plot(simulate("loop_gain", "typ", work / "loop"), images / "loop_gain.png")
     swing_plot(simulate("swing_curve", "typ", work / "swing"), images / "swing_error.png")
+    limit_plot(simulate("limit_curve", "typ", work / "limit"), images / "limit_current.png")
     ugb_plot(simulate("ugb_cm", "typ", work / "ugb"), images / "ugb_common_mode.png")
     iq_plot(simulate("iq_cm", "typ", work / "iq"), images / "iq_common_mode.png")
     noise_plot(simulate("noise_density", "typ", work / "noise"), images / "noise_density.png")

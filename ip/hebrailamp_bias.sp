@@ -74,6 +74,10 @@ XMX1 bt fastb trimleg1 vdd sg13_hv_pmos w=2u l=0.5u
 XMX2 bt fastb trimleg2 vdd sg13_hv_pmos w=2u l=0.5u
 XMDT bt bt vss vss sg13_hv_nmos w=7.5u l=2u ng=1           ; line density at 7.5 uA
 
+* LIMIT REFERENCE
+* One leg outside the mode switch, so the output current limit is the same in both modes.
+XMLIM blim pcore vdd vdd sg13_hv_pmos w=5u l=2u ng=1        ; 2.5 uA always
+
 * LINE DIODES
 * Every current source of the amplifier mirrors these at W/L = 5 per 10 uA.
 XMDN bn bn vss vss sg13_hv_nmos w=10u l=2u ng=1
