@@ -23,17 +23,36 @@ SIZES = {
     'MCNS': (3.4, 4, 1),
     'MCP': (3, 1, 1),
     'MCPS': (3.4, 4, 1),
+    'MSP': (0.5, 0.4, 1),
+    'MSN': (0.5, 0.5, 1),
+    'MRD': (0.5, 0.5, 1),
+    'MRP': (6.5, 0.5, 13),
+    'MRN': (11, 0.5, 22),
+    'MEP': (0.5, 0.5, 1),
+    'MEPM': (8, 0.5, 1),
+    'MCPD': (1, 0.4, 1),
+    'MCLP': (1.5, 0.4, 1),
+    'MEN': (8, 0.5, 1),
+    'MENM': (8, 0.5, 1),
+    'MCND': (0.5, 0.5, 1),
+    'MCLN': (5, 0.5, 1),
+    'MSGP': (0.5, 0.5, 1),
+    'MSGN': (0.5, 0.5, 1),
+    'MSDP': (0.5, 0.5, 1),
+    'MSDN': (0.5, 0.5, 1),
+    'MSDF': (0.5, 0.5, 1),
 }
 
 # Net widths of the metal that carries the output current
 POWER = {'out': 4.0, 'vddo': 4.0, 'vsso': 4.0}
-PORTS = ['vdd', 'vss', 'vddo', 'vsso', 'bp', 'bn', 'flp', 'fln', 'gp', 'gn', 'out']
+PORTS = ['vdd', 'vss', 'vddo', 'vsso', 'enable', 'enb', 'blim', 'bp', 'bn', 'flp', 'fln', 'gp', 'gn', 'out']
 
 # RULES (um)
 VIA = 0.19
 VIA_PITCH = 0.48              # 0.29 space, the larger array spacing
 SIGNAL = 0.5                  # Metal3 drops and Metal4 lines
 SPACE = 0.6                   # between nets on Metal2 to Metal4, above every wide-metal space
+BAND = 0.3                    # least Metal2 band that holds a row of Via1
 GAP = 3.0                     # diffusion islands in one well or in the substrate
 WELL_GAP = 3.7                # islands in wells of different nets: nBuLay of the ties 3.2 apart (NBL.c)
 TAP_RISE = 1.4                # tap strip above the tallest finger of a row
@@ -112,6 +131,12 @@ class Island:
         self.pitch = 0.38 + l
         self.width = 0.3 + len(gates) * self.pitch
 
+        # A finger too narrow for its bands puts them above the diffusion, on longer Metal1 columns.
+        count = len(self.bands)
+        self.inside = (self.wf - 0.4 - (count - 1) * SPACE) / count >= BAND
+        self.height = self.wf if self.inside else self.wf + 0.3 + count * BAND + (count - 1) * SPACE + 0.1
+        assert self.inside or all(self.gates), 'a narrow island has no dummies'
+
     def draw(self, x0, yb, ext_left, ext_right):
         ng, wf, l, pitch = len(self.gates), self.wf, self.l, self.pitch
         name = 'pmosHV' if self.kind == 'p' else 'nmosHV'
@@ -121,12 +146,15 @@ class Island:
         x1 = x0 + self.width
 
         # source and drain bands
-        for cx in col_x:
-            rect('m1', cx - 0.14, yb, cx + 0.14, yb + wf)
         count = len(self.bands)
-        height = (wf - 0.4 - (count - 1) * SPACE) / count
+        if self.inside:
+            height, base = (wf - 0.4 - (count - 1) * SPACE) / count, yb + 0.2
+        else:
+            height, base = BAND, yb + wf + 0.3
+        for cx in col_x:
+            rect('m1', cx - 0.14, yb, cx + 0.14, yb + self.height)
         for index, net in enumerate(self.bands):
-            y0 = yb + 0.2 + index * (height + SPACE)
+            y0 = base + index * (height + SPACE)
             y1 = y0 + height
             for cx, col_net in zip(col_x, self.cols):
                 if col_net == net:
@@ -207,6 +235,30 @@ def output_halves(name, kind, d, g, s, well, inner):
             [Island(kind, w / ng, l, fingers(right, s, d), [g] * right, well, [s, d])])
 
 
+def family(kind, gate, source, members):
+    """One island of unit fingers on one gate: the first member's single drain at the left end, the
+    others taking shared drain columns in turn, and an odd finger count ending at the right."""
+    first, rest = members[0], members[1:]
+    l = SIZES[first[0]][1]
+    shared = []
+    for name, drain in rest:
+        ng = SIZES[name][2]
+        shared += [drain] * (ng // 2)
+    ends = [drain for name, drain in rest if SIZES[name][2] % 2]
+    assert SIZES[first[0]][2] == 1 and len(ends) <= 1
+    order = []
+    for index in range(len(shared)):
+        pick = shared[index // 2] if index % 2 == 0 else shared[len(shared) - 1 - index // 2]
+        order.append(pick)
+    cols = [first[1], source]
+    for drain in order:
+        cols += [drain, source]
+    cols += ends
+    ng = len(cols) - 1
+    return Island(kind, SIZES[first[0]][0], l, cols, [gate] * ng, None,
+                  [source] + list(dict.fromkeys(cols[:1] + order + ends)))
+
+
 # ROWS
 def row_gaps(islands, kind):
     return [WELL_GAP if kind == 'p' and a.well != b.well else GAP for a, b in zip(islands, islands[1:])]
@@ -226,7 +278,7 @@ def draw_row(islands, yb, kind, x):
         extents.append((x, x1))
         if index < len(gaps):
             x = x1 + gaps[index]
-    tallest = max(island.wf for island in islands)
+    tallest = max(island.height for island in islands)
     tap_y = yb + tallest + TAP_RISE
     row_x0, row_x1 = extents[0][0], extents[-1][1]
     rect('tgo', row_x0 - 0.62, yb - 1.0, row_x1 + 0.62, yb + tallest + 1.0)
@@ -253,23 +305,34 @@ def draw_row(islands, yb, kind, x):
 
 
 # FLOORPLAN
-# Bottom to top: MON with MDN1 inside, the small NMOS, the small PMOS, MOP with MDP1 inside.
+# Bottom to top: MON with its stack device, its sense copy, the sink clamp and the gn switch
+# inside; the small NMOS of the loops; the NMOS of the current limit and the stack switches; the
+# PMOS of the same; the small PMOS of the loops; MOP with the same kinds of devices inside.
 row_n1 = output_halves('MON', 'n', 'out', 'gn', 'vsso', None,
-                       [device('MDN1', 'n', 'dn1', 'dn1', 'vss')])
+                       [device('MCND', 'n', 'cn', 'cn', 'vsso'), device('MCLN', 'n', 'gn', 'cn', 'vsso'),
+                        device('MDN1', 'n', 'dn1', 'dn1', 'vss'), device('MSN', 'n', 'sn', 'gn', 'vsso'),
+                        device('MSGN', 'n', 'gn', 'enb', 'vsso')])
 row_n2 = (pair_islands('MABN', 'MFN', 'n', ('gp', 'dn2', 'gn'), ('flp', 'dn2f', 'fln')) +
           [device('MDN2', 'n', 'dn2', 'dn2', 'dn1'), device('MDPS', 'n', 'dp2', 'bn', 'vss'),
            device('MDN1F', 'n', 'dn1f', 'dn1f', 'vss'), device('MDN2F', 'n', 'dn2f', 'dn2f', 'dn1f'),
            device('MCN', 'n', 'dn2', 'out', 'cns'), device('MCNS', 'n', 'cns', 'bn', 'vss')])
+row_n3 = [family('n', 'blim', 'vss', [('MRD', 'blim'), ('MRP', 'sp'), ('MRN', 'cn')]),
+          device('MEP', 'n', 'sp', 'sp', 'vss'), device('MEPM', 'n', 'cp', 'sp', 'vss'),
+          device('MSDN', 'n', 'dn2', 'enb', 'vss'), device('MSDF', 'n', 'dn2f', 'enb', 'vss')]
+row_p3 = [device('MEN', 'p', 'sn', 'sn', 'vdd', 'vdd'), device('MENM', 'p', 'cn', 'sn', 'vdd', 'vdd'),
+          device('MSDP', 'p', 'dp2', 'enable', 'vdd', 'vdd')]
 row_p2 = ([device('MDP2', 'p', 'dp2', 'dp2', 'dp1', 'dp1')] +
           pair_islands('MABP', 'MFP', 'p', ('gn', 'dp2', 'gp'), ('fln', 'dp2', 'flp'), ('gp', 'flp')) +
           [device('MDNS', 'p', 'dn2', 'bp', 'vdd', 'vdd'), device('MDNSF', 'p', 'dn2f', 'bp', 'vdd', 'vdd'),
            device('MCP', 'p', 'dn2', 'out', 'cps', 'vdd'), device('MCPS', 'p', 'cps', 'bp', 'vdd', 'vdd')])
 row_p1 = output_halves('MOP', 'p', 'out', 'gp', 'vddo', 'vddo',
-                       [device('MDP1', 'p', 'dp1', 'dp1', 'vdd', 'vdd')])
+                       [device('MCPD', 'p', 'cp', 'cp', 'vddo', 'vddo'), device('MCLP', 'p', 'gp', 'cp', 'vddo', 'vddo'),
+                        device('MDP1', 'p', 'dp1', 'dp1', 'vdd', 'vdd'), device('MSP', 'p', 'sp', 'gp', 'vddo', 'vddo'),
+                        device('MSGP', 'p', 'gp', 'enable', 'vddo', 'vddo')])
 
 # Metal4 lines run in the channels between rows.
 CHANNEL = 6.0
-rows = [(row_n1, 'n'), (row_n2, 'n'), (row_p2, 'p'), (row_p1, 'p')]
+rows = [(row_n1, 'n'), (row_n2, 'n'), (row_n3, 'n'), (row_p3, 'p'), (row_p2, 'p'), (row_p1, 'p')]
 span = max(row_width(islands, kind) for islands, kind in rows)
 row_spans = []
 y = 0.0
@@ -365,7 +428,8 @@ def route_net(net, line_boxes, drops):
         others = [box for other, box in drops if other != net]
         # long drops first, because they cross the most pieces of other nets
         for piece in sorted(boxes, key=lambda b: -abs(yc - b.center().y)):
-            span = min(width(net), piece.width() - 0.1)
+            # a small device's piece of a power net takes a drop of half its width
+            span = min(width(net), piece.width() - 0.1, max(SIGNAL, piece.width() / 2))
             low, high = piece.left + span / 2 + 0.05, piece.right - span / 2 - 0.05
             candidates = [low + k * 0.05 for k in range(int((high - low) / 0.05) + 1)] or [piece.center().x]
             candidates.sort(key=lambda x: abs(x - prefer[piece]))
