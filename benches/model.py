@@ -145,7 +145,7 @@ Vss vss 0 0
 Vfast fast 0 {fast_level(mode)}
 Vcal cal 0 0
 Venable enable 0 {{vdd}}
-xbias vdd vss fast cal enable fastb enb bp bn bt blim bias_ok hebrailamp_bias
+xbias vdd vss fast cal enable fastb output_enable output_enb bp bn bt blim bias_ok hebrailamp_bias
 {BIAS_GUESS}"""
 
 
@@ -231,9 +231,9 @@ def core_block(sim, mode, level, voltages):
     body = f"""{bias_block(mode)}
 Vddo vddo 0 {{vdd}}
 Vsso vsso 0 0
-xab vdd vss vddo vsso enable enb blim bp bn flp fln gp gn out hebrailamp_classab
+xab vdd vss vddo vsso output_enable output_enb blim bp bn flp fln gp gn out hebrailamp_classab
 * The wire estimates of nets outside the core go to ground.
-xwires vss fastb enable enb blim bp bn bt vss vss vss vss flp fln gp gn out vss vss vss vss vss vss vss vss {WIRE_BLOCK}
+xwires vss fastb enable output_enable output_enb blim bp bn bt vss vss vss vss flp fln gp gn out vss vss vss vss vss vss vss vss {WIRE_BLOCK}
 {held(voltages, ("flp", "fln", "gp", "gn"))}
 Vout out 0 {voltages['out']:.10g}
 Vmid mid 0 {{vdd/2}}

@@ -14,7 +14,7 @@ Vcal cal 0 PWL(0 0 3.3m 0 3.301m {vdd} 3.4m {vdd} 4.4m 0)
 
 * BLOCK
 * bias_ok drives the shifter down to vdd_core, about 5 fF with its wire.
-xdut vdd vss fast cal vdd fastb enb bp bn bt blim bias_ok hebrailamp_bias
+xdut vdd vss fast cal vdd fastb output_enable output_enb bp bn bt blim bias_ok hebrailamp_bias
 Cbias bias_ok 0 5f
 
 .control

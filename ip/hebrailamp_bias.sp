@@ -1,4 +1,4 @@
-.subckt hebrailamp_bias vdd vss fast cal enable fastb enb bp bn bt blim bias_ok
+.subckt hebrailamp_bias vdd vss fast cal enable fastb output_enable output_enb bp bn bt blim bias_ok
 
 * BETA MULTIPLIER
 * About 5 uA at typ. The core runs in moderate inversion, so 1/R sets gm of the signal path.
@@ -67,6 +67,21 @@ XME6 bn enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XME7 bt enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XME8 bp enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 
+* OUTPUT STAGE RELEASE
+* The class-AB core keeps its clamps until the lines have settled, because its stacks and the
+* summing sources come back at different rates and both output devices would pull meanwhile.
+* A sink from bn discharges wake_ramp, so the delay follows the bias current and the mode. The
+* PMOS side (gp, dp2) is let go first, because dp2 falls slower than dn2 rises, and output_enb
+* then falls at the rate of its own sink. Both lines return at once when enable falls.
+XMK1 wake_ramp enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMK2 wake_ramp bn vss vss sg13_hv_nmos w=0.5u l=2u         ; 0.5 uA in fast mode
+XCK wake_ramp vss cap_cmim w=14u l=14u                     ; 0.3 pF, about 0.5 us at typ
+XMK3 output_enable wake_ramp vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMK4 output_enable wake_ramp vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMK7 wake_ramp output_enable vss vss sg13_hv_nmos w=0.5u l=2u ; sharpens the edge, weaker than XMK1
+XMK5 output_enb output_enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMK6 output_enb bn vss vss sg13_hv_nmos w=3u l=2u          ; 3 uA in fast mode, about 13 ns at typ
+
 * BIAS GOOD
 * bias_ok = NOR(sense, supply_bad): the core runs and VDD has passed the supply threshold.
 XMG1 bias_ok sense nor_stack vdd sg13_hv_pmos w=1u l=0.5u  ; series pair, twice the width
@@ -127,4 +142,6 @@ C19 hysteresis_stack vss 2f
 C20 cal_b vss 2f
 C21 start_gate vss 2f
 C22 drop_switch vss 2f
+C23 wake_ramp vss 2f
+C24 enb vss 2f
 .ends

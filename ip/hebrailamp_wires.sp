@@ -1,4 +1,4 @@
-.subckt hebrailamp_wires vss fastb enable enb blim bp bn bt nfold_l nfold_r pfold_l pfold_r flp fln gp gn out inp_gate inn_gate ref cal integrate strobe decision_high bias_ok_high
+.subckt hebrailamp_wires vss fastb enable output_enable output_enb blim bp bn bt nfold_l nfold_r pfold_l pfold_r flp fln gp gn out inp_gate inn_gate ref cal integrate strobe decision_high bias_ok_high
 
 * NETS BETWEEN BLOCKS
 * Estimate: 2 fF on a net inside a block, 10 fF on a net between blocks, 50 fF on the long
@@ -17,7 +17,8 @@ C11 out vss 100f
 C12 bt vss 10f
 C13 fastb vss 10f
 C22 enable vss 10f
-C23 enb vss 10f
+C23 output_enb vss 10f
+C25 output_enable vss 10f
 C24 blim vss 10f
 
 * CALIBRATION NETS

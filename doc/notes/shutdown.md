@@ -14,8 +14,9 @@ that could keep a stack alive to its rail instead of letting it decay.
 | hebrailamp_bias | XME3 | supply_low to vdd, so supply_bad and bias_ok hold their bad levels |
 | hebrailamp_bias | XME6, XME7, XME8 | bn and bt to vss, bp to vdd |
 | hebrailamp_input, hebrailamp_summing | XMTE | bpt to vdd (new port enable) |
-| hebrailamp_classab | XMSGP, XMSGN | gp to vddo, gn to vsso |
-| hebrailamp_classab | XMSDP, XMSDN, XMSDF | dp2 to vdd, dn2 and dn2f to vss |
+| hebrailamp_bias | XMK1 to XMK7, XCK | output_enable low and output_enb high (see Wake-up) |
+| hebrailamp_classab | XMSGP, XMSGN | gp to vddo, gn to vsso (on output_enable, output_enb) |
+| hebrailamp_classab | XMSDP, XMSDN, XMSDF | dp2 to vdd, dn2 and dn2f to vss (on output_enable, output_enb) |
 
 Every switch is 0.5u/0.5u except XMS4 (1u/0.5u) and XMV14 (10u/0.5u, a few kOhm in series with
 the 1 MOhm of XRV). The class-AB switches add about a femtofarad each to gp and gn.
@@ -88,12 +89,61 @@ end at 0.078 mV and 0.154 mV (run ce2_typ).
   bias_ok low (runs sd2_typ and sd3_typ), so the bench checks bias_ok just before enable falls
   and counts its rises after the edge, not from zero.
 
-## Open
+## Wake-up
 
-- The wake-up excursion misses its 100 mV goal in fast mode: 246 mV at typ. On waking, the gate
-  clamps let go at once while the stacks and the summing sources take about 100 ns to come back.
-  MABP joins gp and gn while dp2 falls, gn reaches 1.25 V with gp still near 2.1 V, and both
-  output devices pull until the loop recovers. Holding the output gate clamps until the bias
-  lines are back (from the start-up detector's sense node, or a delayed enb) should remove most
-  of it. It needs a line between the bias block and the core, so it waits for the core's redraw.
+The class-AB core's clamps no longer follow enable directly. The bias block drives its `enable`
+and `enb` ports from two lines of its own, output_enable and output_enb, and the core is
+unchanged. When enable falls, XMK1 charges wake_ramp at once and both lines return to their
+shutdown levels within nanoseconds. When enable rises, the sink XMK2 (a bn copy, 0.5 uA in fast
+mode) discharges the 0.3 pF of XCK, so output_enable rises only once the lines have settled. XMK7
+feeds output_enable back onto wake_ramp and makes the edge sharp. output_enb then falls through its own bn sink XMK6 (3 uA in fast mode), so
+gp and dp2 are let go about 13 ns before gn, dn2 and dn2f at typ. The order matters because dp2
+carries the gates of MABP and MFP and falls about three times slower than dn2 rises. Out sits at
+high impedance, held by the load, until the stacks take over.
+
+Both delays come from bn, so they scale with the corner and the mode. Neither line draws current
+at rest, since XMK2 and XMK6 hold their nodes at vss with no voltage across them.
+
+Every shutdown row still holds at the six corners (runs w3_shutdown_*): the shutdown current is at
+most 17.8 nA (slow), the leakage at most 9.3 nA, and the wake-up at most 0.65 us in fast mode and
+3.11 us in slow mode, against 0.34 us and 0.52 us before. The bench takes 4.6 CPU-minutes over the
+six corners. At typ, func, idle and short read as before to the printed digits, ac_fast within
+0.001 MHz and 0.007 deg, settle within 0.006 ns, and the slow-mode start-up from held lines takes
+0.415 us against 0.411 us (runs w3_* against b_*, both on the schematic).
+
+### Attempts
+
+Excursion in mV from the shutdown bench, schematic, with the wake-up in us where it moved.
+
+| Corner | Before, fast and slow mode (base_*, b_*) | Fast mode (w3_*) | Slow mode (w3_*) | Wake-up fast, slow (w3_*) |
+|---|---|---|---|---|
+| typ | 241, 100 | 34.4 | 17.1 | 0.57, 2.84 |
+| slow | not rerun | 28.0 | 14.7 | 0.65, 2.89 |
+| slow_cold | 228, 84 | 238 | 193 | 0.49, 2.82 |
+| fast | not rerun | 29.6 | 34.6 | 0.36, 2.06 |
+| skew_hot | not rerun | 53.2 | 25.5 | 0.44, 1.83 |
+| fast_wcs_cold | 413, 147 | 24.6 | 43.4 | 0.58, 3.11 |
+
+1. A delayed copy of enable on every class-AB clamp, with ideal sources in a debug deck (run
+   folder wake/dbg). Released together 400 ns after enable, the excursion was still 94 mV at typ
+   in fast mode (d400n), because dn2 comes up before dp2 falls and MON pulls alone for some 10 ns.
+2. The PMOS side (gp, dp2) let go before the NMOS side, again ideal. At typ, fast mode, a gap of
+   10 ns gave 38 mV, 20 ns gave 48 mV and 50 ns gave 157 mV (e4, e7, e8): with a long gap MOP drives out
+   alone while gp is held up by MABP. Letting go of dp2 alone 20 ns ahead gave 24 mV, but it
+   needs a third line into the core. The stacks first with the gate clamps 30 ns later gave
+   184 mV, because the translinear loops then put both stack voltages across MABP and MABN.
+3. The circuit above. A sink from bn without XMK7 gave a slow output_enable edge, and the gap
+   grew to 43 ns at typ (excursion 112 mV fast mode, 127 mV slow mode, run wake/dbg w2). With
+   XMK7, XMK6 at 2 uA, 2.5 uA and 3 uA gave 21, 24 and 34 mV in fast mode and 83, 28 and 13 mV
+   in slow mode at typ (x2, y2.5, y3). 3 uA is kept (runs w3_*).
+
+### Open
+
+- slow_cold misses the 100 mV goal: 238 mV in fast mode and 193 mV in slow mode (run
+  w3_shutdown_slow_cold), and slow mode there is worse than the 84 mV before (run
+  b_shutdown_slow_cold). At 2.7 V on the slow process at -40 C, the clamps (0.5u/0.5u) do not
+  hold dp2 at vdd against the stack while bn overshoots after enable rises, and dn2 rises in about
+  8 ns once released. With ideal lines there, a gap of 25 ns gave 26 mV while 10 ns and 45 ns gave
+  312 mV and 169 mV (run wake/dbg s425n), so the window is narrow and does not track bn. A
+  release of the NMOS side from dp2 itself would track it, but it adds devices to the core.
 - blim is left to the current-limit work and is not clamped here.
