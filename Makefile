@@ -3,9 +3,9 @@ CORNERS := typ slow slow_cold fast skew_hot fast_wcs_cold
 MODE ?= fast
 MC ?= 8
 
-TYP_BENCHES := func ac_fast ac_slow settle swing force idle short
+TYP_BENCHES := func ac_fast ac_slow settle swing force idle short shutdown
 BLOCK_BENCHES := calswitch comparator shift halfstep
-BOTH_MODES := func swing force startup short
+BOTH_MODES := func swing force startup short shutdown
 ifeq ($(MODE),fast)
 MODE_BENCHES := ac_fast settle idle cm noise $(BOTH_MODES)
 else ifeq ($(MODE),slow)

@@ -73,11 +73,7 @@ foreach mode fast slow
     alterparam fast_level=1
   end
   reset
-  save out bias_ok i(vdd) i(vddo) i(vload)
-  save @n.xdut.xab.xmabp.nsg13_hv_pmos[ids] @n.xdut.xab.xmabn.nsg13_hv_nmos[ids]
-  save @n.xdut.xab.xmsgp.nsg13_hv_pmos[ids] @n.xdut.xab.xmsgn.nsg13_hv_nmos[ids]
-  save @n.xdut.xab.xmsdp.nsg13_hv_pmos[ids] @n.xdut.xab.xmsdn.nsg13_hv_nmos[ids]
-  save @n.xdut.xab.xmsdf.nsg13_hv_nmos[ids]
+  save out bias_ok i(vdd) i(vddo) i(vsso) i(vload)
 
   * The step grows through the hold; the edges are breakpoints of the sources.
   tran 10n $&t_stop 0 200n
@@ -103,17 +99,18 @@ foreach mode fast slow
     quit 1
   end
 
-  * LARGEST CURRENTS AFTER THE EDGE
-  let pair = max(abs(@n.xdut.xab.xmabp.nsg13_hv_pmos[ids]), abs(@n.xdut.xab.xmabn.nsg13_hv_nmos[ids]))
-  let gates = max(abs(@n.xdut.xab.xmsgp.nsg13_hv_pmos[ids]), abs(@n.xdut.xab.xmsgn.nsg13_hv_nmos[ids]))
-  let stacks = max(abs(@n.xdut.xab.xmsdp.nsg13_hv_pmos[ids]), abs(@n.xdut.xab.xmsdn.nsg13_hv_nmos[ids]))
-  let switches = max(gates, max(stacks, abs(@n.xdut.xab.xmsdf.nsg13_hv_nmos[ids])))
-  let pair_max = 1
-  let pair_early = 1
-  let switch_max = 1
-  meas tran pair_max max pair from=$&t_off to=$&read_late
-  meas tran pair_early find pair at=$&read_early
-  meas tran switch_max max switches from=$&t_off to=$&read_late
+  * OUTPUT-RAIL CURRENT AFTER THE EDGE
+  * The pair and the gate switches sit in the drawn core, whose extraction renumbers its devices,
+  * so the bench reads what flows in vddo and vsso instead. Once MOP and MON are off, a current
+  * through the pair or a gate switch can only close through these rails.
+  let rails = max(abs(i(vddo)), abs(i(vsso)))
+  let read_1us = t_off + 1u
+  let rail_1us = 1
+  let rail_early = 1
+  let rail_max = 1
+  meas tran rail_1us find rails at=$&read_1us
+  meas tran rail_early find rails at=$&read_early
+  meas tran rail_max max rails from=$&read_1us to=$&read_late
 
   * OUTPUT LEAKAGE
   * Read over the last 5 us of each forced level; positive flows out of the amplifier.
@@ -175,9 +172,9 @@ foreach mode fast slow
   let idd_1ms_na = 1e9 * idd_late
   let leak_low_na = 1e9 * leak_low
   let leak_high_na = 1e9 * leak_high
-  let pair_max_ua = 1e6 * pair_max
-  let pair_20us_ua = 1e6 * pair_early
-  let switch_max_ua = 1e6 * switch_max
+  let rail_1us_ua = 1e6 * rail_1us
+  let rail_20us_ua = 1e6 * rail_early
+  let rail_max_ua = 1e6 * rail_max
   let excursion_mv = 1e3 * excursion
   echo "wake_{$mode}_us = $&wake_us"
   echo "out_settle_{$mode}_us = $&out_settle_us"
@@ -187,29 +184,26 @@ foreach mode fast slow
   echo "idd_1ms_{$mode}_na = $&idd_1ms_na"
   echo "leak_low_{$mode}_na = $&leak_low_na"
   echo "leak_high_{$mode}_na = $&leak_high_na"
-  echo "pair_max_{$mode}_ua = $&pair_max_ua"
-  echo "pair_20us_{$mode}_ua = $&pair_20us_ua"
-  echo "switch_max_{$mode}_ua = $&switch_max_ua"
+  echo "rail_1us_{$mode}_ua = $&rail_1us_ua"
+  echo "rail_20us_{$mode}_ua = $&rail_20us_ua"
+  echo "rail_max_{$mode}_ua = $&rail_max_ua"
   set idd_{$mode} = "$&idd_20us_na"
   set idd_late_{$mode} = "$&idd_1ms_na"
   set leak_{$mode} = "$&leak_low_na"
   set leak_high_{$mode} = "$&leak_high_na"
   set excursion_{$mode} = "$&excursion_mv"
-  set pair_{$mode} = "$&pair_max_ua"
-  set switch_{$mode} = "$&switch_max_ua"
+  set rail_{$mode} = "$&rail_max_ua"
 end
 
 * WORSE OF BOTH MODES
 let idd_off_na = max(max($idd_fast, $idd_late_fast), max($idd_slow, $idd_late_slow))
 let leak_na = max(max(abs($leak_fast), abs($leak_high_fast)), max(abs($leak_slow), abs($leak_high_slow)))
 let excursion_mv = max($excursion_fast, $excursion_slow)
-let pair_max_ua = max($pair_fast, $pair_slow)
-let switch_max_ua = max($switch_fast, $switch_slow)
+let rail_max_ua = max($rail_fast, $rail_slow)
 echo "idd_off_na = $&idd_off_na"
 echo "leak_na = $&leak_na"
 echo "excursion_mv = $&excursion_mv"
-echo "pair_max_ua = $&pair_max_ua"
-echo "switch_max_ua = $&switch_max_ua"
+echo "rail_max_ua = $&rail_max_ua"
 quit 0
 .endc
 .end
