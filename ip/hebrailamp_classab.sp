@@ -5,26 +5,28 @@ XMOP out gp vddo vddo sg13_hv_pmos w=400u l=0.4u ng=50     ; Iq near 570 uA, old
 XMON out gn vsso vss sg13_hv_nmos w=190u l=0.5u ng=19       ; old density, 0.5u for less DIBL
 
 * CURRENT LIMIT
-* Each sense copy is compared with a copy of the blim reference, and only the excess over it
-* reaches a clamp on the output gate. The comparison nodes sp and cn must swing by a threshold
-* before a clamp acts, so the reference copies use short, narrow unit fingers: their drain and
-* triode channel capacitance sets the overshoot when a short is applied.
+* Each sense copy sits in its output device's array, so its drain runs the length of the core.
+* That net ends in a diode which always carries the sense current, so it stays low-impedance. The
+* sense current is copied at the comparison site and meets a copy of the blim reference on cp or
+* cn. Only the excess reaches a clamp on the output gate. The comparison nodes must swing by a
+* threshold before a clamp acts, so each must stay short, with its devices placed together.
 XMRD blim blim vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; 2.5 uA, unit finger
 
 * SOURCE LIMIT
 XMSP sp gp vddo vddo sg13_hv_pmos w=0.5u l=0.4u ng=1       ; MOP / 800, one narrow finger in its array
-XMRP sp blim vss vss sg13_hv_nmos w=6.5u l=0.5u ng=13      ; 32.5 uA
-XMEP sp sp vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1         ; excess
-XMEPM cp sp vss vss sg13_hv_nmos w=8u l=0.5u ng=1
-XMCPD cp cp vddo vddo sg13_hv_pmos w=1u l=0.4u ng=1
-XMCLP gp cp vddo vddo sg13_hv_pmos w=1.5u l=0.4u ng=1      ; 24 times the excess
+XMSD sp sp vss vss sg13_hv_nmos w=1u l=0.5u ng=2
+XMSM cp sp vss vss sg13_hv_nmos w=2u l=0.5u ng=4           ; twice the sense current
+XMRF rf blim vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; 2.5 uA
+XMRFD rf rf vddo vddo sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMRP cp rf vddo vddo sg13_hv_pmos w=11u l=0.5u ng=22      ; 55 uA
+XMCPD cp cp vddo vddo sg13_hv_pmos w=0.5u l=0.4u ng=1      ; excess
+XMCLP gp cp vddo vddo sg13_hv_pmos w=6u l=0.4u ng=2        ; 24 times the sense excess
 
 * SINK LIMIT
-* The sense current is folded up to a comparison against an NMOS copy of blim. XMEN is wide, so
-* that XMSN keeps enough V_DS to stay saturated at the hot corners.
+* XMEN is wide, so that XMSN keeps enough V_DS to stay saturated at the hot corners.
 XMSN sn gn vsso vss sg13_hv_nmos w=0.5u l=0.5u ng=1        ; MON / 380, one narrow finger in its array
 XMEN sn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
-XMENM cn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
+XMENM cn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1          ; 1:1
 XMRN cn blim vss vss sg13_hv_nmos w=11u l=0.5u ng=22       ; 55 uA
 XMCND cn cn vsso vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; excess
 XMCLN gn cn vsso vss sg13_hv_nmos w=5u l=0.5u ng=1         ; 10 times the excess
