@@ -10,6 +10,8 @@ XMON out gn vsso vss sg13_hv_nmos w=190u l=0.5u ng=19       ; old density, 0.5u 
 * sense current is copied at the comparison site and meets a copy of the blim reference on cp or
 * cn. Only the excess reaches a clamp on the output gate. The comparison nodes must swing by a
 * threshold before a clamp acts, so each must stay short, with its devices placed together.
+* Past the sense copies the limit runs from vdd and vss, so that vddo and vsso carry only the
+* output devices, their copies and their gate switches.
 XMRD blim blim vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; 2.5 uA, unit finger
 
 * SOURCE LIMIT
@@ -17,10 +19,10 @@ XMSP sp gp vddo vddo sg13_hv_pmos w=0.5u l=0.4u ng=1       ; MOP / 800, one narr
 XMSD sp sp vss vss sg13_hv_nmos w=1u l=0.5u ng=2
 XMSM cp sp vss vss sg13_hv_nmos w=2u l=0.5u ng=4           ; twice the sense current
 XMRF rf blim vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; 2.5 uA
-XMRFD rf rf vddo vddo sg13_hv_pmos w=0.5u l=0.5u ng=1
-XMRP cp rf vddo vddo sg13_hv_pmos w=11u l=0.5u ng=22      ; 55 uA
-XMCPD cp cp vddo vddo sg13_hv_pmos w=0.5u l=0.4u ng=1      ; excess
-XMCLP gp cp vddo vddo sg13_hv_pmos w=6u l=0.4u ng=2        ; 24 times the sense excess
+XMRFD rf rf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMRP cp rf vdd vdd sg13_hv_pmos w=11u l=0.5u ng=22         ; 55 uA
+XMCPD cp cp vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1        ; excess
+XMCLP gp cp vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2          ; 24 times the sense excess
 
 * SINK LIMIT
 * XMEN is wide, so that XMSN keeps enough V_DS to stay saturated at the hot corners.
@@ -28,8 +30,8 @@ XMSN sn gn vsso vss sg13_hv_nmos w=0.5u l=0.5u ng=1        ; MON / 380, one narr
 XMEN sn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
 XMENM cn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1          ; 1:1
 XMRN cn blim vss vss sg13_hv_nmos w=11u l=0.5u ng=22       ; 55 uA
-XMCND cn cn vsso vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; excess
-XMCLN gn cn vsso vss sg13_hv_nmos w=5u l=0.5u ng=1         ; 10 times the excess
+XMCND cn cn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1        ; excess
+XMCLN gn cn vss vss sg13_hv_nmos w=5u l=0.5u ng=1          ; 10 times the excess
 
 * CLASS-AB PAIR
 XMABP gn dp2 gp gp sg13_hv_pmos w=60u l=0.5u ng=6          ; half the branch current each, even fingers for the centroid

@@ -26,12 +26,14 @@ SIZES = {
     'MSP': (0.5, 0.4, 1),
     'MSN': (0.5, 0.5, 1),
     'MRD': (0.5, 0.5, 1),
-    'MRP': (6.5, 0.5, 13),
+    'MSD': (1, 0.5, 2),
+    'MSM': (2, 0.5, 4),
+    'MRF': (0.5, 0.5, 1),
+    'MRFD': (0.5, 0.5, 1),
+    'MRP': (11, 0.5, 22),
+    'MCPD': (0.5, 0.4, 1),
+    'MCLP': (6, 0.4, 2),
     'MRN': (11, 0.5, 22),
-    'MEP': (0.5, 0.5, 1),
-    'MEPM': (8, 0.5, 1),
-    'MCPD': (1, 0.4, 1),
-    'MCLP': (1.5, 0.4, 1),
     'MEN': (8, 0.5, 1),
     'MENM': (8, 0.5, 1),
     'MCND': (0.5, 0.5, 1),
@@ -53,7 +55,7 @@ VIA_PITCH = 0.48              # 0.29 space, the larger array spacing
 SIGNAL = 0.5                  # Metal3 drops and Metal4 lines
 SPACE = 0.6                   # between nets on Metal2 to Metal4, above every wide-metal space
 BAND = 0.3                    # least Metal2 band that holds a row of Via1
-GAP = 3.0                     # diffusion islands in one well or in the substrate
+GAP = 4.0                     # diffusion islands in one well or in the substrate
 WELL_GAP = 3.7                # islands in wells of different nets: nBuLay of the ties 3.2 apart (NBL.c)
 TAP_RISE = 1.4                # tap strip above the tallest finger of a row
 
@@ -305,29 +307,32 @@ def draw_row(islands, yb, kind, x):
 
 
 # FLOORPLAN
-# Bottom to top: MON with its stack device, its sense copy, the sink clamp and the gn switch
-# inside; the small NMOS of the loops; the NMOS of the current limit and the stack switches; the
-# PMOS of the same; the small PMOS of the loops; MOP with the same kinds of devices inside.
+# Bottom to top: MON with its loop device, its sense copy and the gn switch inside; the small
+# NMOS of the loops; the NMOS of the current limit and the stack switches; the PMOS of the same;
+# the small PMOS of the loops; MOP with the same kinds of devices inside. Each limit compares on
+# a node (cp, cn) whose devices sit together in the two middle rows, because the capacitance there
+# sets the limit's overshoot; the sense copies' drains (sp, sn) end in diodes and may run long.
 row_n1 = output_halves('MON', 'n', 'out', 'gn', 'vsso', None,
-                       [device('MCND', 'n', 'cn', 'cn', 'vsso'), device('MCLN', 'n', 'gn', 'cn', 'vsso'),
-                        device('MDN1', 'n', 'dn1', 'dn1', 'vss'), device('MSN', 'n', 'sn', 'gn', 'vsso'),
+                       [device('MDN1', 'n', 'dn1', 'dn1', 'vss'), device('MSN', 'n', 'sn', 'gn', 'vsso'),
                         device('MSGN', 'n', 'gn', 'enb', 'vsso')])
 row_n2 = (pair_islands('MABN', 'MFN', 'n', ('gp', 'dn2', 'gn'), ('flp', 'dn2f', 'fln')) +
           [device('MDN2', 'n', 'dn2', 'dn2', 'dn1'), device('MDPS', 'n', 'dp2', 'bn', 'vss'),
            device('MDN1F', 'n', 'dn1f', 'dn1f', 'vss'), device('MDN2F', 'n', 'dn2f', 'dn2f', 'dn1f'),
            device('MCN', 'n', 'dn2', 'out', 'cns'), device('MCNS', 'n', 'cns', 'bn', 'vss')])
-row_n3 = [family('n', 'blim', 'vss', [('MRD', 'blim'), ('MRP', 'sp'), ('MRN', 'cn')]),
-          device('MEP', 'n', 'sp', 'sp', 'vss'), device('MEPM', 'n', 'cp', 'sp', 'vss'),
-          device('MSDN', 'n', 'dn2', 'enb', 'vss'), device('MSDF', 'n', 'dn2f', 'enb', 'vss')]
-row_p3 = [device('MEN', 'p', 'sn', 'sn', 'vdd', 'vdd'), device('MENM', 'p', 'cn', 'sn', 'vdd', 'vdd'),
-          device('MSDP', 'p', 'dp2', 'enable', 'vdd', 'vdd')]
+row_n3 = [device('MSDN', 'n', 'dn2', 'enb', 'vss'), device('MSDF', 'n', 'dn2f', 'enb', 'vss'),
+          device('MSD', 'n', 'sp', 'sp', 'vss'), device('MSM', 'n', 'cp', 'sp', 'vss'),
+          family('n', 'blim', 'vss', [('MRD', 'blim'), ('MRN', 'cn'), ('MRF', 'rf')]),
+          device('MCND', 'n', 'cn', 'cn', 'vss'), device('MCLN', 'n', 'gn', 'cn', 'vss')]
+row_p3 = [device('MSDP', 'p', 'dp2', 'enable', 'vdd', 'vdd'),
+          device('MEN', 'p', 'sn', 'sn', 'vdd', 'vdd'), device('MENM', 'p', 'cn', 'sn', 'vdd', 'vdd'),
+          device('MRFD', 'p', 'rf', 'rf', 'vdd', 'vdd'), device('MRP', 'p', 'cp', 'rf', 'vdd', 'vdd'),
+          device('MCPD', 'p', 'cp', 'cp', 'vdd', 'vdd'), device('MCLP', 'p', 'gp', 'cp', 'vdd', 'vdd')]
 row_p2 = ([device('MDP2', 'p', 'dp2', 'dp2', 'dp1', 'dp1')] +
           pair_islands('MABP', 'MFP', 'p', ('gn', 'dp2', 'gp'), ('fln', 'dp2', 'flp'), ('gp', 'flp')) +
           [device('MDNS', 'p', 'dn2', 'bp', 'vdd', 'vdd'), device('MDNSF', 'p', 'dn2f', 'bp', 'vdd', 'vdd'),
            device('MCP', 'p', 'dn2', 'out', 'cps', 'vdd'), device('MCPS', 'p', 'cps', 'bp', 'vdd', 'vdd')])
 row_p1 = output_halves('MOP', 'p', 'out', 'gp', 'vddo', 'vddo',
-                       [device('MCPD', 'p', 'cp', 'cp', 'vddo', 'vddo'), device('MCLP', 'p', 'gp', 'cp', 'vddo', 'vddo'),
-                        device('MDP1', 'p', 'dp1', 'dp1', 'vdd', 'vdd'), device('MSP', 'p', 'sp', 'gp', 'vddo', 'vddo'),
+                       [device('MDP1', 'p', 'dp1', 'dp1', 'vdd', 'vdd'), device('MSP', 'p', 'sp', 'gp', 'vddo', 'vddo'),
                         device('MSGP', 'p', 'gp', 'enable', 'vddo', 'vddo')])
 
 # Metal4 lines run in the channels between rows.

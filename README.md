@@ -65,6 +65,7 @@ its extraction carries 373 fF of wiring capacitance (CI run below).
 | inp, inn | input | rail-to-rail inputs, inn tied to out for unity gain |
 | out | output | 2 kOhm to mid-supply and 20 pF |
 | fast | input | high selects fast mode |
+| enable | input | high for operation; low shuts the amplifier down, with out at high impedance |
 | trim4 .. trim0 | input | offset code, trim4 is the MSB, codes 15 and 16 lie half a step either side of zero |
 | vdd_core | supply | logic supply, 1.08 V to 1.32 V |
 | cal, integrate, strobe | input | calibration phases at VDD level, from the up-shifters; low in normal use |

@@ -25,6 +25,7 @@ drives the same DAC.
 | inp, inn | input | 0 V to vdd | inputs; inn is tied to out for unity gain |
 | out | output | 0.15 V to vdd - 0.15 V | into 2 kOhm to mid-supply and 20 pF |
 | fast | input | vdd CMOS | high selects fast mode |
+| enable | input | vdd CMOS | high for operation; low for shutdown, with every current off, out at high impedance and bias_ok low |
 | trim4 .. trim0 | input | vdd CMOS | offset code, trim4 is the MSB; codes 15 and 16 lie half a step either side of zero |
 | cal | input | vdd CMOS | high during calibration: inputs on the reference, fast mode forced, half-step cell on |
 | integrate | input | vdd CMOS | high during the integration phase of a bit, low during its reset phase |
