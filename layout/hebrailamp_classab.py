@@ -319,14 +319,21 @@ row_n2 = (pair_islands('MABN', 'MFN', 'n', ('gp', 'dn2', 'gn'), ('flp', 'dn2f', 
           [device('MDN2', 'n', 'dn2', 'dn2', 'dn1'), device('MDPS', 'n', 'dp2', 'bn', 'vss'),
            device('MDN1F', 'n', 'dn1f', 'dn1f', 'vss'), device('MDN2F', 'n', 'dn2f', 'dn2f', 'dn1f'),
            device('MCN', 'n', 'dn2', 'out', 'cns'), device('MCNS', 'n', 'cns', 'bn', 'vss')])
-row_n3 = [device('MSDN', 'n', 'dn2', 'enb', 'vss'), device('MSDF', 'n', 'dn2f', 'enb', 'vss'),
-          device('MSD', 'n', 'sp', 'sp', 'vss'), device('MSM', 'n', 'cp', 'sp', 'vss'),
-          family('n', 'blim', 'vss', [('MRD', 'blim'), ('MRN', 'cn'), ('MRF', 'rf')]),
-          device('MCND', 'n', 'cn', 'cn', 'vss'), device('MCLN', 'n', 'gn', 'cn', 'vss')]
+row_n3 = [device('MSDN', 'n', 'dn2', 'enb', 'vss'),
+          device('MSDF', 'n', 'dn2f', 'enb', 'vss'),
+          device('MSM', 'n', 'cp', 'sp', 'vss'),
+          device('MSD', 'n', 'sp', 'sp', 'vss'),
+          family('n', 'blim', 'vss', [('MRD', 'blim'), ('MRF', 'rf')]),
+          device('MRN', 'n', 'cn', 'blim', 'vss'),
+          device('MCND', 'n', 'cn', 'cn', 'vss'),
+          device('MCLN', 'n', 'gn', 'cn', 'vss')]
 row_p3 = [device('MSDP', 'p', 'dp2', 'enable', 'vdd', 'vdd'),
-          device('MEN', 'p', 'sn', 'sn', 'vdd', 'vdd'), device('MENM', 'p', 'cn', 'sn', 'vdd', 'vdd'),
-          device('MRFD', 'p', 'rf', 'rf', 'vdd', 'vdd'), device('MRP', 'p', 'cp', 'rf', 'vdd', 'vdd'),
-          device('MCPD', 'p', 'cp', 'cp', 'vdd', 'vdd'), device('MCLP', 'p', 'gp', 'cp', 'vdd', 'vdd')]
+          device('MRFD', 'p', 'rf', 'rf', 'vdd', 'vdd'),
+          device('MRP', 'p', 'cp', 'rf', 'vdd', 'vdd'),
+          device('MCPD', 'p', 'cp', 'cp', 'vdd', 'vdd'),
+          device('MCLP', 'p', 'gp', 'cp', 'vdd', 'vdd'),
+          device('MENM', 'p', 'cn', 'sn', 'vdd', 'vdd'),
+          device('MEN', 'p', 'sn', 'sn', 'vdd', 'vdd')]
 row_p2 = ([device('MDP2', 'p', 'dp2', 'dp2', 'dp1', 'dp1')] +
           pair_islands('MABP', 'MFP', 'p', ('gn', 'dp2', 'gp'), ('fln', 'dp2', 'flp'), ('gp', 'flp')) +
           [device('MDNS', 'p', 'dn2', 'bp', 'vdd', 'vdd'), device('MDNSF', 'p', 'dn2f', 'bp', 'vdd', 'vdd'),
