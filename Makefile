@@ -18,6 +18,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/layout/hebrailamp_classab.gds
+EXTRACTED := build/extracted/hebrailamp_classab.spice
+MERGED := build/extracted/hebrailamp_classab_merged.spice
 
 SHELL := /bin/bash
 
@@ -40,14 +42,14 @@ SIM = misses=; \
 	}
 MISSES = if [ -n "$$misses" ]; then printf '== misses\n%b' "$$misses"; exit 1; fi
 
-typ: layout
+typ: pex
 	@$(SIM); \
 	for bench in $(TYP_BENCHES); do \
 		sim "$$bench at typ" $$bench --corner typ; \
 	done; \
 	$(MISSES)
 
-corners: layout
+corners: pex
 	@$(SIM); \
 	for corner in $(CORNERS); do \
 		for bench in $(MODE_BENCHES); do \
@@ -56,11 +58,11 @@ corners: layout
 	done; \
 	$(MISSES)
 
-trim: layout
+trim: pex
 	signoff sim $(CONFIG) trim --corner typ --samples $(MC)
 
 # Fixed seeds: sample N is the same draw in every run.
-mismatch: layout
+mismatch: pex
 	@$(SIM); \
 	for bench in force idle; do \
 		sim "$$bench at typ, 8 samples" $$bench --corner typ --samples 8 --out build/mismatch/$$bench; \
@@ -68,7 +70,7 @@ mismatch: layout
 	$(MISSES)
 
 # The calibration blocks at typ, then the comparator's offset over mismatch.
-blocks: layout
+blocks: pex
 	@$(SIM); \
 	for bench in $(BLOCK_BENCHES); do \
 		sim "$$bench at typ" $$bench --corner typ --out build/blocks/$$bench; \
@@ -80,31 +82,33 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/hebrailamp_classab.py -rd out=$(GDS)
 
-pex: layout
+# The amplifier's benches simulate the core's extraction with its parallel fingers merged.
+pex: layout $(VENV)/ready
 	signoff extract signoff/hebrailamp_classab.toml hebrailamp_classab
+	$(PYTHON) -m hebrailamp.merge_fingers $(EXTRACTED) $(MERGED)
 
 # VALUES is the values.csv of the sign-off run whose offsets are drawn.
 VALUES ?= build/signoff/hebrailamp/spec/values.csv
 
-plots: layout $(VENV)/ready
+plots: pex
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/images/hebrailamp_classab_layout.png
 	$(PYTHON) -m hebrailamp.plots --values $(VALUES)
 
 # The row stays on fast mode and the 1 V step. MODE and STEP add figures of their own.
 model: CORNER ?= typ
 model: STEP ?= 1.0
-model: layout
+model: pex
 	MODEL_MODE=$(MODE) MODEL_STEP=$(STEP) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	@cat build/model/spec/model/$(CORNER)/model.txt
 
 
-logic: layout
+logic: pex
 	signoff sim $(CONFIG) logic --corner typ --out build/sim/logic
 
 # Runs outside CI, recorded in doc/calibration.md: both power-up orders on the 1 ms ramp (each
 # simulates more than 1 ms), the fast pin held low, eight mismatch samples at typ, and the 1 ms ramp
 # with vdd_core first on four samples at slow_cold and fast_wcs_cold (about 23 CPU-minutes each).
-calibration: layout
+calibration: pex
 	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/core_first
 	CAL_POWER_UP=vdd_first signoff sim $(CONFIG) cal --corner typ --samples 0 --out build/calibration/vdd_first
 	CAL_FAST_PIN=low signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --out build/calibration/fast_low
@@ -112,7 +116,7 @@ calibration: layout
 	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner slow_cold --samples 4 -j 4 --out build/calibration/core_first_slow_cold
 	CAL_POWER_UP=core_first signoff sim $(CONFIG) cal --corner fast_wcs_cold --samples 4 -j 4 --out build/calibration/core_first_fast_wcs_cold
 
-flow: layout
+flow: pex
 	signoff sim $(CONFIG) flow --corner typ --out build/sim/flow
 
 $(VENV)/ready: requirements.txt
@@ -120,7 +124,7 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: $(VENV)/ready layout
+test: pex
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m hebrailamp.layout_rules $(GDS) --cell hebrailamp_classab
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hebrailamp_classab.toml
