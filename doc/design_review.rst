@@ -386,18 +386,30 @@ more (B1 to B5). Runs named "CI run" are the clean-clone ``.ci/run`` that the RE
      - Shutdown with only gp and gn clamped: MABN carries 145 uA and vddo draws 159 uA 20 us after
        the edge.
      - Critical
-     - Planned: dp2 to vdd, dn2 and dn2f to vss, and every bias line clamped to its rail.
-     - Not built yet. It goes with the shutdown pin, the next piece of work.
+     - dp2 to vdd, dn2 and dn2f to vss, gp to vddo and gn to vsso, and every bias line to its
+       rail: bn and bt to vss, bp and both bpt lines to vdd (note shutdown). On waking the core's
+       clamps follow two delayed lines of the bias block.
+     - The shutdown bench at every corner (rows shutdown_current and shutdown_leakage, CI run):
+       vdd and vddo together draw at most 18.5 nA 20 us after the edge and 14.9 nA
+       after 1 ms, and vddo and vsso carry at most 22 nA from 1 us after the edge.
    * - B2
      - The supply detector draws about 2 uA in shutdown.
      - High
-     - Planned: its stack switched off by enable, with supply_bad held high.
-     - Not built yet, as B1.
+     - XMV14 opens the detector's stack at its top, and XME3 holds supply_low high, so supply_bad
+       and bias_ok keep their bad levels. The detector's re-check counts in the wake-up rows.
+     - The same bench: bias_ok is low 20 us after the edge at every corner and rises again
+       0.10 us to 0.35 us after enable, within a wake-up of at most 0.69 us in fast mode and
+       3.19 us in slow mode (rows wake_fast and wake_slow, CI run).
    * - B3
      - A current limit referred to the bias lines would move by four with the mode.
      - High
-     - Planned: a reference from a pcore leg outside the mode switch.
-     - Not built yet. It goes with the output current limit, the next piece of work.
+     - XMLIM, a pcore leg of its own outside the mode switch, feeds the limit's reference, with N
+       times it near 24 mA at typ (note current_limit). The planted fault limit_mode_reference
+       takes XMLIM's gate from bp.
+     - The short bench at every corner, both modes (rows short_current_min, short_current_max and
+       limit_ringing, CI run): 15.96 mA to 41.16 mA, the fast-mode limit 5% to 22% above the
+       slow-mode one, and ringing of at most 4.7%. The fault fails short_current_min
+       (8.74 mA at slow_cold, and below 15 mA at five corners).
    * - B4
      - The noise was put down to the thermal gm of the folding sources, while the bottom
        mirror's flicker leads, and degeneration has little headroom.

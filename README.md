@@ -9,7 +9,9 @@ offset over about +-12 mV. The output pair is biased by two feedforward translin
 loops, which hold the device that turns off near half its quiescent current. A start-up
 calibration uses the amplifier itself to choose the code: SystemVerilog logic on the 1.2 V
 supply runs a successive approximation through level shifters, input switches and a clocked
-comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
+comparator (doc/calibration.md). An enable pin shuts the amplifier down with out at high
+impedance, and the output current is limited to between 15 mA and 45 mA each way. The datasheet
+is doc/datasheet.md.
 
 ## Blocks
 
@@ -33,10 +35,10 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 | File | Contents |
 |---|---|
 | ip/hebrailamp.sp | top cell, wiring only |
-| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror, a PMOS mirror that returns the NMOS tail to the top folding nodes |
-| ip/hebrailamp_summing.sp | top sources on their own line, cascodes, bottom mirror, triode-referenced cascode biases, Miller capacitors with Rz |
-| ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks, the floating source's own stack and the output level's steering of the NMOS stack (drawn) |
-| ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line, supply detector whose hysteresis opens while cal is high |
+| ip/hebrailamp_input.sp | complementary pairs, half-density PMOS tail, current switch with its replica gate (drop held in both modes), 1:1 handover mirror, a PMOS mirror that returns the NMOS tail to the top folding nodes, the tail line's shutdown clamp |
+| ip/hebrailamp_summing.sp | top sources on their own line, cascodes, bottom mirror, triode-referenced cascode biases, Miller capacitors with Rz, the top-source line's shutdown clamp |
+| ip/hebrailamp_classab.sp | output pair, class-AB pair, floating source, the two loop stacks, the floating source's own stack, the output level's steering of the NMOS stack, the output current limit (sense copies, comparisons, clamps) and the shutdown switches (drawn) |
+| ip/hebrailamp_bias.sp | beta-multiplier with its 1 pF pole capacitor, start-up branch, mode inverter, distribution legs, line diodes, trim line, supply detector whose hysteresis opens while cal is high, the current limit's reference leg, the shutdown clamps and the delayed lines that release the core on waking |
 | ip/hebrailamp_trim.sp | code buffers, five finger-built current cells, steering pairs |
 | ip/hebrailamp_calswitch.sp | transmission gates from the pins to the pair gates, to the reference and to out; the reference divider at a quarter of VDD |
 | ip/hebrailamp_comparator.sp | clocked StrongARM comparator with PMOS inputs of out against the reference, with its hold latch |
@@ -46,6 +48,7 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 | flow/ | the script that takes the logic through the kit's stock OpenROAD flow |
 | layout/hebrailamp_classab.py | the klayout.db script that draws the core from the kit's PCells |
 | hebrailamp/layout_rules.py | our own measure of LU.b and the wide-metal spacing on a GDS |
+| hebrailamp/merge_fingers.py | merges the parallel fingers of the core's extraction into the netlist that the amplifier's benches simulate |
 | hebrailamp/trim.py | the trim search |
 | hebrailamp/model.py | the error model of settling, offset and noise |
 | hebrailamp/plots.py, hebrailamp/datasheet.py | the datasheet's curves and results table, from the decks under plots/ and a sign-off run |
@@ -54,7 +57,7 @@ comparator (doc/calibration.md). The datasheet is doc/datasheet.md.
 Estimated wire loads follow one rule in the blocks that are not drawn: 2 fF on every net inside a
 block (in the WIRE LOADS section at the end of each block), 10 fF on every net between blocks,
 50 fF on gp and gn and 100 fF on out (in hebrailamp_wires). The drawn core has no estimate, since
-its extraction carries 373 fF of wiring capacitance (CI run below).
+its extraction carries 600 fF of wiring capacitance (CI run below).
 
 ## Ports
 
@@ -75,30 +78,42 @@ its extraction carries 373 fF of wiring capacitance (CI run below).
 
 ![hebrailamp_classab layout](doc/images/hebrailamp_classab_layout.png)
 
-The class-AB core is drawn by layout/hebrailamp_classab.py from the kit's PCells, 55.2 um by
-76.9 um (4246 um2). MON sits at the bottom and MOP at the top, each in two halves with its loop
-device (MDN1, MDP1) between them, so that the 50:1 loops match. The four devices that steer the
-NMOS stack by the output level sit in the two middle rows, their gates joined to the output's
-Metal5 strip by a Metal4 line. MABN with MFN and MABP with MFP
-are ABBA islands with dummy fingers at the row ends; they cannot share a diffusion, because the
-two devices of each pair have no source or drain net in common (note classab_centroid_wells).
+The class-AB core is drawn by layout/hebrailamp_classab.py from the kit's PCells, 62.3 um by
+107.8 um (6718 um2), in six rows. MON sits at the bottom and MOP at the top, each in two halves
+with its loop device (MDN1, MDP1), its sense copy (MSN, MSP) and its gate switch (MSGN, MSGP)
+between them, so that the 50:1 loops and the limit's sense ratios hold over gradients. The two
+middle rows hold the current limit and the stack switches. The devices on each comparison node
+sit over one another, those on cp (MSM, MRP, MCPD, MCLP) at the left and those on cn (MRN, MENM,
+MCND, MCLN) at the right, because the capacitance of these nodes sets the limit's overshoot (note
+classab_limit_wiring). The four devices that steer the NMOS stack by the output level sit in the
+loops' rows, their gates joined to the output's Metal5 strip by a Metal4 line. MABN with MFN and
+MABP with MFP are ABBA islands with dummy fingers at the row ends; they cannot share a diffusion,
+because the two devices of each pair have no source or drain net in common (note
+classab_centroid_wells). Fingers of 0.5 um carry their Metal2 bands above the diffusion.
 Substrate ties run as strips between the rows. In the CI run below the kit's KLayout deck finds
-no error, LVS matches 19 devices and 11 ports, and our own rules script gives a worst LU.b
+no error, LVS matches 39 devices and 14 ports, and our own rules script gives a worst LU.b
 distance of 11.4 um (limit 20 um) and no wide-metal spacing below its rule (least 0.30 um on
 Metal3 and Metal4 beside a wide line, against 0.24 um). The planted fault layout_open_centroid
 (an open drain in one MABN island) fails LVS. The core's own configuration,
 signoff/hebrailamp_classab.toml, judges the extracted core alone at typ, slow, slow_cold,
-skew_hot and fast: at rest it draws 542 uA at typ (408 uA at slow_cold to 572 uA at fast, stretch
-row core_iq at most 600 uA), and the off-device ratio is at least 0.276, at slow_cold
-(core_offdevice, limit 0.25; 0.403 to 0.420 at the other corners).
+skew_hot and fast: at rest it draws 544 uA at typ (410 uA at slow_cold to 574 uA at fast, stretch
+row core_iq at most 600 uA), and the off-device ratio is at least 0.277, at slow_cold
+(core_offdevice, limit 0.25; 0.405 to 0.420 at the other corners).
+
+The amplifier's benches simulate the core from Magic's extraction with the parallel fingers of
+each device merged into one device with ng fingers, every capacitor kept (hebrailamp.merge_fingers,
+written by `make pex`). signoff matches that netlist to the schematic before any bench runs. Magic
+lists each finger apart, 169 devices where the merged netlist has 41, and the benches ran about
+45% slower on it (note extraction_fingers).
 
 ## Results
 
 All figures come from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit c53697a with an empty HOME. It ended in SIGNOFF PASS, and so did the core's
+clean clone of commit 9def3a5 with an empty HOME. It ended in SIGNOFF PASS, and so did the core's
 own configuration. Every locked row and every row of the project's own is met. The stretch rows
 noise and ugb_cm_flat are missed, printed and listed in signoff/pending. Every amplifier bench
-simulates the class-AB core from its extraction and the other blocks from their schematics;
+simulates the class-AB core from its extraction (with the fingers merged, see Layout) and the
+other blocks from their schematics;
 signoff marks such rows "on the schematic" because not every block is drawn. "Typ" is the typical
 corner (the worst typical sample for rows with samples), "worst" the worst of typ, slow,
 slow_cold, fast, skew_hot and fast_wcs_cold (ff, 3.6 V, -40 C with wcs passives, a crossing that
@@ -110,27 +125,27 @@ locked table with its curves.
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| function_typ | <= 10 mV | 0.5751 | 0.5751 | typ | transistors, extracted core |
-| function | <= 10 mV | 0.5751 | 0.9209 | slow | transistors, extracted core |
-| ugb_fast | >= 20 MHz | 31.66 | 23.62 | slow | transistors, extracted core |
-| pm_fast | >= 55 deg | 68.42 | 59.77 | fast | transistors, extracted core |
-| ugb_slow | >= 4 MHz | 9.751 | 6.782 | slow | transistors, extracted core |
-| pm_slow | >= 55 deg | 69.25 | 61.48 | skew_hot | transistors, extracted core |
-| settle_fast | <= 150 ns | 63.81 | 82.5 | slow_cold | transistors, extracted core |
-| swing_high | <= 10 mV | 0.3539 | 0.4775 | skew_hot | transistors, extracted core |
-| swing_low | <= 10 mV | 0.5912 | 0.9546 | slow | transistors, extracted core |
-| offset_trimmed | <= 1 mV | 0.642 | 0.7874 | skew_hot sample 16 | transistors, extracted core |
-| offset_trimmed_temp | <= 2.5 mV | 1.138 | 1.682 | slow sample 6 | transistors, extracted core |
-| offset_untrimmed (stretch) | <= 12 mV | 3.93 | 3.949 | slow sample 13 | transistors, extracted core |
-| offset_cm (stretch) | <= 12 mV | 0.1703 | 0.221 | slow | transistors, extracted core |
-| offdevice_fast | >= 0.25 | 0.4491 | 0.3148 | slow_cold | transistors, extracted core |
-| offdevice_slow | >= 0.25 | 0.4309 | 0.3626 | slow_cold | transistors, extracted core |
-| idd_fast | <= 1.6 mA | 1.005 | 1.005 | typ | transistors, extracted core |
-| startup | <= 20 us | 0.6458 | 0.7709 | slow_cold | transistors, extracted core |
-| model_settling | <= 15 % | 4.175 | 11.96 | skew_hot | model and extracted core |
+| function_typ | <= 10 mV | 0.5744 | 0.5744 | typ | transistors, extracted core |
+| function | <= 10 mV | 0.5744 | 0.9198 | slow | transistors, extracted core |
+| ugb_fast | >= 20 MHz | 30.97 | 23.56 | slow | transistors, extracted core |
+| pm_fast | >= 55 deg | 67.26 | 58.59 | fast | transistors, extracted core |
+| ugb_slow | >= 4 MHz | 9.481 | 6.62 | slow | transistors, extracted core |
+| pm_slow | >= 55 deg | 68.28 | 60.61 | skew_hot | transistors, extracted core |
+| settle_fast | <= 150 ns | 63.71 | 82.22 | slow_cold | transistors, extracted core |
+| swing_high | <= 10 mV | 0.3533 | 0.4768 | skew_hot | transistors, extracted core |
+| swing_low | <= 10 mV | 0.5905 | 0.9536 | slow | transistors, extracted core |
+| offset_trimmed | <= 1 mV | 0.5683 | 0.6639 | slow sample 5 | transistors, extracted core |
+| offset_trimmed_temp | <= 2.5 mV | 1.697 | 1.697 | typ sample 4 | transistors, extracted core |
+| offset_untrimmed (stretch) | <= 12 mV | 3.126 | 3.181 | fast sample 4 | transistors, extracted core |
+| offset_cm (stretch) | <= 12 mV | 0.1702 | 0.2209 | slow | transistors, extracted core |
+| offdevice_fast | >= 0.25 | 0.4491 | 0.3149 | slow_cold | transistors, extracted core |
+| offdevice_slow | >= 0.25 | 0.431 | 0.3625 | slow_cold | transistors, extracted core |
+| idd_fast | <= 1.6 mA | 1.022 | 1.022 | typ | transistors, extracted core |
+| startup | <= 20 us | 0.4239 | 0.4663 | slow | transistors, extracted core |
+| model_settling | <= 15 % | 3.694 | 12.67 | skew_hot | model and extracted core |
 | noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.6 | slow | transistors, extracted core |
-| ugb_cm_flat (stretch) | <= 20 % | 52.08 | 91.64 | fast_wcs_cold | transistors, extracted core |
-| calibration | <= 1 mV | 0.3844 | 0.8641 | skew_hot sample 3 | transistors, extracted core |
+| ugb_cm_flat (stretch) | <= 20 % | 53.9 | 95.22 | fast_wcs_cold | transistors, extracted core |
+| calibration | <= 1 mV | 0.3435 | 0.75 | slow sample 3 | transistors, extracted core |
 | logic_bench | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 78.15 | 78.15 | typ | routed logic |
@@ -141,18 +156,26 @@ The project's own rows, beyond the specification, from the same run:
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| iq_cm_fast | <= 15 % | 4.622 | 9.785 | skew_hot | transistors, extracted core |
-| iq_cm_slow | <= 15 % | 3.213 | 12.28 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_fast | <= 15 % | 8.746 | 11.71 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_max_fast | <= 1.2 mA | 1.093 | 1.093 | typ | transistors, extracted core |
-| ugb_cm_fast | >= 20 MHz | 28.54 | 20.5 | slow | transistors, extracted core |
-| ugb_cm_slow | >= 4 MHz | 9.092 | 6.332 | slow | transistors, extracted core |
-| pm_cm_fast | >= 55 deg | 67.66 | 59.58 | fast | transistors, extracted core |
-| pm_cm_slow | >= 55 deg | 68.29 | 59.87 | skew_hot | transistors, extracted core |
-| offdevice_high_fast | >= 0.25 | 0.4231 | 0.3261 | slow_cold | transistors, extracted core |
-| offdevice_high_slow | >= 0.25 | 0.3616 | 0.2976 | fast_wcs_cold | transistors, extracted core |
-| calibration_low | <= 1 mV |  | 0.3603 | slow_cold sample 4 | transistors, extracted core |
+| iq_cm_fast | <= 15 % | 4.418 | 9.777 | skew_hot | transistors, extracted core |
+| iq_cm_slow | <= 15 % | 3.104 | 12.64 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_fast | <= 15 % | 8.623 | 11.67 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_max_fast | <= 1.2 mA | 1.111 | 1.111 | typ | transistors, extracted core |
+| ugb_cm_fast | >= 20 MHz | 27.91 | 20.42 | slow | transistors, extracted core |
+| ugb_cm_slow | >= 4 MHz | 8.826 | 6.16 | slow | transistors, extracted core |
+| pm_cm_fast | >= 55 deg | 66.48 | 58.41 | fast | transistors, extracted core |
+| pm_cm_slow | >= 55 deg | 67.3 | 58.89 | skew_hot | transistors, extracted core |
+| offdevice_high_fast | >= 0.25 | 0.4222 | 0.3259 | slow_cold | transistors, extracted core |
+| offdevice_high_slow | >= 0.25 | 0.3612 | 0.2967 | fast_wcs_cold | transistors, extracted core |
+| calibration_low | <= 1 mV |  | 0.2904 | slow_cold sample 1 | transistors, extracted core |
 | mode_return | >= 0.98 <= 1.02 | 1 | 1 | fast_wcs_cold | transistors, extracted core |
+| shutdown_current | <= 1000 nA | 5.257 | 5.257 | typ | transistors, extracted core |
+| shutdown_leakage | <= 1000 nA | 1.84 | 9.346 | slow | transistors, extracted core |
+| wake_fast | <= 5 us | 0.5955 | 0.6852 | slow | transistors, extracted core |
+| wake_slow | <= 20 us | 2.926 | 3.189 | fast_wcs_cold | transistors, extracted core |
+| calibration_enable | <= 1 mV | 0.2807 | 0.2807 | typ sample 2 | transistors, extracted core |
+| short_current_min | >= 15 mA | 22.72 | 15.96 | slow_cold | transistors, extracted core |
+| short_current_max | <= 45 mA | 28.21 | 41.16 | skew_hot | transistors, extracted core |
+| limit_ringing | <= 10 % | 3.983 | 4.703 | fast | transistors, extracted core |
 
 The loop rows take the least UGB and phase margin over the cm bench's 18 levels: eleven from
 0.2 V to VDD - 0.2 V and seven at the handover that its own sweep finds, in 0.05 V steps to 0.15 V
@@ -166,30 +189,28 @@ input_gm_handover).
 
 | Corner | Least UGB, fast / slow mode (MHz) | Least phase margin, fast / slow mode (deg) | Iq fast mode at 0.3 V, mid-supply, VDD - 0.3 V (uA) | Iq slow mode (uA) |
 |---|---|---|---|---|
-| typ | 28.5 / 9.09 | 67.7 / 68.3 | 581, 574, 548 | 172, 178, 183 |
-| slow | 20.5 / 6.33 | 72.3 / 68.8 | 592, 559, 508 | 167, 161, 152 |
-| slow_cold | 27.5 / 8.14 | 69.3 / 69.4 | 336, 329, 315 | 94, 95, 97 |
-| fast | 37.0 / 12.9 | 59.6 / 64.9 | 606, 618, 611 | 189, 206, 227 |
-| skew_hot | 28.0 / 9.49 | 60.1 / 59.9 | 791, 744, 671 | 223, 213, 200 |
-| fast_wcs_cold | 27.5 / 9.66 | 71.2 / 74.3 | 513, 527, 528 | 161, 178, 200 |
+| typ | 27.9 / 8.83 | 66.5 / 67.3 | 583, 576, 551 | 173, 178, 184 |
+| slow | 20.4 / 6.16 | 71.2 / 67.9 | 594, 561, 510 | 168, 161, 153 |
+| slow_cold | 27.4 / 8.11 | 68.2 / 68.6 | 337, 330, 316 | 95, 96, 98 |
+| fast | 36.1 / 12.5 | 58.4 / 63.9 | 609, 621, 617 | 190, 207, 229 |
+| skew_hot | 27.9 / 9.21 | 58.9 / 58.9 | 793, 745, 673 | 223, 214, 201 |
+| fast_wcs_cold | 26.6 / 9.38 | 70 / 73.3 | 516, 530, 533 | 162, 179, 201 |
 
-The plan's aims beyond the limits are not all reached. The least fast-mode UGB is 20.5 MHz at the
-slow corner against an aim of 25 MHz, and the least phase margin 59.6 degrees at the fast corner
-against 60 (note input_gm_handover gives why input gm cannot buy both). The slow-mode aim of
-6 MHz is reached at every corner. model_settling is 12.0% at skew_hot against an aim of 5%, and
-within 6% at the other corners.
+The plan's aims beyond the limits are not all reached. The least fast-mode UGB is 20.4 MHz at the
+slow corner against an aim of 25 MHz, and the least phase margin 58.4 degrees at the fast corner
+against 60 (note input_gm_handover gives why input gm cannot buy both). The sense copies, clamps
+and gate switches of the current limit and the shutdown add capacitance to gp and gn, and the
+least margin fell by 1.2 degrees against the run of commit c53697a (59.6 degrees). The slow-mode
+aim of 6 MHz is reached at every corner. model_settling is 12.7% at skew_hot against an aim of
+5%, and within 5.2% at the other corners.
 
-The calibration row's worst sample, skew_hot sample 3, ends 0.864 mV from zero on code 14, and the
-worst trimmed offset is 0.787 mV (skew_hot sample 16). Both are larger than in the run of commit
-61d7432 (0.468 mV and 0.538 mV). The devices added since then change the order of the mismatch
-draws, so these are other samples. The trim step at skew_hot is 0.99 mV (model bench of the same
-run), so half a step accounts for 0.49 mV. Where the remaining 0.37 mV of sample 3 comes from was
-not found. One candidate is the output level's steering of the NMOS stack, which is in another
-state at the reference (a quarter of VDD, where XMCN turns off) than at mid-supply, where the
-offset is read. Without mismatch the offset at skew_hot is 0.555 mV at a quarter of VDD and 0.431
-mV at mid-supply (the cm deck of that run with two reads added, run once outside the benches), so
-the systematic part of that difference is 0.12 mV. The part that mismatch adds on sample 3 was not
-measured.
+The calibration row's worst sample, slow sample 3, ends 0.750 mV from zero on code 15, and the
+worst trimmed offset is 0.664 mV (slow sample 5). The trim step at slow is 1.01 mV (model bench of
+the same run), so half a step accounts for 0.50 mV. The merged netlist draws one mismatch value
+for each merged device instead of one for each finger, so these samples are not those of earlier
+runs. In the run of commit c53697a the worst was 0.864 mV at skew_hot sample 3, of which about
+0.37 mV was not explained beyond half a step and a 0.12 mV systematic difference between a quarter
+of VDD and mid-supply. The present worst sample was not analysed further.
 
 The calibration itself, its power-up orders, the fast pin held low, a supply that sags during the
 search and a null beside a code boundary are in doc/calibration.md. The four planted faults are
@@ -205,12 +226,71 @@ circuit before).
 
 | Corner | MON at the high rail, fast / slow | MOP at the low rail, fast / slow |
 |---|---|---|
-| typ | 326 / 120 | 329 / 91 |
-| slow | 297 / 86 | 333 / 84 |
-| slow_cold | 147 / 50 | 205 / 58 |
-| fast | 374 / 165 | 362 / 107 |
-| skew_hot | 411 / 111 | 475 / 112 |
-| fast_wcs_cold | 324 / 149 | 298 / 91 |
+| typ | 329 / 121 | 330 / 92 |
+| slow | 298 / 86 | 333 / 84 |
+| slow_cold | 147 / 50 | 205 / 59 |
+| fast | 380 / 167 | 363 / 107 |
+| skew_hot | 413 / 111 | 476 / 112 |
+| fast_wcs_cold | 330 / 151 | 299 / 91 |
+
+### Shutdown and current limit
+
+With enable low the bias block holds the beta-multiplier off, opens the start-up injection and the
+supply detector's stack, holds supply_bad high so that bias_ok falls, and clamps bn and bt to vss
+and bp to vdd. The input and summing blocks clamp their bpt lines to vdd. In the core gp goes to
+vddo, gn to vsso, dp2 to vdd and dn2 and dn2f to vss, so that neither translinear loop can put both
+of its stack voltages across MABP or MABN, and out is left at high impedance. On waking, the core's
+clamps follow two delayed lines of the bias block, which let go of the PMOS side about 13 ns before
+the NMOS side once the bias lines have settled, so that the two output devices do not pull at once
+(note shutdown). A calibration cut by a shutdown starts again from the top once bias_ok is back,
+and a finished code is held through a shutdown. The logic bench has both sequences in its model.
+
+Each output device has a sense copy, one narrow finger in its own array (1/800 of MOP, 1/380 of
+MON). Its drain ends in a diode, and a copy of its current meets a copy of a 2.5 uA reference on a
+short comparison node (cp, cn). The reference is a pcore leg outside the mode switch, so the limit
+does not scale with the mode. Only the excess over the reference drives a clamp, which pulls gp
+toward vdd or gn toward vss (note current_limit).
+
+The shutdown bench runs both modes at every corner: enable falls, the supply current is read
+20 us and 1 ms later, the load's return forces out to 0.2 V and VDD - 0.2 V, and enable rises with
+the amplifier in unity gain at mid-supply into 2 kOhm and 20 pF. From the same run:
+
+| Corner | Supply current off, 20 us / 1 ms (nA) | out leakage (nA) | Wake-up fast / slow (us) | bias_ok back (us) | Excursion fast / slow (mV) |
+|---|---|---|---|---|---|
+| typ | 5.26 / 2.13 | 1.84 | 0.60 / 2.93 | 0.15 | 48 / 98 |
+| slow | 18.5 / 14.9 | 9.35 | 0.69 / 2.97 | 0.34 | 21 / 61 |
+| slow_cold | 3.89 / 1.67 | 1.12 | 0.49 / 2.85 | 0.26 | 54 / 46 |
+| fast | 5 / 2.53 | 1.9 | 0.39 / 2.14 | 0.10 | 77 / 109 |
+| skew_hot | 18.5 / 14.9 | 9.34 | 0.45 / 1.84 | 0.35 | 53 / 56 |
+| fast_wcs_cold | 5 / 2.53 | 1.9 | 0.62 / 3.19 | 0.12 | 80 / 107 |
+
+The supply current stays below 20 nA, most at 125 C, and vddo and vsso carry at most 22 nA from
+1 us after the edge (B1 in doc/design_review.rst). The wake-up is the later of out settling to
+1 mV and bias_ok rising. The plan's goal of 100 mV for the largest excursion of out on waking is
+missed in slow mode at fast (109 mV) and fast_wcs_cold (107 mV), and signoff/pending lists it.
+
+The short bench holds out at each rail through 1 Ohm while the input steps to the other rail, in
+both modes, then releases the short, and then loads out with 15 Ohm to mid-supply and the 20 pF
+while the input steps by 1 V each way. Ringing is the peak of the output current above its settled
+value, in % of it, over all eight cases. From the same run:
+
+| Corner | Sourced, fast / slow (mA) | Sunk, fast / slow (mA) | Ringing (%) | Into 15 Ohm, sourced / sunk, fast mode (mA) | Recovery (us) |
+|---|---|---|---|---|---|
+| typ | 28.2 / 24.8 | 26.9 / 22.7 | 4.0 | 25.1 / 23.2 | 0.68 |
+| slow | 30.7 / 26.5 | 29.9 / 25.3 | 1.4 | 24.7 / 25.3 | 0.84 |
+| slow_cold | 20.2 / 17.7 | 19.4 / 16.0 | 4.4 | 18.1 / 17.0 | 0.77 |
+| fast | 30.2 / 26.6 | 27.9 / 23.0 | 4.7 | 27.2 / 22.3 | 0.61 |
+| skew_hot | 38.9 / 37.1 | 41.2 / 35.3 | 1.0 | 29.2 / 32.6 | 0.72 |
+| fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 2.3 | 22.9 / 17.8 | 0.81 |
+
+Into 15 Ohm the limit is 10% to 25% lower than into a short, because the output device then has
+less V_DS than its sense copy, whose drain does not sit at out. With the clamps' gates tied off
+in a copy, swing, force and settle read the same to 3 ppm at typ and fast_wcs_cold (note
+current_limit, on the schematic), so the clamps do not act at the locked rows' loads. The limit
+was not run over mismatch in CI. Six samples at typ on the schematic gave a sigma of about 3 mA,
+against margins of 6% at slow_cold and 9% at skew_hot to the 15 mA to 45 mA window, so some dies
+at those corners would leave it. The recovery from the short's release to out within 1 mV is at
+most 0.84 us, against the plan's goal of 2 us.
 
 Mismatch beyond the trim, 8 fixed-seed samples at typ (`signoff sim signoff/hebrailamp.toml
 force` and `idle --corner typ --samples 8`, the draws of `make mismatch`, on commit c53697a): the
@@ -244,12 +324,12 @@ runs at a quarter of the current), and a find in the kit's own DRC deck.
     make flow                      # the logic through the kit's stock OpenROAD flow
     make calibration               # the calibration runs outside CI (doc/calibration.md), hours of CPU
     make layout                    # draw the core into build/layout
-    make pex                       # draw and extract it (build/extracted)
+    make pex                       # draw and extract it, and merge its fingers (build/extracted)
     make plots                     # the datasheet's curves and the layout image in doc/images
     make test                      # the test command that CI runs
 
-Every target that simulates draws the core first (`make layout`), so each one runs on a clean
-clone. `make typ`, `make corners`, `make mismatch` and `make blocks` run every bench at every
+Every target that simulates draws and extracts the core first (`make pex`), so each one runs on a
+clean clone. `make typ`, `make corners`, `make mismatch` and `make blocks` run every bench at every
 corner even when a run misses a row. They then list each missed run by bench and corner, with the
 rows that were not met, and exit with an error once. `signoff sim` judges every row of a bench at
 the corner that it is given, so `make corners MODE=fast` lists idd_cm_max_fast at skew_hot
@@ -259,9 +339,9 @@ and on one of commit 1918976 in 2 min 18 s, again with nothing missed.
 On a fresh clone of commit 0a022be (the circuit and benches of c53697a) with an empty HOME,
 `make corners MODE=fast` ran all 54 of its runs (nine benches at six corners) in 38 min 25 s,
 listed `idle at skew_hot: idd_cm_max_fast` as its one miss and exited with an error once.
-`make test` builds its own Python environment under build/venv from requirements.txt, runs the
-pytest tests and our own layout rules on the drawn core, and then `signoff run` on both
-configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
+`make test` builds its own Python environment under build/venv from requirements.txt, draws and
+extracts the core and merges its fingers, runs the pytest tests and our own layout rules on the
+drawn core, and then `signoff run` on both configurations in signoff/. `make plots` takes the offsets from the values.csv of a sign-off run
 (VALUES=, by default that of the last `make test`).
 
 The project needs the `signoff` command, the project's sign-off tool, together with ngspice

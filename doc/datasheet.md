@@ -8,10 +8,11 @@ translinear class-AB loops, which keep the device that turns off near half its q
 The NMOS pair's tail is returned to the folding nodes, and the output level steers part of the
 NMOS loop's stack current, so the quiescent current stays within 15% of its mid-supply value over
 the input range.
-A beta-multiplier sets every current, and the fast pin scales them all by four. A 5-bit current
-DAC at the folding nodes trims the offset. A start-up calibration uses the amplifier itself as
-the sensor: for each bit the loop is closed around a reference at a quarter of VDD, the amplifier then
-integrates its own residual offset with both inputs on the reference, and a clocked comparator
+A beta-multiplier sets every current, and the fast pin scales them all by four. The enable pin shuts
+the amplifier down with out at high impedance, and the output current is limited each way. A 5-bit
+current DAC at the folding nodes trims the offset. A start-up calibration uses the amplifier itself
+as the sensor: for each bit the loop is closed around a reference at a quarter of VDD, the amplifier
+then integrates its own residual offset with both inputs on the reference, and a clocked comparator
 reads the output. A successive-approximation register in the 1.2 V logic, through level shifters,
 drives the same DAC.
 
@@ -72,6 +73,24 @@ cal_start with the bias up. The reference, a quarter of VDD from an rppd divider
 input handover at every supply where bias_ok can be high, so the search nulls the PMOS pair alone
 even when it runs at the supply threshold on a slow ramp. The divider draws about 41 uA at 3.3 V
 during calibration and nothing otherwise.
+
+## Shutdown and output current limit
+
+With enable low every current of the amplifier stops, out is left at high impedance and bias_ok
+is low, so two buffers can share one ADC input and only the enabled one drives it. The bias
+lines are clamped to their rails, and so are both output gates and the gates of the class-AB
+pair, so no translinear loop can turn the pair on. On waking, the bias returns first and the
+core's clamps let go about 13 ns apart, the PMOS side first, once the bias lines have settled. A
+calibration cut by a shutdown starts again from the top once bias_ok is back, and a finished code
+is held through a shutdown.
+
+The output current is limited in both directions. A sense copy of each output device, one finger
+in its array, is compared with a reference from the bias core that does not scale with the mode,
+and the excess drives a clamp on the output gate. The limit does not act at any load of the
+rows: with the clamps tied off, swing, force and settle read the same to 3 ppm. It follows the
+core current over the corners, and the sense copy, whose drain does not sit at out, reads high
+when the output device has little V_DS, so the limit is 10% to 25% lower with out near
+mid-supply than into a short.
 
 ## Results
 
@@ -177,5 +196,7 @@ the offsets.
 ![Quiescent current and supply current over input common mode, load returned to the input level, both modes, typ](images/iq_common_mode.png)
 
 ![Input noise density, fast mode, typ](images/noise_density.png)
+
+![Output current against a forced output voltage, input at the other rail, both modes, typ](images/limit_current.png)
 
 ![Layout of the class-AB core](images/hebrailamp_classab_layout.png)

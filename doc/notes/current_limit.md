@@ -2,7 +2,7 @@
 
 ## Design
 
-Each output device has a sense copy of one narrow finger at its own length, with the same gate and source: XMSP (0.5u/0.4u, 1/800 of MOP) and XMSN (0.5u/0.5u, 1/380 of MON). Its current is compared with a copy of the blim reference, and only the excess over that copy reaches a clamp on the output gate. The clamps pull gp toward vddo and gn toward vsso, so they act on the high-impedance gate nodes and need about 100 uA at most to overcome the summing stage.
+Each output device has a sense copy of one narrow finger at its own length, with the same gate and source: XMSP (0.5u/0.4u, 1/800 of MOP) and XMSN (0.5u/0.5u, 1/380 of MON). Its current is compared with a copy of the blim reference, and only the excess over that copy reaches a clamp on the output gate. The clamps pull gp toward vdd and gn toward vss, so they act on the high-impedance gate nodes and need about 100 uA at most to overcome the summing stage. Past the sense copies the limit runs from vdd and vss, not from vddo and vsso (note classab_limit_wiring).
 
 The reference is a pcore leg of its own in the bias block (XMLIM, 2.5 uA at typ), outside the mode switch, so the limit is the same in both modes. In the core it enters the diode XMRD, a 0.5u/0.5u unit finger. The sink side copies it with 22 sinks of the same finger. The source side needs a PMOS copy: the unit finger XMRF folds it into the PMOS diode XMRFD, and XMRP copies that with 22 PMOS unit fingers.
 
@@ -92,8 +92,19 @@ Six mismatch samples at typ (runs lim2/mc_bare_short_typ and lim2/mc_orig_short_
 
 The planted fault limit_mode_reference takes XMLIM's gate from bp, the mode-switched line, which is the failing case of the plan's review. At typ it gives 54.59 mA sourced in fast mode and 13.12 mA sunk in slow mode (run lim2/fault_short_typ), so short_current_min and short_current_max both miss.
 
+## Drawn core
+
+The core was redrawn with the comparison nodes short (note classab_limit_wiring), and the limit's
+comparison and clamps moved from vddo and vsso to vdd and vss so that the layout could route. The
+figures of the drawn core are in the README, from the clean-clone CI run.
+
 ## Open
 
-- Every figure here is from the core's schematic. The drawn core still has the earlier source side (XMRP on sp, XMEP and XMEPM), and must be redrawn with cp and cn kept short.
-- Mismatch was run with six samples at typ only. A supply or temperature outside the locked corners was not run. The margins at the corners are 6% at the low end and 9% at the high end.
-- The plot deck limit_curve (output current against a forced output voltage, both modes) ran once at typ with the schematic of the earlier source side. Its image is not in the datasheet until the core is redrawn, because the plots simulate the drawn core.
+- Mismatch was run with six samples at typ only, on the schematic. The limit moves with a sigma
+  of about 3 mA there, against a margin of 6% at the low end and 9% at the high end over the
+  corners, so some dies at the corners would leave the 15 mA to 45 mA window. No row holds the
+  limit over mismatch.
+- A supply or temperature outside the locked corners was not run.
+- With the amplifier driven open-loop to the high rail, MOP has little V_DS while its sense copy
+  keeps its own, so the limit can act with a small output current. The calibration's integration
+  phases drive out to a rail this way. No bench measures how far the limit then acts.

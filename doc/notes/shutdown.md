@@ -40,6 +40,12 @@ hang on VDD, whose current is read.
 The wake-up figure is the later of two times from enable rising: out staying within 1 mV of its
 final value, and bias_ok rising for good (the supply detector's re-check).
 
+On the drawn core the bench cannot read device currents, because the extraction renumbers the
+devices, and its first run there stopped on the missing vectors. It now reads what vddo and vsso
+carry, 1 us and 20 us after the edge and at most from 1 us on. Once MOP and MON are off, a current
+through the class-AB pair or a gate switch closes through these rails. The device currents in the
+table below come from the schematic runs before that change.
+
 ## Results
 
 Run sd6 (schematic, every corner; typ shown):
@@ -137,13 +143,19 @@ Excursion in mV from the shutdown bench, schematic, with the wake-up in us where
    XMK7, XMK6 at 2 uA, 2.5 uA and 3 uA gave 21, 24 and 34 mV in fast mode and 83, 28 and 13 mV
    in slow mode at typ (x2, y2.5, y3). 3 uA is kept (runs w3_*).
 
+### Drawn core
+
+On the drawn core every shutdown row holds at the six corners in the clean-clone CI run of commit
+9def3a5 (figures in the README). The excursion moved with the extraction: 48 mV and 98 mV at typ
+in fast and slow mode, 54 mV and 46 mV at slow_cold, and 109 mV and 107 mV in slow mode at fast
+and fast_wcs_cold, the two corners that now miss the goal. The window of the release gap is that
+narrow, so the excursion follows small changes of the core's capacitances.
+
 ### Open
 
-- slow_cold misses the 100 mV goal: 238 mV in fast mode and 193 mV in slow mode (run
-  w3_shutdown_slow_cold), and slow mode there is worse than the 84 mV before (run
-  b_shutdown_slow_cold). At 2.7 V on the slow process at -40 C, the clamps (0.5u/0.5u) do not
-  hold dp2 at vdd against the stack while bn overshoots after enable rises, and dn2 rises in about
-  8 ns once released. With ideal lines there, a gap of 25 ns gave 26 mV while 10 ns and 45 ns gave
-  312 mV and 169 mV (run wake/dbg s425n), so the window is narrow and does not track bn. A
-  release of the NMOS side from dp2 itself would track it, but it adds devices to the core.
-- blim is left to the current-limit work and is not clamped here.
+- The 100 mV goal is missed in slow mode at fast and fast_wcs_cold on the drawn core (above), and
+  at slow_cold on the schematic (238 mV and 193 mV, run w3_shutdown_slow_cold). A release of the
+  NMOS side from dp2 itself would track the stacks, but it adds devices to the core. signoff/pending
+  lists the goal.
+- blim is not clamped. pcore at vdd turns its leg off, and the limit's devices then carry under
+  0.1 nA (note current_limit).
