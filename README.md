@@ -213,11 +213,12 @@ runs. In the run of commit c53697a the worst was 0.864 mV at skew_hot sample 3, 
 of VDD and mid-supply. The present worst sample was not analysed further.
 
 The calibration itself, its power-up orders, the fast pin held low, a supply that sags during the
-search and a null beside a code boundary are in doc/calibration.md. The four planted faults are
+search and a null beside a code boundary are in doc/calibration.md. The five planted faults are
 caught: startup_cut by the startup row, miller_half (one Miller capacitor halved, which moves the
 model's settling time) by pm_fast, code_in_on_done (the manual code loaded when a calibration
-ends) by logic_bench, all in that run, and layout_open_centroid by LVS in the core's
-configuration.
+ends) by logic_bench, limit_mode_reference (the limit's reference leg on the mode-switched bp
+line) by short_current_min, at 8.74 mA at slow_cold, all in that run, and layout_open_centroid by
+LVS in the core's configuration.
 
 The output device that should turn off, at 150 mV from each rail (swing bench of the same run),
 in uA, fast mode and slow mode. With the branch held, MON at the high rail falls below its
@@ -310,7 +311,8 @@ there. One of them showed a ringing bias core, which was mended and is now a cor
 
 signoff/pending lists what stays open: the missed stretch rows ugb_cm_flat (the output stage moves
 the loop's crossing with the output level, besides the handover's gm peak) and noise (slow mode
-runs at a quarter of the current), and a find in the kit's own DRC deck.
+runs at a quarter of the current), the plan's goal for the excursion of out on waking, and a find
+in the kit's own DRC deck.
 
 ## Use
 
@@ -349,27 +351,21 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 PDK_ROOT, and OpenROAD-flow-scripts at FLOW_HOME with Yosys and OpenROAD. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
 `make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The
-`.ci/run` of the results above ran alone on the machine (8 cores) in 24 min 23 s: the amplifier's
-rows took 981 s and its planted faults 446 s. The faults run after the rows, two cores each, so the
-startup bench of startup_cut runs its six corners in three rounds. A second clean-clone run, of
-commit 1cbaf35 (documents and the pending list's reasons changed), gave the same values.csv to
-the last digit and SIGNOFF PASS for both configurations in 24 min 53 s, and so did a third, of
-commit 1918976 (wording of the documents, the layout script's straps with an unchanged GDS and
-checks in the plot decks), in 25 min 7 s. The cm bench's seven levels at
-the handover added 2.2 CPU-minutes to the 23 min 20 s of commit 61d7432, which came from three
-cuts, each with the same corners, samples and checks:
+`.ci/run` of the results above ran alone on the machine (8 cores) in 26 min 50 s: the amplifier's
+rows took 1050 s and its four planted faults 415 s. The faults run after the rows, two cores each.
+On Magic's extraction as it is, with every finger a device of its own, the same benches took 202
+CPU-minutes and the run could not end within 30 minutes, so the amplifier's benches simulate the
+merged netlist (note extraction_fingers). The new benches cost 16.2 CPU-minutes together: short
+5.8, cal_enable 6.0 (two samples at typ, each a whole calibration with a shutdown in it) and
+shutdown 4.4. Earlier cuts of CI time, each with the same corners, samples and checks:
 
 - The startup bench's 10 us ramp runs with a largest step of 5 ns and its held start with the
   default 10 ns, in place of 2 ns for both (note startup_ramp_timestep).
 - The settle bench and the model bench's transistor run take a largest step of 0.5 ns in place
-  of 0.1 ns, and the exit from the 1 mV band is interpolated between samples. The worst
-  settle_fast figure moved from 83.06 ns to 83.32 ns, and the worst model_settling from 9.47% to
-  10.25%.
+  of 0.1 ns, and the exit from the 1 mV band is interpolated between samples.
 - The trim bench solves the points of one temperature in one ngspice session, by a dc sweep over
   the supply in each mode, and falls back to a session for each point where a sweep fails (note
-  trim_steps). On the samples compared (16 at typ, 4 at slow, 2 at fast and at skew_hot) its
-  codes and figures are those of the single steps to within 0.001 mV, and the trim rows of the
-  run of 61d7432 equal those of the run of 403797a.
+  trim_steps).
 
 The CPU minutes of each bench below come from the same run, as the sum over its runs of the time
 from the first to the last file written in each run folder (each run is one single-threaded
@@ -378,20 +374,23 @@ build/signoff/hebrailamp/spec`. The planted faults ran after the rows and are no
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | 20 | 40.8 |
-| trim | 64 | 22.0 |
-| cal_low | 8 | 18.9 |
-| startup | 6 | 16.9 |
-| cm | 6 | 7.5 |
-| model | 6 | 4.0 |
-| settle | 6 | 2.7 |
+| cal | 20 | 36.9 |
+| trim | 64 | 18.1 |
+| cal_low | 8 | 17.5 |
+| startup | 6 | 15.0 |
+| cm | 6 | 8.8 |
+| cal_enable | 2 | 6.0 |
+| short | 6 | 5.8 |
+| shutdown | 6 | 4.4 |
+| model | 6 | 3.7 |
+| settle | 6 | 2.4 |
 | flow | 1 | 2.3 |
-| func | 6 | 2.1 |
-| force | 6 | 1.8 |
-| ac_slow | 6 | 1.4 |
+| func | 6 | 1.9 |
+| force | 6 | 1.7 |
 | idle | 6 | 1.1 |
-| swing | 6 | 1.1 |
+| ac_slow | 6 | 1.0 |
+| swing | 6 | 1.0 |
 | ac_fast | 6 | 1.0 |
-| noise | 6 | 0.8 |
+| noise | 6 | 0.6 |
 | logic | 1 | 0.1 |
-| all | 160 | 124.7 |
+| all | 174 | 129.2 |

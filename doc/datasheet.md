@@ -95,8 +95,8 @@ mid-supply than into a short.
 ## Results
 
 Every figure comes from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit c53697a with an empty HOME, which ended in SIGNOFF PASS. The amplifier's
-benches simulate the class-AB core from its extraction and the other analog blocks from their
+clean clone of commit 9def3a5 with an empty HOME, which ended in SIGNOFF PASS. The amplifier's
+benches simulate the class-AB core from its extraction, with the parallel fingers merged, and the other analog blocks from their
 schematics with estimated wire loads. "Typ" is the typical corner (for rows with samples, the
 worst typical sample), "worst" the worst of typ, slow, slow_cold, fast, skew_hot and
 fast_wcs_cold. The trim rows hold on 16 mismatch samples at typ, slow, fast and skew_hot, and the
@@ -106,72 +106,106 @@ signoff/hebrailamp.toml`.
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| function_typ | <= 10 mV | 0.5751 | 0.5751 | typ | transistors, extracted core |
-| function | <= 10 mV | 0.5751 | 0.9209 | slow | transistors, extracted core |
-| ugb_fast | >= 20 MHz | 31.66 | 23.62 | slow | transistors, extracted core |
-| pm_fast | >= 55 deg | 68.42 | 59.77 | fast | transistors, extracted core |
-| ugb_slow | >= 4 MHz | 9.751 | 6.782 | slow | transistors, extracted core |
-| pm_slow | >= 55 deg | 69.25 | 61.48 | skew_hot | transistors, extracted core |
-| settle_fast | <= 150 ns | 63.81 | 82.5 | slow_cold | transistors, extracted core |
-| swing_high | <= 10 mV | 0.3539 | 0.4775 | skew_hot | transistors, extracted core |
-| swing_low | <= 10 mV | 0.5912 | 0.9546 | slow | transistors, extracted core |
-| offset_trimmed | <= 1 mV | 0.642 | 0.7874 | skew_hot sample 16 | transistors, extracted core |
-| offset_trimmed_temp | <= 2.5 mV | 1.138 | 1.682 | slow sample 6 | transistors, extracted core |
-| offset_untrimmed (stretch) | <= 12 mV | 3.93 | 3.949 | slow sample 13 | transistors, extracted core |
-| offset_cm (stretch) | <= 12 mV | 0.1703 | 0.221 | slow | transistors, extracted core |
-| offdevice_fast | >= 0.25 | 0.4491 | 0.3148 | slow_cold | transistors, extracted core |
-| offdevice_slow | >= 0.25 | 0.4309 | 0.3626 | slow_cold | transistors, extracted core |
-| idd_fast | <= 1.6 mA | 1.005 | 1.005 | typ | transistors, extracted core |
-| startup | <= 20 us | 0.6458 | 0.7709 | slow_cold | transistors, extracted core |
-| model_settling | <= 15 % | 4.175 | 11.96 | skew_hot | model and extracted core |
+| function_typ | <= 10 mV | 0.5744 | 0.5744 | typ | transistors, extracted core |
+| function | <= 10 mV | 0.5744 | 0.9198 | slow | transistors, extracted core |
+| ugb_fast | >= 20 MHz | 30.97 | 23.56 | slow | transistors, extracted core |
+| pm_fast | >= 55 deg | 67.26 | 58.59 | fast | transistors, extracted core |
+| ugb_slow | >= 4 MHz | 9.481 | 6.62 | slow | transistors, extracted core |
+| pm_slow | >= 55 deg | 68.28 | 60.61 | skew_hot | transistors, extracted core |
+| settle_fast | <= 150 ns | 63.71 | 82.22 | slow_cold | transistors, extracted core |
+| swing_high | <= 10 mV | 0.3533 | 0.4768 | skew_hot | transistors, extracted core |
+| swing_low | <= 10 mV | 0.5905 | 0.9536 | slow | transistors, extracted core |
+| offset_trimmed | <= 1 mV | 0.5683 | 0.6639 | slow sample 5 | transistors, extracted core |
+| offset_trimmed_temp | <= 2.5 mV | 1.697 | 1.697 | typ sample 4 | transistors, extracted core |
+| offset_untrimmed (stretch) | <= 12 mV | 3.126 | 3.181 | fast sample 4 | transistors, extracted core |
+| offset_cm (stretch) | <= 12 mV | 0.1702 | 0.2209 | slow | transistors, extracted core |
+| offdevice_fast | >= 0.25 | 0.4491 | 0.3149 | slow_cold | transistors, extracted core |
+| offdevice_slow | >= 0.25 | 0.431 | 0.3625 | slow_cold | transistors, extracted core |
+| idd_fast | <= 1.6 mA | 1.022 | 1.022 | typ | transistors, extracted core |
+| startup | <= 20 us | 0.4239 | 0.4663 | slow | transistors, extracted core |
+| model_settling | <= 15 % | 3.694 | 12.67 | skew_hot | model and extracted core |
 | noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.6 | slow | transistors, extracted core |
-| ugb_cm_flat (stretch) | <= 20 % | 52.08 | 91.64 | fast_wcs_cold | transistors, extracted core |
-| calibration | <= 1 mV | 0.3844 | 0.8641 | skew_hot sample 3 | transistors, extracted core |
+| ugb_cm_flat (stretch) | <= 20 % | 53.9 | 95.22 | fast_wcs_cold | transistors, extracted core |
+| calibration | <= 1 mV | 0.3435 | 0.75 | slow sample 3 | transistors, extracted core |
 | logic_bench | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 78.15 | 78.15 | typ | routed logic |
 | flow_hold_slack | >= 0 ns | 0.0989 | 0.0989 | typ | routed logic |
 | flow_violations | <= 0 | 0 | 0 | typ | routed logic |
 
-The model's settling time lies within 2.0% to 12.0% of the transistors' (limit 15%, aim 5%).
-The largest error is at skew_hot, where the model's falling edge takes 44.9 ns against the
-transistors' 40.1 ns. The model leaves out the folding-node poles and the tail return mirror, and
+The model's settling time lies within 1.4% to 12.7% of the transistors' (limit 15%, aim 5%).
+The largest error is at skew_hot, where the model's falling edge takes 44.7 ns against the
+transistors' 39.7 ns. The model leaves out the folding-node poles and the tail return mirror, and
 treats gp and gn as one node. In the same run at typ, the model bench gives a trim step of 0.80 mV, a range of
 +-12.4 mV, a residual of 0.41 mV after trim and 0.45 mV after calibration, and 18.8 nV/rtHz at
 100 kHz. The stretch rows noise (judged on the worse mode: 27.2 nV/rtHz at typ and 36.6 at slow,
-both in slow mode, which runs at a quarter of the current) and ugb_cm_flat (26% to 92%) are
+both in slow mode, which runs at a quarter of the current) and ugb_cm_flat (26% to 95%) are
 missed and listed as pending.
 
-The rows of the input range hold the loop and the quiescent current over the common mode. They
-are the project's own, beyond the specification:
+The project's own rows, beyond the specification, hold the loop and the quiescent current over the
+common mode, the shutdown and the output current limit:
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| iq_cm_fast | <= 15 % | 4.622 | 9.785 | skew_hot | transistors, extracted core |
-| iq_cm_slow | <= 15 % | 3.213 | 12.28 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_fast | <= 15 % | 8.746 | 11.71 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_max_fast | <= 1.2 mA | 1.093 | 1.093 | typ | transistors, extracted core |
-| ugb_cm_fast | >= 20 MHz | 28.54 | 20.5 | slow | transistors, extracted core |
-| ugb_cm_slow | >= 4 MHz | 9.092 | 6.332 | slow | transistors, extracted core |
-| pm_cm_fast | >= 55 deg | 67.66 | 59.58 | fast | transistors, extracted core |
-| pm_cm_slow | >= 55 deg | 68.29 | 59.87 | skew_hot | transistors, extracted core |
-| offdevice_high_fast | >= 0.25 | 0.4231 | 0.3261 | slow_cold | transistors, extracted core |
-| offdevice_high_slow | >= 0.25 | 0.3616 | 0.2976 | fast_wcs_cold | transistors, extracted core |
-| calibration_low | <= 1 mV |  | 0.3603 | slow_cold sample 4 | transistors, extracted core |
+| iq_cm_fast | <= 15 % | 4.418 | 9.777 | skew_hot | transistors, extracted core |
+| iq_cm_slow | <= 15 % | 3.104 | 12.64 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_fast | <= 15 % | 8.623 | 11.67 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_max_fast | <= 1.2 mA | 1.111 | 1.111 | typ | transistors, extracted core |
+| ugb_cm_fast | >= 20 MHz | 27.91 | 20.42 | slow | transistors, extracted core |
+| ugb_cm_slow | >= 4 MHz | 8.826 | 6.16 | slow | transistors, extracted core |
+| pm_cm_fast | >= 55 deg | 66.48 | 58.41 | fast | transistors, extracted core |
+| pm_cm_slow | >= 55 deg | 67.3 | 58.89 | skew_hot | transistors, extracted core |
+| offdevice_high_fast | >= 0.25 | 0.4222 | 0.3259 | slow_cold | transistors, extracted core |
+| offdevice_high_slow | >= 0.25 | 0.3612 | 0.2967 | fast_wcs_cold | transistors, extracted core |
+| calibration_low | <= 1 mV |  | 0.2904 | slow_cold sample 1 | transistors, extracted core |
 | mode_return | >= 0.98 <= 1.02 | 1 | 1 | fast_wcs_cold | transistors, extracted core |
+| shutdown_current | <= 1000 nA | 5.257 | 5.257 | typ | transistors, extracted core |
+| shutdown_leakage | <= 1000 nA | 1.84 | 9.346 | slow | transistors, extracted core |
+| wake_fast | <= 5 us | 0.5955 | 0.6852 | slow | transistors, extracted core |
+| wake_slow | <= 20 us | 2.926 | 3.189 | fast_wcs_cold | transistors, extracted core |
+| calibration_enable | <= 1 mV | 0.2807 | 0.2807 | typ sample 2 | transistors, extracted core |
+| short_current_min | >= 15 mA | 22.72 | 15.96 | slow_cold | transistors, extracted core |
+| short_current_max | <= 45 mA | 28.21 | 41.16 | skew_hot | transistors, extracted core |
+| limit_ringing | <= 10 % | 3.983 | 4.703 | fast | transistors, extracted core |
 
 | Corner | Least UGB, fast / slow mode (MHz) | Least phase margin, fast / slow mode (deg) | Iq fast mode at 0.3 V, mid-supply, VDD - 0.3 V (uA) | Iq slow mode (uA) |
 |---|---|---|---|---|
-| typ | 28.5 / 9.09 | 67.7 / 68.3 | 581, 574, 548 | 172, 178, 183 |
-| slow | 20.5 / 6.33 | 72.3 / 68.8 | 592, 559, 508 | 167, 161, 152 |
-| slow_cold | 27.5 / 8.14 | 69.3 / 69.4 | 336, 329, 315 | 94, 95, 97 |
-| fast | 37.0 / 12.9 | 59.6 / 64.9 | 606, 618, 611 | 189, 206, 227 |
-| skew_hot | 28.0 / 9.49 | 60.1 / 59.9 | 791, 744, 671 | 223, 213, 200 |
-| fast_wcs_cold | 27.5 / 9.66 | 71.2 / 74.3 | 513, 527, 528 | 161, 178, 200 |
+| typ | 27.9 / 8.83 | 66.5 / 67.3 | 583, 576, 551 | 173, 178, 184 |
+| slow | 20.4 / 6.16 | 71.2 / 67.9 | 594, 561, 510 | 168, 161, 153 |
+| slow_cold | 27.4 / 8.11 | 68.2 / 68.6 | 337, 330, 316 | 95, 96, 98 |
+| fast | 36.1 / 12.5 | 58.4 / 63.9 | 609, 621, 617 | 190, 207, 229 |
+| skew_hot | 27.9 / 9.21 | 58.9 / 58.9 | 793, 745, 673 | 223, 214, 201 |
+| fast_wcs_cold | 26.6 / 9.38 | 70 / 73.3 | 516, 530, 533 | 162, 179, 201 |
+
+Shutdown and the output current limit at each corner, both modes (shutdown and short benches of
+the same run). The largest excursion of out on waking misses the plan's goal of 100 mV in slow
+mode at fast and fast_wcs_cold. Ringing is the peak of the output current above its settled value
+over the eight cases of the short bench, and recovery the time from the short's release to out
+within 1 mV.
+
+| Corner | Supply current off, 20 us / 1 ms (nA) | out leakage (nA) | Wake-up fast / slow (us) | bias_ok back (us) | Excursion fast / slow (mV) |
+|---|---|---|---|---|---|
+| typ | 5.26 / 2.13 | 1.84 | 0.60 / 2.93 | 0.15 | 48 / 98 |
+| slow | 18.5 / 14.9 | 9.35 | 0.69 / 2.97 | 0.34 | 21 / 61 |
+| slow_cold | 3.89 / 1.67 | 1.12 | 0.49 / 2.85 | 0.26 | 54 / 46 |
+| fast | 5 / 2.53 | 1.9 | 0.39 / 2.14 | 0.10 | 77 / 109 |
+| skew_hot | 18.5 / 14.9 | 9.34 | 0.45 / 1.84 | 0.35 | 53 / 56 |
+| fast_wcs_cold | 5 / 2.53 | 1.9 | 0.62 / 3.19 | 0.12 | 80 / 107 |
+
+| Corner | Sourced, fast / slow (mA) | Sunk, fast / slow (mA) | Ringing (%) | Into 15 Ohm, sourced / sunk, fast mode (mA) | Recovery (us) |
+|---|---|---|---|---|---|
+| typ | 28.2 / 24.8 | 26.9 / 22.7 | 4.0 | 25.1 / 23.2 | 0.68 |
+| slow | 30.7 / 26.5 | 29.9 / 25.3 | 1.4 | 24.7 / 25.3 | 0.84 |
+| slow_cold | 20.2 / 17.7 | 19.4 / 16.0 | 4.4 | 18.1 / 17.0 | 0.77 |
+| fast | 30.2 / 26.6 | 27.9 / 23.0 | 4.7 | 27.2 / 22.3 | 0.61 |
+| skew_hot | 38.9 / 37.1 | 41.2 / 35.3 | 1.0 | 29.2 / 32.6 | 0.72 |
+| fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 2.3 | 22.9 / 17.8 | 0.81 |
 
 The planted faults are caught in the same run: startup_cut (the start-up injector cut) fails the
-startup row, miller_half (one Miller capacitor at half its area) fails pm_fast, and
-code_in_on_done (the manual code loaded when a calibration ends) fails logic_bench. The core's own
+startup row, miller_half (one Miller capacitor at half its area) fails pm_fast,
+code_in_on_done (the manual code loaded when a calibration ends) fails logic_bench, and
+limit_mode_reference (the limit's reference on the mode-switched bp line) fails
+short_current_min. The core's own
 configuration catches layout_open_centroid by LVS. miller_half also moves the model: at skew_hot
 Cm1 falls from 1.35 pF to 0.68 pF and the model's settling time from 41.9 ns to 34.1 ns, while the
 transistors' rises from 42.1 ns to 50.5 ns (note miller_half, on the tree before the calibration
@@ -180,7 +214,7 @@ blocks).
 ## Curves
 
 The curves are generated by `make plots` (hebrailamp/plots.py) from the decks under plots/ at the
-corners named, run on the code of commit c53697a, and from the values of the run named above for
+corners named, run on the code of commit 9def3a5, and from the values of the run named above for
 the offsets.
 
 ![Settling of the 1 V step at typ and slow_cold](images/settling.png)

@@ -41,7 +41,7 @@ The limit adds about 18 uA to the supply in fast mode, at typ and at skew_hot. T
 
 ## The clamps at the locked loads
 
-swing, force and settle were run at typ and fast_wcs_cold with the clamps in place (runs lim2/bare_BENCH_CORNER) and with the clamps' gates tied to their sources in a copy (runs lim2/tied_BENCH_CORNER). Every figure of the three benches agrees to 3 ppm (0.353282 mV against 0.353283 mV in the worst case, a swing error at typ in slow mode). The clamps do not act at these loads. The same check with the earlier source side (runs cmp_lim_BENCH_CORNER and cmp_tied_BENCH_CORNER, which also covered slow_cold) gave the same result.
+swing, force and settle were run at typ and fast_wcs_cold with the clamps in place (runs lim2/bare_BENCH_CORNER) and with the clamps' gates tied to their sources in a copy (runs lim2/tied_BENCH_CORNER). Every figure of the three benches agrees to 3 ppm (0.353282 mV against 0.353283 mV in the worst case, a swing error at typ in slow mode). The clamps do not act at these loads. The benches are deterministic: two clean-clone CI runs of commits c53697a and 1cbaf35 gave the same values.csv to the last digit, so the run-to-run spread of these figures is below their printed resolution, and 3 ppm lies well inside the solver's relative tolerance of 1e-4. The same check with the earlier source side (runs cmp_lim_BENCH_CORNER and cmp_tied_BENCH_CORNER, which also covered slow_cold) gave the same result.
 
 ## Attempts
 
