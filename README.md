@@ -338,6 +338,9 @@ the corner that it is given, so `make corners MODE=fast` lists idd_cm_max_fast a
 (1.43 mA), although the configuration holds that row at typ only. On a fresh clone of commit
 c53697a with an empty HOME, `make typ` ran its seven benches in 1 min 59 s with nothing missed,
 and on one of commit 1918976 in 2 min 18 s, again with nothing missed.
+On a fresh clone of commit f0d2c73 with an empty HOME, `make typ` ran its nine benches (short and
+shutdown added) in 4 min 49 s, its Python environment and the core's extraction included, with
+nothing missed.
 On a fresh clone of commit 0a022be (the circuit and benches of c53697a) with an empty HOME,
 `make corners MODE=fast` ran all 54 of its runs (nine benches at six corners) in 38 min 25 s,
 listed `idle at skew_hot: idd_cm_max_fast` as its one miss and exited with an error once.
