@@ -91,7 +91,8 @@ MABP with MFP are ABBA islands with dummy fingers at the row ends; they cannot s
 because the two devices of each pair have no source or drain net in common (note
 classab_centroid_wells). Fingers of 0.5 um carry their Metal2 bands above the diffusion.
 Substrate ties run as strips between the rows. In the CI run below the kit's KLayout deck finds
-no error, LVS matches 39 devices and 14 ports, and our own rules script gives a worst LU.b
+no error, LVS matches uniquely (netgen counts 53 devices and 27 nets on each side; the schematic
+holds 39 devices and 14 ports), and our own rules script gives a worst LU.b
 distance of 11.4 um (limit 20 um) and no wide-metal spacing below its rule (least 0.30 um on
 Metal3 and Metal4 beside a wide line, against 0.24 um). The planted fault layout_open_centroid
 (an open drain in one MABN island) fails LVS. The core's own configuration,
@@ -104,7 +105,10 @@ The amplifier's benches simulate the core from Magic's extraction with the paral
 each device merged into one device with ng fingers, every capacitor kept (hebrailamp.merge_fingers,
 written by `make pex`). signoff matches that netlist to the schematic before any bench runs. Magic
 lists each finger apart, 169 devices where the merged netlist has 41, and the benches ran about
-45% slower on it (note extraction_fingers).
+45% slower on it. Against a run on Magic's netlist the loop and settling figures agree within 0.3%,
+the off-device currents within 1.2%, but the sunk current limit reads up to 7.2% higher, the
+start-up from held lines 10% slower and the shutdown currents in the nanoampere range up to 53%
+lower (note extraction_fingers).
 
 ## Results
 
@@ -284,7 +288,7 @@ value, in % of it, over all eight cases. From the same run:
 | skew_hot | 38.9 / 37.1 | 41.2 / 35.3 | 1.0 | 29.2 / 32.6 | 0.72 |
 | fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 2.3 | 22.9 / 17.8 | 0.81 |
 
-Into 15 Ohm the limit is 10% to 25% lower than into a short, because the output device then has
+Into 15 Ohm the limit is 9% to 25% lower than into a short, because the output device then has
 less V_DS than its sense copy, whose drain does not sit at out. With the clamps' gates tied off
 in a copy, swing, force and settle read the same to 3 ppm at typ and fast_wcs_cold (note
 current_limit, on the schematic), so the clamps do not act at the locked rows' loads. The limit
@@ -302,7 +306,9 @@ spread within 7.9% to 9.0%. Iq itself moves with a sigma of 43 uA, so the fast-m
 current at mid-supply spans 0.905 mA to 1.11 mA and its largest value over the common mode
 0.977 mA to 1.202 mA. Sample 1 thus ends 0.002 mA over the 1.2 mA that idd_cm_max_fast holds
 without mismatch, so the room that this row keeps for the shutdown and current-limit circuits
-is smaller on some dies. The slow-mode supply current spans 0.266 mA to 0.342 mA.
+is smaller on some dies. The slow-mode supply current spans 0.266 mA to 0.342 mA. The
+current limit and the shutdown's lines have since added 18 uA at typ (1.111 mA largest over the
+common mode in the run above), and these mismatch runs were not repeated.
 
 The crossings of the specification's ranges (ff at 125 C and 2.7 V, ff at -40 C and 3.6 V with
 wcs passives, ss at -40 C and 3.6 V, fs and sf at 2.7 V at both temperature ends) were run once
@@ -356,6 +362,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run`
 `make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The
 `.ci/run` of the results above ran alone on the machine (8 cores) in 26 min 50 s: the amplifier's
 rows took 1050 s and its four planted faults 415 s. The faults run after the rows, two cores each.
+A second clean-clone run, of commit e843721 (the curves, the layout image and documents changed),
+gave the same values.csv to the last digit and SIGNOFF PASS for both configurations in 27 min 9 s.
 On Magic's extraction as it is, with every finger a device of its own, the same benches took 202
 CPU-minutes and the run could not end within 30 minutes, so the amplifier's benches simulate the
 merged netlist (note extraction_fingers). The new benches cost 16.2 CPU-minutes together: short

@@ -88,8 +88,8 @@ The output current is limited in both directions. A sense copy of each output de
 in its array, is compared with a reference from the bias core that does not scale with the mode,
 and the excess drives a clamp on the output gate. The limit does not act at any load of the
 rows: with the clamps tied off, swing, force and settle read the same to 3 ppm. It follows the
-core current over the corners, and the sense copy, whose drain does not sit at out, reads high
-when the output device has little V_DS, so the limit is 10% to 25% lower with out near
+core current over the corners. The sense copy's drain does not sit at out, so the copy reads high
+when the output device has less V_DS than it, and the limit is 9% to 25% lower into 15 Ohm to
 mid-supply than into a short.
 
 ## Results

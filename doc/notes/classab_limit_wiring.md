@@ -27,7 +27,7 @@ the slewing gate added the rest.
 3. Placement. With the reference family MRD, MRN and MRF interleaved in one island, cn's drain band
    spanned the whole family and its line ran beside gn: 36.2 fF with 8.6 fF to gn, and the sunk
    case rang 13.2% at typ and 15.3% at fast (commit 6467b6c). With MRN apart, next to MCND and
-   MCLN, cn fell to 17.1 fF and the sunk case to 3.6% to 4.9%, but sp's line moved to a far
+   MCLN, cn fell to 17.1 fF and the sunk case to 3.8% to 4.9%, but sp's line moved to a far
    channel (145 um of drops, 34.8 fF) and the sourced case rose to 7.4% at typ and 9.2% at
    slow_cold. With the source side's devices at the left of both middle rows and the sink side's
    at the right (commit ce769e0), both stay short, and the ringing is 3.2% to 4.6% at typ, fast
@@ -39,5 +39,5 @@ the slewing gate added the rest.
   put the bands above the diffusion, on longer Metal1 columns.
 - A small device's piece of a power net takes a drop of half its width, so that a 4 um drop does
   not block its neighbours. The output devices' pieces keep theirs.
-- Islands are 4 um apart, against 3 um before. With 3 um no floorplan of these devices routed.
+- Islands are 4 um apart, against 3 um before. With 3 um the floorplan of the kept devices did not route.
 - The core is now 62.3 um by 107.8 um with 39 devices, against 55.2 um by 76.9 um with 19.

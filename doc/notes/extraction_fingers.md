@@ -26,9 +26,19 @@ width as w/ng, as it does for the schematic's multi-finger devices. The amplifie
 names that netlist as the core's extraction, and signoff matches it to the schematic before any
 bench runs. The core's own configuration still simulates Magic's netlist as it is.
 
-The core then has 41 devices. func at typ ran in 20.0 s against 29.0 s, and the short bench in
-57.5 s against 83 s. The figures move little: at typ the sourced short-circuit current in fast
-mode reads 28.21 mA against 28.20 mA, the sunk one 26.90 mA against 26.52 mA, and the limit's
-ringing 3.98% against 3.92% (`signoff sim` of func and short at typ on the two netlists of commit
-ce769e0). The sunk current moves most, by 1.4%, and we did not find which finger model term
-moves it.
+The core then has 41 devices. With the same circuit, layout, corners and samples, the clean-clone
+CI run of commit 9def3a5 spent 129.2 CPU-minutes on the amplifier's benches against 202 for ce769e0
+(cal 36.9 against 59.5, trim 18.1 against 31.5, short 5.8 against 9.6), and ended in 26 min 50 s.
+Against the CI run of ce769e0, whose runs of these benches had all ended before it was stopped,
+the figures of the merged netlist differ as follows (same circuit, layout and corners):
+
+- func, ac_fast, ac_slow, settle and noise: within 0.3%.
+- swing and force: the off-device currents within 1.2%. idle: the Iq spread over the common mode by
+  up to 0.24 points (4.66% against 4.42% at typ).
+- short: the sourced limit within 0.1% at typ, the sunk limit by up to 7.2% (higher, at fast and
+  fast_wcs_cold), and the ringing by up to 0.4 points.
+- startup: 0.424 us against 0.386 us from held lines at typ.
+- shutdown: the supply and rail currents in the nanoampere range by up to 53% (lower).
+
+We did not find which terms of the kit's model move these figures, nor which of the two netlists
+is nearer the silicon.
