@@ -88,10 +88,14 @@ foreach mode fast slow
   let supply = -(i(vdd) + i(vddo))
   let read_early = t_off + settle
   let read_late = t_off + hold
-  let idd_early = 1
-  let idd_late = 1
+  let idd_early = 1e30
+  let idd_late = 1e30
   meas tran idd_early find supply at=$&read_early
   meas tran idd_late find supply at=$&read_late
+  if idd_early > 1e29 or idd_late > 1e29
+    echo "ERROR: shutdown $mode: the supply current was not read"
+    quit 1
+  end
   let bias_ok_off = 1
   meas tran bias_ok_off find v(bias_ok) at=$&read_early
   if bias_ok_off > core_level / 2
@@ -105,23 +109,31 @@ foreach mode fast slow
   * through the pair or a gate switch can only close through these rails.
   let rails = max(abs(i(vddo)), abs(i(vsso)))
   let read_1us = t_off + 1u
-  let rail_1us = 1
-  let rail_early = 1
-  let rail_max = 1
+  let rail_1us = 1e30
+  let rail_early = 1e30
+  let rail_max = 1e30
   meas tran rail_1us find rails at=$&read_1us
   meas tran rail_early find rails at=$&read_early
   meas tran rail_max max rails from=$&read_1us to=$&read_late
+  if rail_1us > 1e29 or rail_early > 1e29 or rail_max > 1e29
+    echo "ERROR: shutdown $mode: the output-rail current was not read"
+    quit 1
+  end
 
   * OUTPUT LEAKAGE
   * Read over the last 5 us of each forced level; positive flows out of the amplifier.
-  let leak_low = 1
-  let leak_high = 1
+  let leak_low = 1e30
+  let leak_high = 1e30
   let low_from = t_high - 5u
   let high_from = t_back - 5u
   meas tran leak_low avg i(vload) from=$&low_from to=$&t_high
   meas tran leak_high avg i(vload) from=$&high_from to=$&t_back
-  let out_low = 1
-  let out_high = 1
+  if leak_low > 1e29 or leak_high > 1e29
+    echo "ERROR: shutdown $mode: the leakage was not read"
+    quit 1
+  end
+  let out_low = 1e30
+  let out_high = 1e30
   meas tran out_low find v(out) at=$&t_high
   meas tran out_high find v(out) at=$&t_back
   if abs(out_low - 0.2) > 1m or abs(out_high - supply_level + 0.2) > 1m
@@ -135,6 +147,10 @@ foreach mode fast slow
   let final_from = t_stop - 2u
   let final = 1e30
   meas tran final avg v(out) from=$&final_from to=$&t_stop
+  if final > 1e29
+    echo "ERROR: shutdown $mode: no final value of out"
+    quit 1
+  end
   let woken = time ge t_on
   let error = abs(v(out) - final)
   let excursion = vecmax(error * woken)
@@ -153,7 +169,7 @@ foreach mode fast slow
   let recheck = vecmin(time + 1 * (time le last_low)) - t_on
 
   * bias_ok must be high before the edge, and rise once after it.
-  let bias_ok_on = 0
+  let bias_ok_on = -1
   meas tran bias_ok_on find v(bias_ok) at=$&t_off
   let after_off = time gt read_early
   let last_point = length(time) - 1

@@ -58,6 +58,7 @@ XMV10 supply_bad supply_good vss vss sg13_hv_nmos w=0.5u l=0.5u
 * supply_low is pulled high while the stack is open, so supply_bad and with it bias_ok hold their
 * bad levels. The core and every line go to a rail rather than decay, because a line left floating
 * keeps the stacks alive for tens of microseconds.
+* The switches are minimum size: each only holds a node that carries no current once off.
 XME1 enb enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 XME2 enb enable vss vss sg13_hv_nmos w=0.5u l=0.5u
 XME3 supply_low enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u

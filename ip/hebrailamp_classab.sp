@@ -16,10 +16,10 @@ XMRD blim blim vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; 2.5 uA, unit fing
 
 * SOURCE LIMIT
 XMSP sp gp vddo vddo sg13_hv_pmos w=0.5u l=0.4u ng=1       ; MOP / 800, one narrow finger in its array
-XMSD sp sp vss vss sg13_hv_nmos w=1u l=0.5u ng=2
+XMSD sp sp vss vss sg13_hv_nmos w=1u l=0.5u ng=2           ; always carries the sense current
 XMSM cp sp vss vss sg13_hv_nmos w=2u l=0.5u ng=4           ; twice the sense current
 XMRF rf blim vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; 2.5 uA
-XMRFD rf rf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMRFD rf rf vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1        ; unit finger of XMRP
 XMRP cp rf vdd vdd sg13_hv_pmos w=11u l=0.5u ng=22         ; 55 uA
 XMCPD cp cp vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1        ; excess
 XMCLP gp cp vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2          ; 24 times the sense excess
@@ -27,7 +27,7 @@ XMCLP gp cp vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2          ; 24 times the sense 
 * SINK LIMIT
 * XMEN is wide, so that XMSN keeps enough V_DS to stay saturated at the hot corners.
 XMSN sn gn vsso vss sg13_hv_nmos w=0.5u l=0.5u ng=1        ; MON / 380, one narrow finger in its array
-XMEN sn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
+XMEN sn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1           ; always carries the sense current
 XMENM cn sn vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1          ; 1:1
 XMRN cn blim vss vss sg13_hv_nmos w=11u l=0.5u ng=22       ; 55 uA
 XMCND cn cn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1        ; excess
@@ -72,6 +72,8 @@ XMCPS cps bp vdd vdd sg13_hv_pmos w=3.4u l=4u ng=1         ; 1.7 uA
 * SHUTDOWN
 * Both output gates go to their rails, and so do the stacks' gates: otherwise each translinear
 * loop puts both stack voltages across MABP or MABN alone, which then short vddo to vsso.
+* enable and enb are the bias block's delayed lines. The switches are minimum size, because they
+* only hold nodes that carry no current in shutdown, and each adds little capacitance to gp and gn.
 XMSGP gp enable vddo vddo sg13_hv_pmos w=0.5u l=0.5u
 XMSGN gn enb vsso vss sg13_hv_nmos w=0.5u l=0.5u
 XMSDP dp2 enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u

@@ -4,7 +4,7 @@
 XMTAIL ptail bpt vdd vdd sg13_hv_pmos w=180u l=2u ng=18    ; 90 uA, half the line density for a low V_DSsat
 XMTD bpt bpt vdd vdd sg13_hv_pmos w=20u l=2u ng=2          ; tail density at 10 uA
 XMTS bpt bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XMTE bpt enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u         ; shutdown clamp
+XMTE bpt enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u         ; shutdown clamp, minimum size, the line carries no current then
 XMP1 pfold_r inp ptail ptail sg13_hv_pmos w=240u l=1u ng=24 ; gm/Id near 14 at 45 uA, WL 240 um2
 XMP2 pfold_l inn ptail ptail sg13_hv_pmos w=240u l=1u ng=24
 

@@ -7,7 +7,7 @@ XMT1 nfold_l bpt vdd vdd sg13_hv_pmos w=200u l=2u ng=20    ; 100 uA, gm/Id near 
 XMT2 nfold_r bpt vdd vdd sg13_hv_pmos w=200u l=2u ng=20
 XMTD bpt bpt vdd vdd sg13_hv_pmos w=20u l=2u ng=2          ; top-source density at 10 uA
 XMTS bpt bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XMTE bpt enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u         ; shutdown clamp
+XMTE bpt enable vdd vdd sg13_hv_pmos w=0.5u l=0.5u         ; shutdown clamp, minimum size, the line carries no current then
 
 * PMOS CASCODES
 XMC1 flp bpc nfold_l vdd sg13_hv_pmos w=120u l=0.5u ng=12  ; short for the folding pole, wide for V_DSsat near 0.2 V
