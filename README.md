@@ -364,6 +364,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run`
 rows took 1050 s and its four planted faults 415 s. The faults run after the rows, two cores each.
 A second clean-clone run, of commit e843721 (the curves, the layout image and documents changed),
 gave the same values.csv to the last digit and SIGNOFF PASS for both configurations in 27 min 9 s.
+A third, of commit 8fb82d0 (the shutdown bench stops on a failed read; comments and notes), gave
+the same values.csv and SIGNOFF PASS for both in 27 min 11 s, with `make typ` running on another
+fresh clone during its first 6 minutes. That `make typ` ran its nine benches in 5 min 43 s with
+nothing missed. Started together, the two first failed: two KLayout runs that draw the core at the
+same moment can break each other, because the kit's PCell library reads code files from its own
+folder that the other run is rewriting (FileNotFoundError on pnpMPA_code.py). Draw one core at a
+time on one machine.
 On Magic's extraction as it is, with every finger a device of its own, the same benches took 202
 CPU-minutes and the run could not end within 30 minutes, so the amplifier's benches simulate the
 merged netlist (note extraction_fingers). The new benches cost 16.2 CPU-minutes together: short
