@@ -7,10 +7,11 @@ vcm cm 0 {vdd/2}
 rsource cm inp 50
 
 * LOOP BREAK
-* Voltage injection in series, at inn's gate, whose impedance is far above that of out. Don't break
-* the loop with an inductor: ngspice's transient operating point sees it open and settles with out
-* at the rail.
-vinject inn out dc 0 ac 1
+* Double injection (double_injection.inc), as in the loop benches. Don't break the loop with an
+* inductor: ngspice's transient operating point sees it open and settles with out at the rail.
+vinject break out dc 0 ac 1
+iinject 0 break dc 0 ac 0
+vprobe break inn dc 0
 
 xdut vdd vss vddo vsso vdd_core inp inn out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include fixture.inc
@@ -22,7 +23,7 @@ set ipair1 = @n.xdut.xin.xmp1.nsg13_hv_pmos[ids]
 set ipair2 = @n.xdut.xin.xmp2.nsg13_hv_pmos[ids]
 set inpair1 = @n.xdut.xin.xmn1.nsg13_hv_nmos[ids]
 set inpair2 = @n.xdut.xin.xmn2.nsg13_hv_nmos[ids]
-save v(vdd) v(fast) v(inp) v(out) v(inn) v(xdut.xin.ptail) v(xdut.xin.rsw) v(xdut.xin.vsw) $itail $iswitch $ipair1 $ipair2 $inpair1 $inpair2
+save v(vdd) v(fast) v(inp) v(out) v(inn) vinject#branch vprobe#branch v(xdut.xin.ptail) v(xdut.xin.rsw) v(xdut.xin.vsw) $itail $iswitch $ipair1 $ipair2 $inpair1 $inpair2
 
 * RESULTS
 * Results live in the constant plot, because each analysis makes a new current plot. Index 0 of
@@ -151,16 +152,16 @@ while mode < modes
     let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
     let vsd_values[point] = v(vdd) - v(xdut.xin.ptail)
     let current_values[point] = abs($itail)
-* The AC analysis solves its own operating point, which must be the one checked above. A failed
+* The AC analyses solve their own operating point, which must be the one checked above. A failed
 * AC analysis leaves the op plot current, where frequency is missing.
     let ac_points = 0
-    ac dec 20 10 1g
+    set loop_sweep = "dec 20 10 1g"
+    .include double_injection.inc
     let ac_points = length(frequency)
     let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
     if ac_points = 0
       let op_error = 1
     end
-    let loop_gain = -v(out) / v(inn)
     let loop_db = db(loop_gain)
     let loop_phase = 180 * cph(loop_gain) / pi
     let unity_hz = -1

@@ -4,10 +4,13 @@ vcm cm 0 {vdd/2}
 rsource cm inp 50
 
 * LOOP BREAK
-* Voltage injection in series, at inn's gate, whose impedance is far above that of out. Don't break
-* the loop with an inductor: ngspice's transient operating point sees it open and settles with out
-* at the rail.
-vinject inn out dc 0 ac 1
+* Double injection (double_injection.inc). Near the crossing the impedance into inn, both pairs'
+* gates and the calibration switch, is only some 20 times that at out, so a series voltage alone
+* reads the phase margin a few degrees high in the handover. Don't break the loop with an
+* inductor: ngspice's transient operating point sees it open and settles with out at the rail.
+vinject break out dc 0 ac 1
+iinject 0 break dc 0 ac 0
+vprobe break inn dc 0
 
 xdut vdd vss vddo vsso vdd_core inp inn out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include fixture.inc
@@ -15,7 +18,7 @@ xdut vdd vss vddo vsso vdd_core inp inn out fast enable trim4 trim3 trim2 trim1 
 .control
 set ipmos = @n.xdut.xin.xmtail.nsg13_hv_pmos[ids]
 set iswitch = @n.xdut.xin.xmsw.nsg13_hv_pmos[ids]
-save v(vdd) v(inp) v(out) v(inn) $ipmos $iswitch
+save v(vdd) v(inp) v(out) v(inn) vinject#branch vprobe#branch $ipmos $iswitch
 
 * RESULTS
 * Results live in the constant plot, because each analysis makes a new current plot.
@@ -23,7 +26,7 @@ set curplot = const
 let measured = 0
 let supply = 0
 let handover = 0
-let cm_values = vector(4)
+let cm_values = vector(8)
 let ugb_worst = 1e30
 let pm_worst = 1e30
 let point = 0
@@ -32,6 +35,12 @@ let cm_error = 0
 let follower_error = 1
 let pair_current = 0
 let op_error = 1
+
+* TRANSIENT OP
+* At some crossings of supply and temperature the default transient op (100 ns steps over 10 us)
+* stops on a too small step, as in the cm bench; steps of 10 ns over 50 us finish. The checks below
+* still test every state that the op reaches.
+optran 1 1 1 10n 50u 0
 
 op
 let supply = v(vdd)
@@ -50,11 +59,18 @@ else
 end
 
 * LOOP GAIN AT EACH COMMON MODE
+* The handover is a region: both pairs conduct from about 0.1 V below the level where the switch
+* takes half the tail to about 0.1 V above it, and the gm of the two pairs peaks inside it, not
+* always at that level. Five levels 50 mV apart cover it.
 let cm_values[0] = 0.3
-let cm_values[1] = handover
-let cm_values[2] = supply / 2
-let cm_values[3] = supply - 0.3
-foreach label low handover mid high
+let cm_values[1] = handover - 0.1
+let cm_values[2] = handover - 0.05
+let cm_values[3] = handover
+let cm_values[4] = handover + 0.05
+let cm_values[5] = handover + 0.1
+let cm_values[6] = supply / 2
+let cm_values[7] = supply - 0.3
+foreach label low handover_m100 handover_m50 handover handover_p50 handover_p100 mid high
   let cm_value = cm_values[point]
   set cm_string = "$&cm_value"
   alter vcm dc = $cm_string
@@ -62,11 +78,11 @@ foreach label low handover mid high
   let cm_error = abs(v(inp) - cm_value)
   let follower_error = abs(v(out) - v(inp))
   let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
-  ac dec 20 10 1g
-* The AC analysis solves its own operating point, which must be the one checked above. The left
+  set loop_sweep = "dec 20 10 1g"
+  .include double_injection.inc
+* The AC analyses solve their own operating point, which must be the one checked above. The left
 * half of the input stage carries half the tail only while the loop is closed.
   let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
-  let loop_gain = -v(out) / v(inn)
   let loop_db = db(loop_gain)
   let loop_phase = 180 * cph(loop_gain) / pi
   let unity_hz = -1
@@ -105,7 +121,7 @@ foreach label low handover mid high
 end
 
 * FIGURES
-if measured = 5
+if measured = 9
   set complete
 end
 if $?complete
@@ -113,7 +129,7 @@ if $?complete
   echo "ugb_mhz = $&ugb_worst"
   echo "pm_deg = $&pm_worst"
 else
-  echo "error: only $&measured of 5 measurements were made, the run is void"
+  echo "error: only $&measured of 9 measurements were made, the run is void"
   quit 1
 end
 .endc

@@ -7,14 +7,16 @@ vcm cm 0 {vdd/2}
 rsource cm inp 50
 
 * LOOP BREAK
-vinject inn out dc 0 ac 1
+vinject break out dc 0 ac 1
+iinject 0 break dc 0 ac 0
+vprobe break inn dc 0
 
 xdut vdd vss vddo vsso vdd_core inp inn out fast enable trim4 trim3 trim2 trim1 trim0 cal integrate strobe bias_ok decision hebrailamp
 .include ../benches/fixture.inc
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(inn)
+save v(vdd) v(out) v(inn) vinject#branch vprobe#branch
 
 * Loop variables live in the constant plot, because each analysis makes a new current plot.
 set curplot = const
@@ -42,8 +44,8 @@ while mode < 2
   while cm_value < top + 1e-3
     set cm_string = "$&cm_value"
     alter vcm dc = $cm_string
-    ac dec 20 100k 1g
-    let loop_gain = -v(out) / v(inn)
+    set loop_sweep = "dec 20 100k 1g"
+    .include ../benches/double_injection.inc
     let loop_db = db(loop_gain)
     let loop_phase = 180 * cph(loop_gain) / pi
     let unity_hz = -1
