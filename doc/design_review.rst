@@ -25,7 +25,7 @@ Findings
        capacitance is put at 2 GBW, while with it the pole sits at 1.2 to 1.4 GBW and the phase
        margin falls to 39 to 51 degrees.
      - High
-     - Each Miller capacitor (1.5 pF cap_cmim) is in series with a 2.2 kOhm rppd resistor for a
+     - Each Miller capacitor (1.57 pF cap_cmim) is in series with a 2.4 kOhm rppd resistor for a
        left-half-plane zero, and the output pair runs at about 430 uA at typ.
      - ac_fast and ac_slow pm_deg at every corner in CI (worst 63.6 degrees in fast mode and
        61.7 degrees in slow mode, both at skew_hot). On the schematic of the first landing
@@ -515,3 +515,9 @@ which ended in SIGNOFF PASS for both configurations.
      - CI run: iq_cm_fast at most 9.8% (skew_hot), iq_cm_slow 12.3% (fast_wcs_cold),
        idd_cm_fast 11.7% (fast_wcs_cold), idd_cm_max_fast 1.093 mA at typ. The rows stand off
        the pending list.
+   * - S13
+     - ff and ss, bcs, 2.7 V, -40 C: 52.7 to 53.3 degrees in the handover. ss, wcs, 3.6 V,
+       125 C: 19.4 MHz near VDD - 0.3 V, with MFP off.
+     - High
+     - Double injection. Mirror 70u/2u, Miller 1.57 pF, Rz 2.4 kOhm (note loop_crossings).
+     - Four crossing rows in CI.

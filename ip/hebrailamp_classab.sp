@@ -54,8 +54,10 @@ XMDNS dn2 bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1          ; 10 uA
 
 * FLOATING SOURCE STACK
 * fln sits at the bottom mirror's V_GS, not at V_GS(MON), so MFN needs a stack of its own on a
-* replica of the mirror; otherwise MFP takes the whole left branch.
-XMDN1F dn1f dn1f vss vss sg13_hv_nmos w=7u l=2u ng=1       ; XNB1 density at 10 uA
+* replica of the mirror; otherwise MFP takes the whole left branch. The replica runs at 0.7 of the
+* mirror's density, so MFN takes about a fifth of the branch at mid-supply and MFP stays on where
+* the NMOS pair takes the tail.
+XMDN1F dn1f dn1f vss vss sg13_hv_nmos w=7u l=2u ng=1       ; 0.7 of XNB1's density at 10 uA
 XMDN2F dn2f dn2f dn1f vss sg13_hv_nmos w=4u l=0.5u ng=1    ; MFN / 5
 XMDNSF dn2f bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1        ; 10 uA
 

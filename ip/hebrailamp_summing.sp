@@ -18,8 +18,12 @@ XNC1 fln bnc pfold_l vss sg13_hv_nmos w=60u l=0.5u ng=6    ; short for the foldi
 XNC2 gn bnc pfold_r vss sg13_hv_nmos w=60u l=0.5u ng=6
 
 * BOTTOM MIRROR
-XNB1 pfold_l fln vss vss sg13_hv_nmos w=100u l=2u ng=10    ; gm/Id near 7 at 145 uA, WL 200 um2
-XNB2 pfold_r fln vss vss sg13_hv_nmos w=100u l=2u ng=10
+* The mirror runs at 1.4 times the density of MFN's stack in the core, so that fln sits above the
+* stack's reference and MFP keeps part of the left branch where the NMOS pair takes the tail. At
+* equal density MFP turned off near the top of the input range at 125 C and 3.6 V, flp lost its
+* low impedance and the fast-mode UGB fell below 20 MHz.
+XNB1 pfold_l fln vss vss sg13_hv_nmos w=70u l=2u ng=10     ; gm/Id near 6 at 145 uA, L kept for flicker noise
+XNB2 pfold_r fln vss vss sg13_hv_nmos w=70u l=2u ng=10
 
 * CASCODE BIAS
 * Each cascode gate is a replica of its cascode on top of a device in triode whose gate it also
@@ -28,15 +32,15 @@ XNB2 pfold_r fln vss vss sg13_hv_nmos w=100u l=2u ng=10
 XPCA pcx bpc vdd vdd sg13_hv_pmos w=6u l=2u ng=1           ; triode, about 0.28 V across XMT1 at typ
 XPCB bpc bpc pcx vdd sg13_hv_pmos w=12u l=0.5u ng=1        ; cascode density at 10 uA
 XPCS bpc bn vss vss sg13_hv_nmos w=10u l=2u ng=1           ; 10 uA
-XNCA ncx bnc vss vss sg13_hv_nmos w=1.8u l=2u ng=1         ; triode, about 0.31 V across XNB1 at typ
+XNCA ncx bnc vss vss sg13_hv_nmos w=1.6u l=2u ng=1         ; triode, about 0.33 V across XNB1 at typ
 XNCB bnc bnc ncx vss sg13_hv_nmos w=6u l=0.5u ng=1         ; cascode density at 10 uA
 XNCS bnc bp vdd vdd sg13_hv_pmos w=10u l=2u ng=1           ; 10 uA
 
 * MILLER CAPACITORS
-XRZ1 gp zp vss rppd w=2u l=17u                             ; 2.2 kOhm, zero near 2 GBW
-XCM1 zp out cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
-XRZ2 gn zn vss rppd w=2u l=17u
-XCM2 zn out cap_cmim w=31.6u l=31.6u
+XRZ1 gp zp vss rppd w=2u l=18.7u                           ; 2.4 kOhm, left-half-plane zero
+XCM1 zp out cap_cmim w=32.38u l=32.38u                     ; 1.57 pF
+XRZ2 gn zn vss rppd w=2u l=18.7u
+XCM2 zn out cap_cmim w=32.38u l=32.38u
 
 * WIRE LOADS
 C1 bpc vss 2f

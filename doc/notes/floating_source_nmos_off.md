@@ -19,3 +19,7 @@ crossings note.
 Above the handover the NMOS pair draws its tail from the top folding nodes, so the left branch
 falls to about half and MFN takes most of it. This is expected, because dn2f is referred to the
 mirror at mid-supply.
+
+The bottom mirror now runs at 1.4 times the stack's density (note loop_crossings). At typ and
+mid-supply MFP carries 78 uA and MFN 22 uA, and above the handover MFP keeps part of the branch,
+39 uA at ss, wcs, 3.6 V, 125 C with the input at 3.3 V, where it had turned off.

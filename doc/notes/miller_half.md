@@ -1,8 +1,8 @@
 # Planted fault miller_half
 
 The patch tests/faults/miller_half.patch draws the Miller capacitor XCM1 at half the area of XCM2
-(w = l = 22.3 um, about 0.75 pF against 1.5 pF). It is a deliberate test bug, entered as a
-[[fault]] that the row pm_fast must catch. The ac_fast bench is short (about 9 s a corner), so the
+(w = l = 22.9 um, about 0.79 pF against 1.57 pF). It is a deliberate test bug, entered as a
+[[fault]] that the row pm_fast must catch. The ac_fast bench takes about a minute a corner, so the
 fault's rerun at every corner stays cheap.
 
 ## The row that catches it
