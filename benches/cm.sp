@@ -155,7 +155,7 @@ while mode < modes
 * The AC analyses solve their own operating point, which must be the one checked above. A failed
 * AC analysis leaves the op plot current, where frequency is missing.
     let ac_points = 0
-    set loop_sweep = "dec 20 10 1g"
+    set loop_sweep = "dec 20 10k 1g"
     .include double_injection.inc
     let ac_points = length(frequency)
     let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)

@@ -78,7 +78,7 @@ foreach label low handover_m100 handover_m50 handover handover_p50 handover_p100
   let cm_error = abs(v(inp) - cm_value)
   let follower_error = abs(v(out) - v(inp))
   let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
-  set loop_sweep = "dec 20 10 1g"
+  set loop_sweep = "dec 20 10k 1g"
   .include double_injection.inc
 * The AC analyses solve their own operating point, which must be the one checked above. The left
 * half of the input stage carries half the tail only while the loop is closed.
