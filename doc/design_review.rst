@@ -521,3 +521,9 @@ which ended in SIGNOFF PASS for both configurations.
      - High
      - Double injection. Mirror 70u/2u, Miller 1.57 pF, Rz 2.4 kOhm (note loop_crossings).
      - Four crossing rows in CI.
+   * - S14
+     - 100 ns supply ramp: bias_ok pulses high before the bias runs. A 1 kOhm source leaves
+       50.4 degrees in the handover at the fast corner.
+     - Low
+     - The datasheet and README state the ramps and the source.
+     - Deck copies (notes bias_ok_supply, loop_crossings).

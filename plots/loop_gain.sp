@@ -33,7 +33,7 @@ while mode < 2
   .include ../benches/double_injection.inc
   let loop_db = db(loop_gain)
   let loop_phase = 180 * cph(loop_gain) / pi
-  wrdata loop_$mode_name.txt loop_db loop_phase
+  wrdata loop_{$mode_name}.txt loop_db loop_phase
   let mode = mode + 1
 end
 let points = length(frequency)

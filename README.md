@@ -3,7 +3,7 @@
 hebrailamp is a rail-to-rail input and output class-AB buffer on IHP SG13G2 for sensor and
 ADC-driver channels. It is built from sg13_hv devices, the kit's rppd resistors and cap_cmim
 capacitors, and runs from 2.7 V to 3.6 V between -40 C and 125 C. In unity gain it drives 2 kOhm
-to mid-supply in parallel with 20 pF, and in fast mode a 1 V step settles to 0.1% well within
+to mid-supply in parallel with 20 pF from an input source of 50 Ohm or less, and in fast mode a 1 V step settles to 0.1% well within
 150 ns. A pin selects fast or slow mode (all currents scaled by four), and a 5-bit code trims the
 offset over about +-12 mV. The output pair is biased by two feedforward translinear class-AB
 loops, which hold the device that turns off near half its quiescent current. A start-up
@@ -65,7 +65,7 @@ its extraction carries 600 fF of wiring capacitance (CI run below).
 |---|---|---|
 | vdd, vss | supply | core supply, 2.7 V to 3.6 V |
 | vddo, vsso | supply | sources of MOP and MON only, tied to vdd and vss in the chip |
-| inp, inn | input | rail-to-rail inputs, inn tied to out for unity gain |
+| inp, inn | input | rail-to-rail inputs, inn tied to out for unity gain; inp from 50 Ohm or less, since the loop rows are held from 50 Ohm and a 1 kOhm source leaves 50.4 degrees of phase margin in the handover at the fast corner (note loop_crossings) |
 | out | output | 2 kOhm to mid-supply and 20 pF |
 | fast | input | high selects fast mode |
 | enable | input | high for operation; low shuts the amplifier down, with out at high impedance |
@@ -113,7 +113,7 @@ lower (note extraction_fingers).
 ## Results
 
 All figures come from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit 9def3a5 with an empty HOME. It ended in SIGNOFF PASS, and so did the core's
+clean clone of commit 2c9607c with an empty HOME. It ended in SIGNOFF PASS, and so did the core's
 own configuration. Every locked row and every row of the project's own is met. The stretch rows
 noise and ugb_cm_flat are missed, printed and listed in signoff/pending. Every amplifier bench
 simulates the class-AB core from its extraction (with the fingers merged, see Layout) and the
@@ -129,27 +129,27 @@ locked table with its curves.
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| function_typ | <= 10 mV | 0.5744 | 0.5744 | typ | transistors, extracted core |
-| function | <= 10 mV | 0.5744 | 0.9198 | slow | transistors, extracted core |
-| ugb_fast | >= 20 MHz | 30.97 | 23.56 | slow | transistors, extracted core |
-| pm_fast | >= 55 deg | 67.26 | 58.59 | fast | transistors, extracted core |
-| ugb_slow | >= 4 MHz | 9.481 | 6.62 | slow | transistors, extracted core |
-| pm_slow | >= 55 deg | 68.28 | 60.61 | skew_hot | transistors, extracted core |
-| settle_fast | <= 150 ns | 63.71 | 82.22 | slow_cold | transistors, extracted core |
-| swing_high | <= 10 mV | 0.3533 | 0.4768 | skew_hot | transistors, extracted core |
-| swing_low | <= 10 mV | 0.5905 | 0.9536 | slow | transistors, extracted core |
-| offset_trimmed | <= 1 mV | 0.5683 | 0.6639 | slow sample 5 | transistors, extracted core |
-| offset_trimmed_temp | <= 2.5 mV | 1.697 | 1.697 | typ sample 4 | transistors, extracted core |
-| offset_untrimmed (stretch) | <= 12 mV | 3.126 | 3.181 | fast sample 4 | transistors, extracted core |
-| offset_cm (stretch) | <= 12 mV | 0.1702 | 0.2209 | slow | transistors, extracted core |
-| offdevice_fast | >= 0.25 | 0.4491 | 0.3149 | slow_cold | transistors, extracted core |
-| offdevice_slow | >= 0.25 | 0.431 | 0.3625 | slow_cold | transistors, extracted core |
+| function_typ | <= 10 mV | 0.534 | 0.534 | typ | transistors, extracted core |
+| function | <= 10 mV | 0.534 | 0.832 | slow | transistors, extracted core |
+| ugb_fast | >= 20 MHz | 34.06 | 24.32 | slow | transistors, extracted core |
+| pm_fast | >= 55 deg | 67.77 | 56.72 | fast | transistors, extracted core |
+| ugb_slow | >= 4 MHz | 9.725 | 6.593 | slow | transistors, extracted core |
+| pm_slow | >= 55 deg | 73.84 | 64.89 | skew_hot | transistors, extracted core |
+| settle_fast | <= 150 ns | 69.93 | 91.37 | slow_cold | transistors, extracted core |
+| swing_high | <= 10 mV | 0.263 | 0.381 | skew_hot | transistors, extracted core |
+| swing_low | <= 10 mV | 0.5507 | 0.8663 | slow | transistors, extracted core |
+| offset_trimmed | <= 1 mV | 0.5896 | 0.7552 | skew_hot sample 15 | transistors, extracted core |
+| offset_trimmed_temp | <= 2.5 mV | 1.437 | 1.653 | skew_hot sample 4 | transistors, extracted core |
+| offset_untrimmed (stretch) | <= 12 mV | 3.303 | 3.358 | fast sample 4 | transistors, extracted core |
+| offset_cm (stretch) | <= 12 mV | 0.1559 | 0.1993 | slow | transistors, extracted core |
+| offdevice_fast | >= 0.25 | 0.4492 | 0.3149 | slow_cold | transistors, extracted core |
+| offdevice_slow | >= 0.25 | 0.431 | 0.3624 | slow_cold | transistors, extracted core |
 | idd_fast | <= 1.6 mA | 1.022 | 1.022 | typ | transistors, extracted core |
-| startup | <= 20 us | 0.4239 | 0.4663 | slow | transistors, extracted core |
-| model_settling | <= 15 % | 3.694 | 12.67 | skew_hot | model and extracted core |
-| noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.6 | slow | transistors, extracted core |
-| ugb_cm_flat (stretch) | <= 20 % | 53.9 | 95.22 | fast_wcs_cold | transistors, extracted core |
-| calibration | <= 1 mV | 0.3435 | 0.75 | slow sample 3 | transistors, extracted core |
+| startup | <= 20 us | 0.4002 | 0.4469 | slow | transistors, extracted core |
+| model_settling | <= 15 % | 5.17 | 6.19 | fast_wcs_cold | model and extracted core |
+| noise (stretch) | <= 20 nV/rtHz | 27.06 | 36.38 | slow | transistors, extracted core |
+| ugb_cm_flat (stretch) | <= 20 % | 43.15 | 61.99 | skew_hot | transistors, extracted core |
+| calibration | <= 1 mV | 0.3533 | 0.6367 | skew_hot sample 2 | transistors, extracted core |
 | logic_bench | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 78.15 | 78.15 | typ | routed logic |
@@ -160,30 +160,38 @@ The project's own rows, beyond the specification, from the same run:
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| iq_cm_fast | <= 15 % | 4.418 | 9.777 | skew_hot | transistors, extracted core |
-| iq_cm_slow | <= 15 % | 3.104 | 12.64 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_fast | <= 15 % | 8.623 | 11.67 | fast_wcs_cold | transistors, extracted core |
+| iq_cm_fast | <= 15 % | 4.407 | 9.765 | skew_hot | transistors, extracted core |
+| iq_cm_slow | <= 15 % | 3.103 | 12.68 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_fast | <= 15 % | 8.628 | 11.68 | fast_wcs_cold | transistors, extracted core |
 | idd_cm_max_fast | <= 1.2 mA | 1.111 | 1.111 | typ | transistors, extracted core |
-| ugb_cm_fast | >= 20 MHz | 27.91 | 20.42 | slow | transistors, extracted core |
-| ugb_cm_slow | >= 4 MHz | 8.826 | 6.16 | slow | transistors, extracted core |
-| pm_cm_fast | >= 55 deg | 66.48 | 58.41 | fast | transistors, extracted core |
-| pm_cm_slow | >= 55 deg | 67.3 | 58.89 | skew_hot | transistors, extracted core |
+| ugb_cm_fast | >= 20 MHz | 33.82 | 20.72 | slow | transistors, extracted core |
+| ugb_cm_slow | >= 4 MHz | 9.725 | 6.593 | slow | transistors, extracted core |
+| pm_cm_fast | >= 55 deg | 67.77 | 56.72 | fast | transistors, extracted core |
+| pm_cm_slow | >= 55 deg | 73.84 | 64.89 | skew_hot | transistors, extracted core |
 | offdevice_high_fast | >= 0.25 | 0.4222 | 0.3259 | slow_cold | transistors, extracted core |
-| offdevice_high_slow | >= 0.25 | 0.3612 | 0.2967 | fast_wcs_cold | transistors, extracted core |
-| calibration_low | <= 1 mV |  | 0.2904 | slow_cold sample 1 | transistors, extracted core |
-| mode_return | >= 0.98 <= 1.02 | 1 | 1 | fast_wcs_cold | transistors, extracted core |
+| offdevice_high_slow | >= 0.25 | 0.3614 | 0.2968 | fast_wcs_cold | transistors, extracted core |
+| calibration_low | <= 1 mV |  | 0.2248 | fast_wcs_cold sample 4 | transistors, extracted core |
+| mode_return | >= 0.98 <= 1.02 | 1 | 1 | typ | transistors, extracted core |
+| pm_fast_cold_low | >= 55 deg |  | 57.12 | skew_hot temp=-40 vdd=2.7 vdd_core=1.08 | transistors, extracted core |
+| ugb_fast_cold_low | >= 20 MHz |  | 41.23 | skew_hot temp=-40 vdd=2.7 vdd_core=1.08 | transistors, extracted core |
+| ugb_fast_hot_high | >= 20 MHz |  | 26.01 | slow temp=125 vdd=3.6 vdd_core=1.32 | transistors, extracted core |
+| pm_fast_hot_high | >= 55 deg |  | 76.38 | fast_wcs_cold temp=125 vdd=3.6 vdd_core=1.32 | transistors, extracted core |
 | shutdown_current | <= 1000 nA | 5.257 | 5.257 | typ | transistors, extracted core |
-| shutdown_leakage | <= 1000 nA | 1.84 | 9.346 | slow | transistors, extracted core |
-| wake_fast | <= 5 us | 0.5955 | 0.6852 | slow | transistors, extracted core |
-| wake_slow | <= 20 us | 2.926 | 3.189 | fast_wcs_cold | transistors, extracted core |
-| calibration_enable | <= 1 mV | 0.2807 | 0.2807 | typ sample 2 | transistors, extracted core |
+| shutdown_leakage | <= 1000 nA | 1.84 | 9.455 | slow | transistors, extracted core |
+| wake_fast | <= 5 us | 0.5915 | 0.6508 | slow | transistors, extracted core |
+| wake_slow | <= 20 us | 2.937 | 3.196 | fast_wcs_cold | transistors, extracted core |
+| calibration_enable | <= 1 mV | 0.3221 | 0.3221 | typ sample 2 | transistors, extracted core |
 | short_current_min | >= 15 mA | 22.72 | 15.96 | slow_cold | transistors, extracted core |
-| short_current_max | <= 45 mA | 28.21 | 41.16 | skew_hot | transistors, extracted core |
-| limit_ringing | <= 10 % | 3.983 | 4.703 | fast | transistors, extracted core |
+| short_current_max | <= 45 mA | 28.19 | 41.17 | skew_hot | transistors, extracted core |
+| limit_ringing | <= 10 % | 2.902 | 3.647 | slow_cold | transistors, extracted core |
 
-The loop rows take the least UGB and phase margin over the cm bench's 18 levels: eleven from
-0.2 V to VDD - 0.2 V and seven at the handover that its own sweep finds, in 0.05 V steps to 0.15 V
-either side. The least fast-mode UGB lies at 0.2 V from a rail at the slow corner, and the least
+The loop benches read the loop gain by double injection at the break between out and inn. The
+cm rows take the least UGB and phase margin over the cm bench's 18 levels: eleven from 0.2 V to
+VDD - 0.2 V and seven at the handover that its own sweep finds, in 0.05 V steps to 0.15 V either
+side. ac_fast and ac_slow read 0.3 V, five levels 50 mV apart across the handover, mid-supply and
+VDD - 0.3 V, and the rows pm_fast_cold_low, ugb_fast_cold_low, ugb_fast_hot_high and
+pm_fast_hot_high hold ac_fast at 2.7 V and -40 C (fast and skew_hot) and at 3.6 V and 125 C (slow
+and fast_wcs_cold), crossings that the locked corners leave out (note loop_crossings). The least fast-mode UGB lies at 0.2 V from a rail at the slow corner, and the least
 phase margin in the handover at the fast corner. The idle rows compare Iq and the supply current
 at 0.3 V and VDD - 0.3 V with mid-supply, with the load returned to the input level. The class-AB
 branch is held at every common mode by a mirror that returns the NMOS tail to the top folding
@@ -193,28 +201,30 @@ input_gm_handover).
 
 | Corner | Least UGB, fast / slow mode (MHz) | Least phase margin, fast / slow mode (deg) | Iq fast mode at 0.3 V, mid-supply, VDD - 0.3 V (uA) | Iq slow mode (uA) |
 |---|---|---|---|---|
-| typ | 27.9 / 8.83 | 66.5 / 67.3 | 583, 576, 551 | 173, 178, 184 |
-| slow | 20.4 / 6.16 | 71.2 / 67.9 | 594, 561, 510 | 168, 161, 153 |
-| slow_cold | 27.4 / 8.11 | 68.2 / 68.6 | 337, 330, 316 | 95, 96, 98 |
-| fast | 36.1 / 12.5 | 58.4 / 63.9 | 609, 621, 617 | 190, 207, 229 |
-| skew_hot | 27.9 / 9.21 | 58.9 / 58.9 | 793, 745, 673 | 223, 214, 201 |
-| fast_wcs_cold | 26.6 / 9.38 | 70 / 73.3 | 516, 530, 533 | 162, 179, 201 |
+| typ | 33.8 / 9.72 | 67.8 / 73.8 | 583, 576, 551 | 173, 178, 184 |
+| slow | 20.7 / 6.59 | 74.7 / 74.7 | 594, 561, 510 | 168, 161, 153 |
+| slow_cold | 28.7 / 7.92 | 70.1 / 72.4 | 337, 330, 316 | 95, 96, 98 |
+| fast | 46.6 / 14.4 | 56.7 / 69.7 | 609, 621, 617 | 190, 207, 229 |
+| skew_hot | 28.2 / 10.3 | 61.3 / 64.9 | 793, 745, 673 | 223, 214, 201 |
+| fast_wcs_cold | 41.1 / 10.6 | 62.4 / 80.2 | 516, 530, 533 | 162, 179, 201 |
 
-The plan's aims beyond the limits are not all reached. The least fast-mode UGB is 20.4 MHz at the
-slow corner against an aim of 25 MHz, and the least phase margin 58.4 degrees at the fast corner
-against 60 (note input_gm_handover gives why input gm cannot buy both). The sense copies, clamps
-and gate switches of the current limit and the shutdown add capacitance to gp and gn, and the
-least margin fell by 1.2 degrees against the run of commit c53697a (59.6 degrees). The slow-mode
-aim of 6 MHz is reached at every corner. model_settling is 12.7% at skew_hot against an aim of
-5%, and within 5.2% at the other corners.
+The plan's aims beyond the limits are not all reached. The least fast-mode UGB is 20.7 MHz at the
+slow corner (at 0.2 V, where MON is in triode) against an aim of 25 MHz, and the least phase margin
+56.7 degrees in the handover at the fast corner against 60 (note input_gm_handover gives why input
+gm cannot buy both, note loop_crossings the margins at the crossings). These loop figures are read
+by double injection, which reads the margin a few degrees lower in the handover than the series
+injection of earlier runs. The slow-mode aim of 6 MHz is reached at every corner. model_settling
+is at most 6.2% (fast_wcs_cold) against an aim of 5%.
 
-The calibration row's worst sample, slow sample 3, ends 0.750 mV from zero on code 15, and the
-worst trimmed offset is 0.664 mV (slow sample 5). The trim step at slow is 1.01 mV (model bench of
-the same run), so half a step accounts for 0.50 mV. The merged netlist draws one mismatch value
-for each merged device instead of one for each finger, so these samples are not those of earlier
-runs. In the run of commit c53697a the worst was 0.864 mV at skew_hot sample 3, of which about
-0.37 mV was not explained beyond half a step and a 0.12 mV systematic difference between a quarter
-of VDD and mid-supply. The present worst sample was not analysed further.
+The calibration row's worst sample, skew_hot sample 2, ends 0.637 mV from zero on code 15, and the
+worst trimmed offset is 0.755 mV (skew_hot sample 15, code 18). The trim step at skew_hot is
+0.99 mV (model bench of the same run), so half a step accounts for 0.49 mV. In the run of commit
+c53697a the worst calibration was 0.864 mV at skew_hot sample 3, of which about 0.37 mV was not
+explained beyond half a step and a 0.12 mV systematic difference between a quarter of VDD and
+mid-supply. The present worst samples were not analysed further. The trim at skew_hot has little
+margin on one sample: sample 9's two null codes average 16.495, just below the rounding point,
+and its fast-mode offset at 2.7 V lies 0.7 mV from that at 3.0 V to 3.6 V, so code 17 would leave
+1.08 mV (note loop_crossings).
 
 The calibration itself, its power-up orders, the fast pin held low, a supply that sags during the
 search and a null beside a code boundary are in doc/calibration.md. The five planted faults are
@@ -262,17 +272,17 @@ the amplifier in unity gain at mid-supply into 2 kOhm and 20 pF. From the same r
 
 | Corner | Supply current off, 20 us / 1 ms (nA) | out leakage (nA) | Wake-up fast / slow (us) | bias_ok back (us) | Excursion fast / slow (mV) |
 |---|---|---|---|---|---|
-| typ | 5.26 / 2.13 | 1.84 | 0.60 / 2.93 | 0.15 | 48 / 98 |
-| slow | 18.5 / 14.9 | 9.35 | 0.69 / 2.97 | 0.34 | 21 / 61 |
-| slow_cold | 3.89 / 1.67 | 1.12 | 0.49 / 2.85 | 0.26 | 54 / 46 |
-| fast | 5 / 2.53 | 1.9 | 0.39 / 2.14 | 0.10 | 77 / 109 |
-| skew_hot | 18.5 / 14.9 | 9.34 | 0.45 / 1.84 | 0.35 | 53 / 56 |
-| fast_wcs_cold | 5 / 2.53 | 1.9 | 0.62 / 3.19 | 0.12 | 80 / 107 |
+| typ | 5.26 / 2.13 | 1.84 | 0.59 / 2.94 | 0.15 | 44 / 96 |
+| slow | 18.5 / 14.9 | 9.46 | 0.65 / 2.98 | 0.34 | 20 / 59 |
+| slow_cold | 3.89 / 1.67 | 1.09 | 0.50 / 2.87 | 0.26 | 49 / 48 |
+| fast | 5 / 2.53 | 1.87 | 0.39 / 2.12 | 0.10 | 72 / 108 |
+| skew_hot | 18.5 / 14.9 | 9.45 | 0.43 / 1.83 | 0.35 | 50 / 54 |
+| fast_wcs_cold | 5.01 / 2.53 | 1.87 | 0.62 / 3.20 | 0.12 | 74 / 106 |
 
 The supply current stays below 20 nA, most at 125 C, and vddo and vsso carry at most 22 nA from
 1 us after the edge (B1 in doc/design_review.rst). The wake-up is the later of out settling to
 1 mV and bias_ok rising. The plan's goal of 100 mV for the largest excursion of out on waking is
-missed in slow mode at fast (109 mV) and fast_wcs_cold (107 mV), and signoff/pending lists it.
+missed in slow mode at fast (108 mV) and fast_wcs_cold (106 mV), and signoff/pending lists it.
 
 The short bench holds out at each rail through 1 Ohm while the input steps to the other rail, in
 both modes, then releases the short, and then loads out with 15 Ohm to mid-supply and the 20 pF
@@ -281,21 +291,21 @@ value, in % of it, over all eight cases. From the same run:
 
 | Corner | Sourced, fast / slow (mA) | Sunk, fast / slow (mA) | Ringing (%) | Into 15 Ohm, sourced / sunk, fast mode (mA) | Recovery (us) |
 |---|---|---|---|---|---|
-| typ | 28.2 / 24.8 | 26.9 / 22.7 | 4.0 | 25.1 / 23.2 | 0.68 |
-| slow | 30.7 / 26.5 | 29.9 / 25.3 | 1.4 | 24.7 / 25.3 | 0.84 |
-| slow_cold | 20.2 / 17.7 | 19.4 / 16.0 | 4.4 | 18.1 / 17.0 | 0.77 |
-| fast | 30.2 / 26.6 | 27.9 / 23.0 | 4.7 | 27.2 / 22.3 | 0.61 |
-| skew_hot | 38.9 / 37.1 | 41.2 / 35.3 | 1.0 | 29.2 / 32.6 | 0.72 |
-| fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 2.3 | 22.9 / 17.8 | 0.81 |
+| typ | 28.2 / 24.8 | 26.9 / 22.7 | 2.9 | 25.0 / 23.2 | 0.71 |
+| slow | 30.6 / 26.5 | 29.9 / 25.3 | 1.4 | 24.7 / 25.3 | 0.87 |
+| slow_cold | 20.2 / 17.7 | 19.4 / 16.0 | 3.6 | 18.1 / 17.0 | 0.80 |
+| fast | 30.2 / 26.6 | 27.9 / 23.0 | 3.3 | 27.2 / 22.3 | 0.63 |
+| skew_hot | 38.4 / 37.1 | 41.2 / 35.3 | 1.0 | 29.1 / 32.6 | 0.75 |
+| fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 1.6 | 22.8 / 17.8 | 0.84 |
 
-Into 15 Ohm the limit is 9% to 25% lower than into a short, because the output device then has
+Into 15 Ohm the limit is 10% to 24% lower than into a short, because the output device then has
 less V_DS than its sense copy, whose drain does not sit at out. With the clamps' gates tied off
 in a copy, swing, force and settle read the same to 3 ppm at typ and fast_wcs_cold (note
 current_limit, on the schematic), so the clamps do not act at the locked rows' loads. The limit
 was not run over mismatch in CI. Six samples at typ on the schematic gave a sigma of about 3 mA,
 against margins of 6% at slow_cold and 9% at skew_hot to the 15 mA to 45 mA window, so some dies
 at those corners would leave it. The recovery from the short's release to out within 1 mV is at
-most 0.84 us, against the plan's goal of 2 us.
+most 0.87 us, against the plan's goal of 2 us.
 
 Mismatch beyond the trim, 8 fixed-seed samples at typ (`signoff sim signoff/hebrailamp.toml
 force` and `idle --corner typ --samples 8`, the draws of `make mismatch`, on commit c53697a): the
@@ -314,6 +324,8 @@ The crossings of the specification's ranges (ff at 125 C and 2.7 V, ff at -40 C 
 wcs passives, ss at -40 C and 3.6 V, fs and sf at 2.7 V at both temperature ends) were run once
 outside CI, on an earlier circuit, and are recorded in doc/crossings.md. Every locked row was met
 there. One of them showed a ringing bias core, which was mended and is now a corner of the CI run.
+ac_fast was run again at every crossing of 2.7 V and 3.6 V with -40 C and 125 C for tt, ss and ff
+with their passives, on the current circuit: at least 56.72 degrees and 24.32 MHz.
 
 signoff/pending lists what stays open: the missed stretch rows ugb_cm_flat (the output stage moves
 the loop's crossing with the output level, besides the handover's gm peak) and noise (slow mode
@@ -360,22 +372,26 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 PDK_ROOT, and OpenROAD-flow-scripts at FLOW_HOME with Yosys and OpenROAD. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` calls
 `make test`, prints signoff/pending and requires PASS or OPEN from both configurations. The
-`.ci/run` of the results above ran alone on the machine (8 cores) in 26 min 50 s: the amplifier's
-rows took 1050 s and its four planted faults 415 s. The faults run after the rows, two cores each.
-A second clean-clone run, of commit e843721 (the curves, the layout image and documents changed),
-gave the same values.csv to the last digit and SIGNOFF PASS for both configurations in 27 min 9 s.
-A third, of commit 8fb82d0 (the shutdown bench stops on a failed read; comments and notes), gave
-the same values.csv and SIGNOFF PASS for both in 27 min 11 s, with `make typ` running on another
-fresh clone during its first 6 minutes. That `make typ` ran its nine benches in 5 min 43 s with
-nothing missed. Started together, the two first failed: two KLayout runs that draw the core at the
-same moment can break each other, because the kit's PCell library reads code files from its own
-folder that the other run is rewriting (FileNotFoundError on pnpMPA_code.py). Draw one core at a
-time on one machine.
+`.ci/run` of the results above ran alone on the machine (8 cores) in 40 min 2 s, against 30
+minutes that CI aims at: the amplifier's rows took 1634 s and its four planted faults 592 s, of
+which startup_cut, whose fault reruns the startup bench at six corners on two cores, took 9.8
+minutes. The faults run after the rows, two cores each. The benches took 201.0 CPU-minutes. The
+same clean-clone run of commit 9def3a5, on the machine of that time, took 26 min 50 s and 129.2
+CPU-minutes. Benches that this change did not touch ran 1.3 to 1.7 times longer in this run (trim
+23.5 against 18.1, startup 19.7 against 15.0, cal 58.6 against 36.9, settle 3.7 against 2.4), so
+most of the rise is the machine's, although no run of the older commit was repeated here to show
+it. The loop benches' double injection, the levels across the
+handover and the four crossing runs raised ac_fast, ac_slow and cm from 1.0, 1.0 and 8.8 to 7.2,
+4.2 and 15.3 CPU-minutes. Their AC sweeps have since started at 10 kHz instead of 10 Hz, on the
+same frequency grid, which took ac_fast at the fast corner from 33 s to 27 s. signoff/pending
+lists the CI time. Two KLayout runs that draw the core at the same moment can break each other,
+because the kit's PCell library reads code files from its own folder that the other run is
+rewriting (FileNotFoundError on pnpMPA_code.py), so draw one core at a time on one machine.
 On Magic's extraction as it is, with every finger a device of its own, the same benches took 202
 CPU-minutes and the run could not end within 30 minutes, so the amplifier's benches simulate the
-merged netlist (note extraction_fingers). The new benches cost 16.2 CPU-minutes together: short
-5.8, cal_enable 6.0 (two samples at typ, each a whole calibration with a shutdown in it) and
-shutdown 4.4. Earlier cuts of CI time, each with the same corners, samples and checks:
+merged netlist (note extraction_fingers). The shutdown and current-limit benches cost 22.8 CPU-minutes in
+this run: short 7.8, cal_enable 8.9 (two samples at typ, each a whole calibration with a shutdown
+in it) and shutdown 6.1. Earlier cuts of CI time, each with the same corners, samples and checks:
 
 - The startup bench's 10 us ramp runs with a largest step of 5 ns and its held start with the
   default 10 ns, in place of 2 ns for both (note startup_ramp_timestep).
@@ -392,23 +408,23 @@ build/signoff/hebrailamp/spec`. The planted faults ran after the rows and are no
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | 20 | 36.9 |
-| trim | 64 | 18.1 |
-| cal_low | 8 | 17.5 |
-| startup | 6 | 15.0 |
-| cm | 6 | 8.8 |
-| cal_enable | 2 | 6.0 |
-| short | 6 | 5.8 |
-| shutdown | 6 | 4.4 |
-| model | 6 | 3.7 |
-| settle | 6 | 2.4 |
-| flow | 1 | 2.3 |
-| func | 6 | 1.9 |
-| force | 6 | 1.7 |
-| idle | 6 | 1.1 |
-| ac_slow | 6 | 1.0 |
-| swing | 6 | 1.0 |
-| ac_fast | 6 | 1.0 |
-| noise | 6 | 0.6 |
+| cal | 20 | 58.6 |
+| cal_low | 8 | 27.8 |
+| trim | 64 | 23.5 |
+| startup | 6 | 19.7 |
+| cm | 6 | 15.3 |
+| cal_enable | 2 | 8.9 |
+| short | 6 | 7.8 |
+| ac_fast | 10 | 7.2 |
+| shutdown | 6 | 6.1 |
+| model | 6 | 4.9 |
+| ac_slow | 6 | 4.2 |
+| flow | 1 | 3.8 |
+| settle | 6 | 3.7 |
+| func | 6 | 3.2 |
+| force | 6 | 2.5 |
+| idle | 6 | 1.6 |
+| swing | 6 | 1.5 |
+| noise | 6 | 0.7 |
 | logic | 1 | 0.1 |
-| all | 174 | 129.2 |
+| all | 178 | 201.0 |

@@ -24,7 +24,7 @@ quarter of VDD and mid-supply.
 | hebrailamp_comparator | ip/hebrailamp_comparator.sp | StrongARM latch with PMOS inputs of out against the reference, with a NAND latch that holds the decision |
 | hebrailamp_shiftdown | ip/hebrailamp_shiftdown.sp | decision and bias_ok down to vdd_core |
 | hebrailamp_shift | ip/hebrailamp_shift.sp | code, cal, integrate and strobe up from vdd_core; rests low without vdd_core |
-| hebrailamp_bias | ip/hebrailamp_bias.sp | bias_ok, once the core runs and vdd has passed 2.04 V to 2.49 V, with its hysteresis open while cal is high; fast mode forced while cal is high |
+| hebrailamp_bias | ip/hebrailamp_bias.sp | bias_ok, once the core runs and vdd has passed 2.04 V to 2.49 V on supply ramps of 10 us and slower (on a 100 ns ramp it pulses high before the bias runs, and the logic restarts on the fall), with its hysteresis open while cal is high; fast mode forced while cal is high |
 | hebrailamp_trim | ip/hebrailamp_trim.sp | the half-step unit cell, to nfold_l while cal is high and to vdd otherwise |
 | hebrailamp_calibration | rtl/hebrailamp_calibration.sv | the search, on sg13g2_stdcell at vdd_core |
 

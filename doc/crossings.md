@@ -107,6 +107,29 @@ the high rail (MON) and at the low rail (MOP).
 | slow_cold (locked) | core_split | MABP 63.9 uA, MABN 38.9 uA, MFP 70.1 uA, MFN 32.8 uA; Iq 323 uA; ratio 0.27 | none in this configuration (schematic) | `signoff sim crossings/hebrailamp_crossings.toml core_split --corner slow_cold --schematic --out /tmp/cross_p2_split_slow_cold_core_split` |
 | fast (locked) | core_split | MABP 55.7 uA, MABN 46.8 uA, MFP 52.1 uA, MFN 50.5 uA; Iq 450 uA; ratio 0.41 | none in this configuration (schematic) | `signoff sim crossings/hebrailamp_crossings.toml core_split --corner fast --schematic --out /tmp/cross_p2_split_fast_core_split` |
 
+## The fast-mode loop at every crossing of supply and temperature
+
+ac_fast reads the loop gain by double injection over five levels across the handover, 0.3 V,
+mid-supply and VDD - 0.3 V. We ran it at every crossing of 2.7 V and 3.6 V with -40 C and 125 C for
+tt, ss and ff with their passives (`signoff sim signoff/hebrailamp.toml ac_fast --corner
+typ,fast,slow,skew_hot,fast_wcs_cold --at vdd=2.7,3.6 --at temp=-40,125`, on the netlists of commit
+2c9607c). The worst of the four crossings for each set of process and passives:
+
+| Process, passives | Least phase margin (deg), at | Least UGB (MHz), at |
+|---|---|---|
+| tt, typical | 64.07, 3.6 V, -40 C | 29.04, 2.7 V, 125 C |
+| ff, bcs | 56.72, 3.6 V, -40 C | 34.84, 2.7 V, 125 C |
+| ss, wcs | 70.08, 2.7 V, -40 C | 24.32, 2.7 V, 125 C |
+| ss, bcs | 57.12, 2.7 V, -40 C | 33.60, 2.7 V, 125 C |
+| ff, wcs | 62.40, 3.6 V, -40 C | 25.08, 2.7 V, 125 C |
+
+Each phase margin above lies in the handover. The circuit before that commit missed 55 degrees at
+2.7 V and -40 C with bcs passives (52.65 for ss, 53.29 for ff) and 20 MHz at 3.6 V and 125 C with
+wcs passives (19.38 for ss), and CI now holds these four crossings by the project's rows
+pm_fast_cold_low, ugb_fast_cold_low, ugb_fast_hot_high and pm_fast_hot_high (note
+loop_crossings). The loop figures in the table of results above were read by series voltage
+injection, on an earlier circuit.
+
 ## Findings
 
 Every locked row that these benches carry is met at every crossing. The idle and noise benches

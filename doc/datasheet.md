@@ -31,7 +31,7 @@ drives the same DAC.
 | cal | input | vdd CMOS | high during calibration: inputs on the reference, fast mode forced, half-step cell on |
 | integrate | input | vdd CMOS | high during the integration phase of a bit, low during its reset phase |
 | strobe | input | vdd CMOS | comparator clock, one pulse at the end of integration |
-| bias_ok | output | vdd_core CMOS | high once the bias runs and vdd is high enough for the amplifier; no hysteresis while cal is high |
+| bias_ok | output | vdd_core CMOS | high once the bias runs and vdd is high enough for the amplifier, on supply ramps of 10 us and slower; on a 100 ns ramp it pulses high before the bias runs and the calibration logic restarts on the fall (note bias_ok_supply); no hysteresis while cal is high |
 | decision | output | vdd_core CMOS | high when out was above the reference at the last strobe |
 
 The calibration logic, hebrailamp_calibration, runs on vdd_core from the sg13g2_stdcell library.
@@ -58,6 +58,7 @@ which rest low while vdd_core is absent.
 | vdd_core | 1.08 V to 1.32 V |
 | temperature | -40 C to 125 C |
 | load | 2 kOhm to mid-supply in parallel with 20 pF |
+| input source | 50 Ohm or less; the loop rows are held from 50 Ohm, and a 1 kOhm source leaves 50.4 degrees of fast-mode phase margin in the handover at the fast corner, below the 55 degrees of the specification (note loop_crossings) |
 | input common mode | 0 V to vdd (rows held from 0.2 V or 0.3 V to vdd less the same) |
 | calibration clock | 10 MHz |
 
@@ -89,13 +90,13 @@ in its array, is compared with a reference from the bias core that does not scal
 and the excess drives a clamp on the output gate. The limit does not act at any load of the
 rows: with the clamps tied off, swing, force and settle read the same to 3 ppm. It follows the
 core current over the corners. The sense copy's drain does not sit at out, so the copy reads high
-when the output device has less V_DS than it, and the limit is 9% to 25% lower into 15 Ohm to
+when the output device has less V_DS than it, and the limit is 10% to 24% lower into 15 Ohm to
 mid-supply than into a short.
 
 ## Results
 
 Every figure comes from one whole `signoff run signoff/hebrailamp.toml`, made by `.ci/run` on a
-clean clone of commit 9def3a5 with an empty HOME, which ended in SIGNOFF PASS. The amplifier's
+clean clone of commit 2c9607c with an empty HOME, which ended in SIGNOFF PASS. The amplifier's
 benches simulate the class-AB core from its extraction, with the parallel fingers merged, and the other analog blocks from their
 schematics with estimated wire loads. "Typ" is the typical corner (for rows with samples, the
 worst typical sample), "worst" the worst of typ, slow, slow_cold, fast, skew_hot and
@@ -106,40 +107,40 @@ signoff/hebrailamp.toml`.
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| function_typ | <= 10 mV | 0.5744 | 0.5744 | typ | transistors, extracted core |
-| function | <= 10 mV | 0.5744 | 0.9198 | slow | transistors, extracted core |
-| ugb_fast | >= 20 MHz | 30.97 | 23.56 | slow | transistors, extracted core |
-| pm_fast | >= 55 deg | 67.26 | 58.59 | fast | transistors, extracted core |
-| ugb_slow | >= 4 MHz | 9.481 | 6.62 | slow | transistors, extracted core |
-| pm_slow | >= 55 deg | 68.28 | 60.61 | skew_hot | transistors, extracted core |
-| settle_fast | <= 150 ns | 63.71 | 82.22 | slow_cold | transistors, extracted core |
-| swing_high | <= 10 mV | 0.3533 | 0.4768 | skew_hot | transistors, extracted core |
-| swing_low | <= 10 mV | 0.5905 | 0.9536 | slow | transistors, extracted core |
-| offset_trimmed | <= 1 mV | 0.5683 | 0.6639 | slow sample 5 | transistors, extracted core |
-| offset_trimmed_temp | <= 2.5 mV | 1.697 | 1.697 | typ sample 4 | transistors, extracted core |
-| offset_untrimmed (stretch) | <= 12 mV | 3.126 | 3.181 | fast sample 4 | transistors, extracted core |
-| offset_cm (stretch) | <= 12 mV | 0.1702 | 0.2209 | slow | transistors, extracted core |
-| offdevice_fast | >= 0.25 | 0.4491 | 0.3149 | slow_cold | transistors, extracted core |
-| offdevice_slow | >= 0.25 | 0.431 | 0.3625 | slow_cold | transistors, extracted core |
+| function_typ | <= 10 mV | 0.534 | 0.534 | typ | transistors, extracted core |
+| function | <= 10 mV | 0.534 | 0.832 | slow | transistors, extracted core |
+| ugb_fast | >= 20 MHz | 34.06 | 24.32 | slow | transistors, extracted core |
+| pm_fast | >= 55 deg | 67.77 | 56.72 | fast | transistors, extracted core |
+| ugb_slow | >= 4 MHz | 9.725 | 6.593 | slow | transistors, extracted core |
+| pm_slow | >= 55 deg | 73.84 | 64.89 | skew_hot | transistors, extracted core |
+| settle_fast | <= 150 ns | 69.93 | 91.37 | slow_cold | transistors, extracted core |
+| swing_high | <= 10 mV | 0.263 | 0.381 | skew_hot | transistors, extracted core |
+| swing_low | <= 10 mV | 0.5507 | 0.8663 | slow | transistors, extracted core |
+| offset_trimmed | <= 1 mV | 0.5896 | 0.7552 | skew_hot sample 15 | transistors, extracted core |
+| offset_trimmed_temp | <= 2.5 mV | 1.437 | 1.653 | skew_hot sample 4 | transistors, extracted core |
+| offset_untrimmed (stretch) | <= 12 mV | 3.303 | 3.358 | fast sample 4 | transistors, extracted core |
+| offset_cm (stretch) | <= 12 mV | 0.1559 | 0.1993 | slow | transistors, extracted core |
+| offdevice_fast | >= 0.25 | 0.4492 | 0.3149 | slow_cold | transistors, extracted core |
+| offdevice_slow | >= 0.25 | 0.431 | 0.3624 | slow_cold | transistors, extracted core |
 | idd_fast | <= 1.6 mA | 1.022 | 1.022 | typ | transistors, extracted core |
-| startup | <= 20 us | 0.4239 | 0.4663 | slow | transistors, extracted core |
-| model_settling | <= 15 % | 3.694 | 12.67 | skew_hot | model and extracted core |
-| noise (stretch) | <= 20 nV/rtHz | 27.21 | 36.6 | slow | transistors, extracted core |
-| ugb_cm_flat (stretch) | <= 20 % | 53.9 | 95.22 | fast_wcs_cold | transistors, extracted core |
-| calibration | <= 1 mV | 0.3435 | 0.75 | slow sample 3 | transistors, extracted core |
+| startup | <= 20 us | 0.4002 | 0.4469 | slow | transistors, extracted core |
+| model_settling | <= 15 % | 5.17 | 6.19 | fast_wcs_cold | model and extracted core |
+| noise (stretch) | <= 20 nV/rtHz | 27.06 | 36.38 | slow | transistors, extracted core |
+| ugb_cm_flat (stretch) | <= 20 % | 43.15 | 61.99 | skew_hot | transistors, extracted core |
+| calibration | <= 1 mV | 0.3533 | 0.6367 | skew_hot sample 2 | transistors, extracted core |
 | logic_bench | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | typ | RTL in Icarus |
 | flow_setup_slack | >= 0 ns | 78.15 | 78.15 | typ | routed logic |
 | flow_hold_slack | >= 0 ns | 0.0989 | 0.0989 | typ | routed logic |
 | flow_violations | <= 0 | 0 | 0 | typ | routed logic |
 
-The model's settling time lies within 1.4% to 12.7% of the transistors' (limit 15%, aim 5%).
-The largest error is at skew_hot, where the model's falling edge takes 44.7 ns against the
-transistors' 39.7 ns. The model leaves out the folding-node poles and the tail return mirror, and
+The model's settling time lies within 1.5% to 6.2% of the transistors' (limit 15%, aim 5%).
+The largest error is at fast_wcs_cold, where the model's slower edge takes 77.7 ns against the
+transistors' 82.9 ns. The model leaves out the folding-node poles and the tail return mirror, and
 treats gp and gn as one node. In the same run at typ, the model bench gives a trim step of 0.80 mV, a range of
 +-12.4 mV, a residual of 0.41 mV after trim and 0.45 mV after calibration, and 18.8 nV/rtHz at
-100 kHz. The stretch rows noise (judged on the worse mode: 27.2 nV/rtHz at typ and 36.6 at slow,
-both in slow mode, which runs at a quarter of the current) and ugb_cm_flat (26% to 95%) are
+100 kHz. The stretch rows noise (judged on the worse mode: 27.1 nV/rtHz at typ and 36.4 at slow,
+both in slow mode, which runs at a quarter of the current) and ugb_cm_flat (31% to 62%) are
 missed and listed as pending.
 
 The project's own rows, beyond the specification, hold the loop and the quiescent current over the
@@ -147,35 +148,39 @@ common mode, the shutdown and the output current limit:
 
 | Row | Limit | Typ | Worst | At | Source |
 |---|---|---|---|---|---|
-| iq_cm_fast | <= 15 % | 4.418 | 9.777 | skew_hot | transistors, extracted core |
-| iq_cm_slow | <= 15 % | 3.104 | 12.64 | fast_wcs_cold | transistors, extracted core |
-| idd_cm_fast | <= 15 % | 8.623 | 11.67 | fast_wcs_cold | transistors, extracted core |
+| iq_cm_fast | <= 15 % | 4.407 | 9.765 | skew_hot | transistors, extracted core |
+| iq_cm_slow | <= 15 % | 3.103 | 12.68 | fast_wcs_cold | transistors, extracted core |
+| idd_cm_fast | <= 15 % | 8.628 | 11.68 | fast_wcs_cold | transistors, extracted core |
 | idd_cm_max_fast | <= 1.2 mA | 1.111 | 1.111 | typ | transistors, extracted core |
-| ugb_cm_fast | >= 20 MHz | 27.91 | 20.42 | slow | transistors, extracted core |
-| ugb_cm_slow | >= 4 MHz | 8.826 | 6.16 | slow | transistors, extracted core |
-| pm_cm_fast | >= 55 deg | 66.48 | 58.41 | fast | transistors, extracted core |
-| pm_cm_slow | >= 55 deg | 67.3 | 58.89 | skew_hot | transistors, extracted core |
+| ugb_cm_fast | >= 20 MHz | 33.82 | 20.72 | slow | transistors, extracted core |
+| ugb_cm_slow | >= 4 MHz | 9.725 | 6.593 | slow | transistors, extracted core |
+| pm_cm_fast | >= 55 deg | 67.77 | 56.72 | fast | transistors, extracted core |
+| pm_cm_slow | >= 55 deg | 73.84 | 64.89 | skew_hot | transistors, extracted core |
 | offdevice_high_fast | >= 0.25 | 0.4222 | 0.3259 | slow_cold | transistors, extracted core |
-| offdevice_high_slow | >= 0.25 | 0.3612 | 0.2967 | fast_wcs_cold | transistors, extracted core |
-| calibration_low | <= 1 mV |  | 0.2904 | slow_cold sample 1 | transistors, extracted core |
-| mode_return | >= 0.98 <= 1.02 | 1 | 1 | fast_wcs_cold | transistors, extracted core |
+| offdevice_high_slow | >= 0.25 | 0.3614 | 0.2968 | fast_wcs_cold | transistors, extracted core |
+| calibration_low | <= 1 mV |  | 0.2248 | fast_wcs_cold sample 4 | transistors, extracted core |
+| mode_return | >= 0.98 <= 1.02 | 1 | 1 | typ | transistors, extracted core |
+| pm_fast_cold_low | >= 55 deg |  | 57.12 | skew_hot temp=-40 vdd=2.7 vdd_core=1.08 | transistors, extracted core |
+| ugb_fast_cold_low | >= 20 MHz |  | 41.23 | skew_hot temp=-40 vdd=2.7 vdd_core=1.08 | transistors, extracted core |
+| ugb_fast_hot_high | >= 20 MHz |  | 26.01 | slow temp=125 vdd=3.6 vdd_core=1.32 | transistors, extracted core |
+| pm_fast_hot_high | >= 55 deg |  | 76.38 | fast_wcs_cold temp=125 vdd=3.6 vdd_core=1.32 | transistors, extracted core |
 | shutdown_current | <= 1000 nA | 5.257 | 5.257 | typ | transistors, extracted core |
-| shutdown_leakage | <= 1000 nA | 1.84 | 9.346 | slow | transistors, extracted core |
-| wake_fast | <= 5 us | 0.5955 | 0.6852 | slow | transistors, extracted core |
-| wake_slow | <= 20 us | 2.926 | 3.189 | fast_wcs_cold | transistors, extracted core |
-| calibration_enable | <= 1 mV | 0.2807 | 0.2807 | typ sample 2 | transistors, extracted core |
+| shutdown_leakage | <= 1000 nA | 1.84 | 9.455 | slow | transistors, extracted core |
+| wake_fast | <= 5 us | 0.5915 | 0.6508 | slow | transistors, extracted core |
+| wake_slow | <= 20 us | 2.937 | 3.196 | fast_wcs_cold | transistors, extracted core |
+| calibration_enable | <= 1 mV | 0.3221 | 0.3221 | typ sample 2 | transistors, extracted core |
 | short_current_min | >= 15 mA | 22.72 | 15.96 | slow_cold | transistors, extracted core |
-| short_current_max | <= 45 mA | 28.21 | 41.16 | skew_hot | transistors, extracted core |
-| limit_ringing | <= 10 % | 3.983 | 4.703 | fast | transistors, extracted core |
+| short_current_max | <= 45 mA | 28.19 | 41.17 | skew_hot | transistors, extracted core |
+| limit_ringing | <= 10 % | 2.902 | 3.647 | slow_cold | transistors, extracted core |
 
 | Corner | Least UGB, fast / slow mode (MHz) | Least phase margin, fast / slow mode (deg) | Iq fast mode at 0.3 V, mid-supply, VDD - 0.3 V (uA) | Iq slow mode (uA) |
 |---|---|---|---|---|
-| typ | 27.9 / 8.83 | 66.5 / 67.3 | 583, 576, 551 | 173, 178, 184 |
-| slow | 20.4 / 6.16 | 71.2 / 67.9 | 594, 561, 510 | 168, 161, 153 |
-| slow_cold | 27.4 / 8.11 | 68.2 / 68.6 | 337, 330, 316 | 95, 96, 98 |
-| fast | 36.1 / 12.5 | 58.4 / 63.9 | 609, 621, 617 | 190, 207, 229 |
-| skew_hot | 27.9 / 9.21 | 58.9 / 58.9 | 793, 745, 673 | 223, 214, 201 |
-| fast_wcs_cold | 26.6 / 9.38 | 70 / 73.3 | 516, 530, 533 | 162, 179, 201 |
+| typ | 33.8 / 9.72 | 67.8 / 73.8 | 583, 576, 551 | 173, 178, 184 |
+| slow | 20.7 / 6.59 | 74.7 / 74.7 | 594, 561, 510 | 168, 161, 153 |
+| slow_cold | 28.7 / 7.92 | 70.1 / 72.4 | 337, 330, 316 | 95, 96, 98 |
+| fast | 46.6 / 14.4 | 56.7 / 69.7 | 609, 621, 617 | 190, 207, 229 |
+| skew_hot | 28.2 / 10.3 | 61.3 / 64.9 | 793, 745, 673 | 223, 214, 201 |
+| fast_wcs_cold | 41.1 / 10.6 | 62.4 / 80.2 | 516, 530, 533 | 162, 179, 201 |
 
 Shutdown and the output current limit at each corner, both modes (shutdown and short benches of
 the same run). The largest excursion of out on waking misses the plan's goal of 100 mV in slow
@@ -185,21 +190,21 @@ within 1 mV.
 
 | Corner | Supply current off, 20 us / 1 ms (nA) | out leakage (nA) | Wake-up fast / slow (us) | bias_ok back (us) | Excursion fast / slow (mV) |
 |---|---|---|---|---|---|
-| typ | 5.26 / 2.13 | 1.84 | 0.60 / 2.93 | 0.15 | 48 / 98 |
-| slow | 18.5 / 14.9 | 9.35 | 0.69 / 2.97 | 0.34 | 21 / 61 |
-| slow_cold | 3.89 / 1.67 | 1.12 | 0.49 / 2.85 | 0.26 | 54 / 46 |
-| fast | 5 / 2.53 | 1.9 | 0.39 / 2.14 | 0.10 | 77 / 109 |
-| skew_hot | 18.5 / 14.9 | 9.34 | 0.45 / 1.84 | 0.35 | 53 / 56 |
-| fast_wcs_cold | 5 / 2.53 | 1.9 | 0.62 / 3.19 | 0.12 | 80 / 107 |
+| typ | 5.26 / 2.13 | 1.84 | 0.59 / 2.94 | 0.15 | 44 / 96 |
+| slow | 18.5 / 14.9 | 9.46 | 0.65 / 2.98 | 0.34 | 20 / 59 |
+| slow_cold | 3.89 / 1.67 | 1.09 | 0.50 / 2.87 | 0.26 | 49 / 48 |
+| fast | 5 / 2.53 | 1.87 | 0.39 / 2.12 | 0.10 | 72 / 108 |
+| skew_hot | 18.5 / 14.9 | 9.45 | 0.43 / 1.83 | 0.35 | 50 / 54 |
+| fast_wcs_cold | 5.01 / 2.53 | 1.87 | 0.62 / 3.20 | 0.12 | 74 / 106 |
 
 | Corner | Sourced, fast / slow (mA) | Sunk, fast / slow (mA) | Ringing (%) | Into 15 Ohm, sourced / sunk, fast mode (mA) | Recovery (us) |
 |---|---|---|---|---|---|
-| typ | 28.2 / 24.8 | 26.9 / 22.7 | 4.0 | 25.1 / 23.2 | 0.68 |
-| slow | 30.7 / 26.5 | 29.9 / 25.3 | 1.4 | 24.7 / 25.3 | 0.84 |
-| slow_cold | 20.2 / 17.7 | 19.4 / 16.0 | 4.4 | 18.1 / 17.0 | 0.77 |
-| fast | 30.2 / 26.6 | 27.9 / 23.0 | 4.7 | 27.2 / 22.3 | 0.61 |
-| skew_hot | 38.9 / 37.1 | 41.2 / 35.3 | 1.0 | 29.2 / 32.6 | 0.72 |
-| fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 2.3 | 22.9 / 17.8 | 0.81 |
+| typ | 28.2 / 24.8 | 26.9 / 22.7 | 2.9 | 25.0 / 23.2 | 0.71 |
+| slow | 30.6 / 26.5 | 29.9 / 25.3 | 1.4 | 24.7 / 25.3 | 0.87 |
+| slow_cold | 20.2 / 17.7 | 19.4 / 16.0 | 3.6 | 18.1 / 17.0 | 0.80 |
+| fast | 30.2 / 26.6 | 27.9 / 23.0 | 3.3 | 27.2 / 22.3 | 0.63 |
+| skew_hot | 38.4 / 37.1 | 41.2 / 35.3 | 1.0 | 29.1 / 32.6 | 0.75 |
+| fast_wcs_cold | 25.3 / 22.4 | 22.7 / 18.6 | 1.6 | 22.8 / 17.8 | 0.84 |
 
 The planted faults are caught in the same run: startup_cut (the start-up injector cut) fails the
 startup row, miller_half (one Miller capacitor at half its area) fails pm_fast,
@@ -214,7 +219,7 @@ blocks).
 ## Curves
 
 The curves are generated by `make plots` (hebrailamp/plots.py) from the decks under plots/ at the
-corners named, run on the code of commit 9def3a5, and from the values of the run named above for
+corners named, run on the circuit of commit 2c9607c, and from the values of the run named above for
 the offsets.
 
 ![Settling of the 1 V step at typ and slow_cold](images/settling.png)

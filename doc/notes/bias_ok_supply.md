@@ -118,3 +118,14 @@ The commands were `signoff sim signoff/hebrailamp.toml BENCH --corner typ --out 
 In the cal bench both supplies rise in 5 us, so bias_ok is already high when cal_start arrives
 and the search starts from the logic's start delay as before. The calibration bench on the 1 ms ramp with vdd_core
 first (CAL_POWER_UP=core_first) has not been run to its end.
+
+## Fast supply ramps
+
+With vdd, vddo and vdd_core ramped together from 0 V, bias_ok was read at 0.5 V in copies of the
+startup deck (ngspice on the netlists of commit 2c9607c, not a bench of the project). On a 10 us
+ramp it rose once, at 6.1 us to 8.6 us with VDD at 2.21 V (fast), 2.28 V (typ) and 2.33 V
+(slow_cold). On a 100 ns ramp it rose first at 49 ns to 72 ns with VDD at 1.75 V to 1.93 V, before
+the bias ran, fell 19 ns to 29 ns later, and rose for good at 0.16 us (fast), 0.22 us (typ) and
+0.34 us (slow_cold). At typ and fast a second pulse shorter than 1 ns came between. The
+calibration logic restarts on each fall, so a user should not take bias_ok as a ready flag on such
+a ramp.

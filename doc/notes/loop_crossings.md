@@ -90,7 +90,27 @@ XNB1 and XNB2 at 70u/2u, XNCA at 1.6u/2u, XCM1 and XCM2 at 1.57 pF (32.38 um squ
 XRZ2 at 2.4 kOhm (l = 18.7 um). The core, which holds MFN's stack, is not changed, so it was not
 redrawn. The planted fault miller_half was regenerated for the new capacitor size.
 
-ac_fast at the same 20 crossings on the kept circuit, before XNCA went from 1.5u to 1.6u: least phase
-margin 56.73 degrees (ff, bcs, 3.6 V, -40 C, in the handover), least UGB 24.41 MHz (ss, wcs, 2.7 V,
-125 C, at 0.3 V). At ss, bcs, 2.7 V, -40 C the margin is 57.16 degrees, at ff, bcs, 2.7 V, -40 C 57.35
-degrees, and the UGB at 125 C and 3.6 V is 26.11 MHz (ss) and 27.39 MHz (ff, wcs).
+ac_fast at the same 20 crossings on the kept circuit (the same command on the netlists of commit
+2c9607c):
+
+| Crossing | Least phase margin (deg), at | Least UGB (MHz), at |
+|---|---|---|
+| ss, bcs, 2.7 V, -40 C | 57.12, handover + 50 mV | 41.23, VDD - 0.3 V |
+| ff, bcs, 2.7 V, -40 C | 57.33, handover + 50 mV | 42.37, mid-supply |
+| ss, bcs, 3.6 V, -40 C | 58.14, handover | 45.13, mid-supply |
+| ff, bcs, 3.6 V, -40 C (fast) | 56.72, handover | 48.70, mid-supply |
+| ss, wcs, 3.6 V, 125 C | 76.58 | 26.01, mid-supply |
+| ff, wcs, 3.6 V, 125 C | 76.38 | 27.30, mid-supply |
+| ss, wcs, 2.7 V, 125 C (slow) | 74.68 | 24.32, 0.3 V |
+
+Every one of the 20 crossings has at least 56.72 degrees and 24.32 MHz. The trim, cal, cal_low and
+cal_enable benches on the kept circuit met their rows (worst offset_trimmed 0.755 mV at skew_hot
+sample 15, calibration 0.637 mV at skew_hot sample 2).
+
+## Source impedance
+
+The loop rows drive inp through 50 Ohm. In the handover the pairs' gate capacitance and the
+source's resistance add a pole near the crossing. ac_fast with 1 kOhm in place of the 50 Ohm, on
+the netlists of commit 2c9607c, gave 50.4 degrees at the fast corner (at the handover, 2.58 V)
+and 62.5 degrees at typ, against 56.7 and 63.7 degrees from 50 Ohm. The datasheet therefore asks
+for a source of 50 Ohm or less.

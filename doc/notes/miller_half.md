@@ -2,26 +2,27 @@
 
 The patch tests/faults/miller_half.patch draws the Miller capacitor XCM1 at half the area of XCM2
 (w = l = 22.9 um, about 0.79 pF against 1.57 pF). It is a deliberate test bug, entered as a
-[[fault]] that the row pm_fast must catch. The ac_fast bench takes about a minute a corner, so the
+[[fault]] that the row pm_fast must catch. The ac_fast bench takes about half a minute a corner, so the
 fault's rerun at every corner stays cheap.
 
 ## The row that catches it
 
-pm_fast from `signoff sim signoff/hebrailamp.toml ac_fast --corner CORNER` on a copy of the tree
-with the patch applied:
+pm_fast from `signoff sim signoff/hebrailamp.toml ac_fast --corner typ,fast,skew_hot` on a copy of
+the tree of commit 2c9607c with the patch applied, against the clean figures of that commit's CI
+run (both by double injection):
 
 | Corner | Phase margin, clean (deg) | With the fault (deg) | UGB, clean (MHz) | With the fault (MHz) |
 |---|---|---|---|---|
-| typ | 70.6 | 52.7 | 30.5 | 36.3 |
-| fast | 64.0 | 45.5 | 42.4 | 49.4 |
-| skew_hot | 63.6 | 48.2 | 32.1 | 36.3 |
+| typ | 67.8 | 47.7 | 34.1 | 41.4 |
+| fast | 56.7 | 36.1 | 48.7 | 56.5 |
+| skew_hot | 61.3 | 43.6 | 33.6 | 39.5 |
 
-The clean figures come from the same command on the tree without the patch. The other three
-corners were not run with the fault.
+The other three corners were not run with the fault by hand; CI runs the fault at all six.
 
 ## The model figures that move
 
-`signoff sim signoff/hebrailamp.toml model --corner skew_hot`, clean and with the fault:
+`signoff sim signoff/hebrailamp.toml model --corner skew_hot`, clean and with the fault, on the
+circuit before the Miller capacitors grew to 1.57 pF (1.5 pF then):
 
 | Figure | Clean | With the fault |
 |---|---|---|
