@@ -5,8 +5,8 @@ rsource cm inp 50
 
 * LOOP BREAK
 * Double injection (double_injection.inc). Near the crossing the impedance into inn, both pairs'
-* gates and the calibration switch, is only some 20 times that at out, so a series voltage alone
-* reads the phase margin a few degrees high in the handover. Don't break the loop with an
+* gates and the calibration switch, is not far above that at out, so a series voltage alone reads
+* the phase margin a few degrees high in the handover. Don't break the loop with an
 * inductor: ngspice's transient operating point sees it open and settles with out at the rail.
 vinject break out dc 0 ac 1
 iinject 0 break dc 0 ac 0
@@ -59,9 +59,8 @@ else
 end
 
 * LOOP GAIN AT EACH COMMON MODE
-* The handover is a region: both pairs conduct from about 0.1 V below the level where the switch
-* takes half the tail to about 0.1 V above it, and the gm of the two pairs peaks inside it, not
-* always at that level. Five levels 50 mV apart cover it.
+* The pairs' gm peaks inside the handover, often 50 mV above the level where the switch takes half
+* the tail, so five levels 50 mV apart cover it.
 let cm_values[0] = 0.3
 let cm_values[1] = handover - 0.1
 let cm_values[2] = handover - 0.05

@@ -3,9 +3,9 @@
 hebrailamp is a rail-to-rail input and output class-AB buffer on IHP SG13G2 for sensor and
 ADC-driver channels. It is built from sg13_hv devices, the kit's rppd resistors and cap_cmim
 capacitors, and runs from 2.7 V to 3.6 V between -40 C and 125 C. In unity gain it drives 2 kOhm
-to mid-supply in parallel with 20 pF from an input source of 50 Ohm or less, and in fast mode a 1 V step settles to 0.1% well within
-150 ns. A pin selects fast or slow mode (all currents scaled by four), and a 5-bit code trims the
-offset over about +-12 mV. The output pair is biased by two feedforward translinear class-AB
+to mid-supply in parallel with 20 pF from an input source of 50 Ohm or less, and in fast mode a
+1 V step settles to 0.1% well within 150 ns. A pin selects fast or slow mode (all currents scaled
+by four), and a 5-bit code trims the offset over about +-12 mV. The output pair is biased by two feedforward translinear class-AB
 loops, which hold the device that turns off near half its quiescent current. A start-up
 calibration uses the amplifier itself to choose the code: SystemVerilog logic on the 1.2 V
 supply runs a successive approximation through level shifters, input switches and a clocked
@@ -191,7 +191,8 @@ VDD - 0.2 V and seven at the handover that its own sweep finds, in 0.05 V steps 
 side. ac_fast and ac_slow read 0.3 V, five levels 50 mV apart across the handover, mid-supply and
 VDD - 0.3 V, and the rows pm_fast_cold_low, ugb_fast_cold_low, ugb_fast_hot_high and
 pm_fast_hot_high hold ac_fast at 2.7 V and -40 C (fast and skew_hot) and at 3.6 V and 125 C (slow
-and fast_wcs_cold), crossings that the locked corners leave out (note loop_crossings). The least fast-mode UGB lies at 0.2 V from a rail at the slow corner, and the least
+and fast_wcs_cold), crossings that the locked corners leave out (note loop_crossings). The least
+fast-mode UGB lies at 0.2 V from a rail at the slow corner, and the least
 phase margin in the handover at the fast corner. The idle rows compare Iq and the supply current
 at 0.3 V and VDD - 0.3 V with mid-supply, with the load returned to the input level. The class-AB
 branch is held at every common mode by a mirror that returns the NMOS tail to the top folding
@@ -377,14 +378,18 @@ minutes that CI aims at: the amplifier's rows took 1634 s and its four planted f
 which startup_cut, whose fault reruns the startup bench at six corners on two cores, took 9.8
 minutes. The faults run after the rows, two cores each. The benches took 201.0 CPU-minutes. The
 same clean-clone run of commit 9def3a5, on the machine of that time, took 26 min 50 s and 129.2
-CPU-minutes. Benches that this change did not touch ran 1.3 to 1.7 times longer in this run (trim
+CPU-minutes. Benches whose decks did not change between the two commits ran 1.3 to 1.7 times
+longer in this run (trim
 23.5 against 18.1, startup 19.7 against 15.0, cal 58.6 against 36.9, settle 3.7 against 2.4), so
 most of the rise is the machine's, although no run of the older commit was repeated here to show
 it. The loop benches' double injection, the levels across the
 handover and the four crossing runs raised ac_fast, ac_slow and cm from 1.0, 1.0 and 8.8 to 7.2,
 4.2 and 15.3 CPU-minutes. Their AC sweeps have since started at 10 kHz instead of 10 Hz, on the
-same frequency grid, which took ac_fast at the fast corner from 33 s to 27 s. signoff/pending
-lists the CI time. Two KLayout runs that draw the core at the same moment can break each other,
+same frequency grid, which took ac_fast at the fast corner from 33 s to 27 s. A second
+clean-clone run, of commit 319e64d (that cut, the documents and the curves), gave the same
+values.csv to the last digit and SIGNOFF PASS for both configurations, in 48 min 9 s and 237.5
+CPU-minutes, with unchanged benches again slower than in the first (cal 66.4, startup 26.7), so the
+machine's speed varies between runs. signoff/pending lists the CI time. Two KLayout runs that draw the core at the same moment can break each other,
 because the kit's PCell library reads code files from its own folder that the other run is
 rewriting (FileNotFoundError on pnpMPA_code.py), so draw one core at a time on one machine.
 On Magic's extraction as it is, with every finger a device of its own, the same benches took 202
