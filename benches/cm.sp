@@ -156,9 +156,10 @@ while mode < modes
 * AC analysis leaves the op plot current, where frequency is missing.
     let ac_points = 0
     set loop_sweep = "dec 20 10k 1g"
+    set op_probe = "abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])"
     .include double_injection.inc
     let ac_points = length(frequency)
-    let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
+    let op_error = abs(probe_voltage_run / pair_current - 1) + abs(probe_current_run / pair_current - 1)
     if ac_points = 0
       let op_error = 1
     end

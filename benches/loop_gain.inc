@@ -78,10 +78,11 @@ foreach label low handover_m100 handover_m50 handover handover_p50 handover_p100
   let follower_error = abs(v(out) - v(inp))
   let pair_current = abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])
   set loop_sweep = "dec 20 10k 1g"
+  set op_probe = "abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])"
   .include double_injection.inc
-* The AC analyses solve their own operating point, which must be the one checked above. The left
-* half of the input stage carries half the tail only while the loop is closed.
-  let op_error = abs((abs(@n.xdut.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xin.xmn1.nsg13_hv_nmos[ids])) / pair_current - 1)
+* Both AC analyses must have solved the operating point checked above. The left half of the input
+* stage carries half the tail only while the loop is closed.
+  let op_error = abs(probe_voltage_run / pair_current - 1) + abs(probe_current_run / pair_current - 1)
   let loop_db = db(loop_gain)
   let loop_phase = 180 * cph(loop_gain) / pi
   let unity_hz = -1

@@ -30,6 +30,7 @@ while mode < 2
     alter vfast dc = 0
   end
   set loop_sweep = "dec 40 1k 1g"
+  set op_probe = "v(out)"
   .include ../benches/double_injection.inc
   let loop_db = db(loop_gain)
   let loop_phase = 180 * cph(loop_gain) / pi

@@ -45,6 +45,7 @@ while mode < 2
     set cm_string = "$&cm_value"
     alter vcm dc = $cm_string
     set loop_sweep = "dec 20 100k 1g"
+    set op_probe = "v(out)"
     .include ../benches/double_injection.inc
     let loop_db = db(loop_gain)
     let loop_phase = 180 * cph(loop_gain) / pi

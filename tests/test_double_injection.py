@@ -23,6 +23,7 @@ cpole pole 0 15.915494309e-12
 .control
 save v(out) v(inn) vinject#branch vprobe#branch
 set loop_sweep = "dec 20 1k 1g"
+set op_probe = "v(out)"
 .include {include}
 let voltage_only = tv
 set wr_singlescale
@@ -112,6 +113,16 @@ def test_a_reversed_probe_is_seen(tmp_path):
     sources = SOURCES.replace("vprobe break inn", "vprobe inn break")
     frequency, loop_gain, _ = run_loop(tmp_path, sources=sources)
     assert np.max(np.abs(loop_gain / known_loop(frequency) - 1)) > 1e-2
+
+
+def test_a_failed_current_run_fails(tmp_path):
+    text = INCLUDE.read_text()
+    old = "alter iinject acmag = 1\nac $loop_sweep\n"
+    assert old in text
+    broken = tmp_path / "broken.inc"
+    broken.write_text(text.replace(old, "alter iinject acmag = 1\nac dec 20 1g 1k\n"))
+    with pytest.raises(RuntimeError):
+        run_loop(tmp_path, include=broken)
 
 
 def test_a_missing_probe_fails(tmp_path):
