@@ -33,7 +33,7 @@ Run `short` at every corner, schematic of the core (runs lim2/bare_short_CORNER)
 | skew_hot | 38.85 / 37.12 | 41.16 / 35.27 | 0.99 | 0.70 | 57.9 |
 | fast_wcs_cold | 25.32 / 22.40 | 22.74 / 18.65 | 1.67 | 0.83 | 62.0 |
 
-On the schematic the rows short_current_min and short_current_max read 15.96 mA (slow_cold, sunk, slow mode) and 41.16 mA (skew_hot, sunk, fast mode), against at least 15 mA and at most 45 mA. The row limit_ringing takes the worst of the shorted and the 15 Ohm cases, and the shorted cases lead at every corner. The drawn core's figures are in the README. The short bench costs 5.8 CPU-minutes over the six corners in the clean-clone CI run of commit 9def3a5 (counted by hebrailamp.bench_minutes, as the README's table).
+With the core's schematic, the table above gives short_current_min 15.96 mA (slow_cold, sunk, slow mode) and short_current_max 41.16 mA (skew_hot, sunk, fast mode), against at least 15 mA and at most 45 mA. limit_ringing takes the worst of the shorted and the 15 Ohm cases, and the shorted cases lead at every corner. With the extracted core, in the CI run of commit 2c9607c that the README names, the same rows read 15.96 mA and 41.17 mA, and the short bench took 7.8 CPU-minutes over the six corners (5.8 in the run of commit 9def3a5, on a faster machine).
 
 With 15 Ohm, out stays 0.3 V to 0.5 V from mid-supply, and the limit falls by 10% to 25% because the output device has less V_DS than its sense copy. At slow_cold in slow mode it is 13.9 mA sunk. No row holds this case.
 

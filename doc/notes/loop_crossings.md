@@ -103,7 +103,12 @@ ac_fast at the same 20 crossings on the kept circuit (the same command on the ne
 | ff, wcs, 3.6 V, 125 C | 76.38 | 27.30, mid-supply |
 | ss, wcs, 2.7 V, 125 C (slow) | 74.68 | 24.32, 0.3 V |
 
-Every one of the 20 crossings has at least 56.72 degrees and 24.32 MHz. The trim, cal, cal_low and
+Every one of the 20 crossings has at least 56.72 degrees and 24.32 MHz. At the fast corner with the
+input at 2.579 V (the handover) the loop gain of the kept circuit, read at 40 points a decade from
+10 kHz in one ngspice run, falls through 0 dB once, near 67 MHz, and its phase reaches -180 degrees
+at 133 MHz with 7.2 dB of gain margin. The series voltage alone reads the magnitude within
+0.15 dB up to 50 MHz, but it stops falling near -22 dB above 300 MHz (-23.7 dB at 1 GHz, against
+-47.2 dB by double injection), and its phase departs from about 100 MHz. The trim, cal, cal_low and
 cal_enable benches on the kept circuit met their rows (worst offset_trimmed 0.755 mV at skew_hot
 sample 15, calibration 0.637 mV at skew_hot sample 2).
 
@@ -114,3 +119,13 @@ source's resistance add a pole near the crossing. ac_fast with 1 kOhm in place o
 the netlists of commit 2c9607c, gave 50.4 degrees at the fast corner (at the handover, 2.58 V)
 and 62.5 degrees at typ, against 56.7 and 63.7 degrees from 50 Ohm. The datasheet therefore asks
 for a source of 50 Ohm or less.
+
+## Operating points
+
+In the CI run of commit 319e64d the operating point fell back to ngspice's transient op at slow_cold
+in ac_fast (at the level 50 mV above the handover, for the level's own op and for one of its AC
+analyses), ac_slow and cm, and at ff, bcs, 2.7 V, -40 C in ac_fast. Every level still passed the
+benches' checks: the input within 0.1 mV of its level, out within 0.1 V of the input, and the pair
+current of the AC analyses' operating points within 0.1% of the checked op. That last check first
+covered only the current run's AC analysis; it now covers both, and double_injection.inc stops
+the run when either AC analysis leaves no sweep of its own.
