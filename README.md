@@ -389,7 +389,11 @@ same frequency grid, which took ac_fast at the fast corner from 33 s to 27 s. A 
 clean-clone run, of commit 319e64d (that cut, the documents and the curves), gave the same
 values.csv to the last digit and SIGNOFF PASS for both configurations, in 48 min 9 s and 237.5
 CPU-minutes, with unchanged benches again slower than in the first (cal 66.4, startup 26.7), so the
-machine's speed varies between runs. signoff/pending lists the CI time. Two KLayout runs that draw the core at the same moment can break each other,
+machine's speed varies between runs. A third, of commit 8b9e718 (the operating points of both AC
+analyses of the double injection checked, and notes), gave the same values.csv and SIGNOFF PASS for
+both in 46 min 42 s, with `make typ` running on another fresh clone from its fourth minute. That
+`make typ` ran its nine benches in 13 min 20 s and listed no miss. signoff/pending lists the CI
+time. Two KLayout runs that draw the core at the same moment can break each other,
 because the kit's PCell library reads code files from its own folder that the other run is
 rewriting (FileNotFoundError on pnpMPA_code.py), so draw one core at a time on one machine.
 On Magic's extraction as it is, with every finger a device of its own, the same benches took 202
